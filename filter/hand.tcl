@@ -514,6 +514,7 @@ proc hand::main {argv} {
     put gmc.C0_pF [format %.5f [expr {$C0*1e12}]]
     put gmc.gm_S $Gm
     put grounded.n_ota $gcount; put grounded.n_cap $gcaps; put grounded.ctot_pF [format %.4f [expr {$gtot*1e12}]]
+    put grounded.ota_ratio [format %.3f [expr {$gcount/7.0}]]; put grounded.cap_ratio [format %.3f [expr {$gtot/$ctot}]]
 
     # ---------------------------------------------------------------- e
     hdr "e. gm-C response (ideal VCCS OTAs, ideal caps) vs the LC ladder"

@@ -44,7 +44,9 @@ B2 v2 0 V=v(cm)-v(d)/2
 "
 }
 
-proc ota_bench::control {} {
+# diag 1 (schematic view): also the quiescent current of the v1 N-cell and P-cell input dividers
+# (follower M1), which shows where the cells sit in their windows at the signal ground
+proc ota_bench::control {{diag 0}} {
     variable cms; variable vdmax; variable vddmin
     set g [gm_target]
     set c "* 1. Vcn, Vcp for Gm = $g\n"
@@ -76,6 +78,10 @@ proc ota_bench::control {} {
     }
     # 3. supply current, output admittance, transconductance phase
     append c "op\nlet x = %VDD%/2\nalter vcm dc = x\nalter vd dc = 0\nop\nlet iq = -i(vdd)\necho @@R iq \$&iq\n"
+    if {$diag} {
+        set dn @m.xdut.xn1.xc.xm1.msky130_fd_pr__nfet_01v8_lvt\[id\]; set dp @m.xdut.xp1.xc.xm1.msky130_fd_pr__pfet_01v8_lvt\[id\]
+        append c "save all $dn $dp\nop\nlet idn = abs($dn)\nlet idp = abs($dp)\necho @@R idiv_n \$&idn\necho @@R idiv_p \$&idp\n"
+    }
     append c "alter vout ac = 1\nac dec 10 1e3 1e8\nlet yo = mag(i(vout))\nmeas ac yout find yo at=1e3\n"
     append c "echo @@R yout \$&yout\n"
     append c "alter vout ac = 0\nalter vd ac = 1\nac dec 20 1e3 1e8\nlet ph = 180/pi*cph(-i(vout))\n"
@@ -110,12 +116,12 @@ proc ota_bench::main {argv} {
     set o(-netlist) [file normalize $o(-netlist)]
     set pts [corners::set_of $o(-set)]
     set res [finish [ngspice::run -block ota -view $o(-view) -name ota -circuit [circuit $o(-netlist)] \
-        -control [control] -points $pts -timeout 120]]
+        -control [control [expr {$o(-view) eq "sch"}]] -points $pts -timeout 120]]
     ngspice::save $res [file join $env::run ota $o(-view) ota.res]
     if {$o(-seeds) > 0} {
         set s {}; for {set k 1} {$k <= $o(-seeds)} {incr k} { lappend s $k }
         set mc [finish [ngspice::run -block ota -view $o(-view) -name ota_mc -circuit [circuit $o(-netlist)] \
-            -control [control] -points [corners::set_of typ] -seeds $s -timeout 120]]
+            -control [control [expr {$o(-view) eq "sch"}]] -points [corners::set_of typ] -seeds $s -timeout 120]]
         # one results file per bench: PVT points and seeds side by side for the checker
         ngspice::save [dict merge $res $mc] [file join $env::run ota $o(-view) ota.res]
         file delete [file join $env::run ota $o(-view) ota_mc.res]

@@ -43,7 +43,11 @@ proc ota_hand::corner {res pt gm KdN KdP devn devp L a} {
     set vcp [expr {$vdd - ($gm/($a*$KdPc) + 2*$vtp + $vtn)}]
     set n_on [expr {2*$vtn}];           set n_top [expr {2*$vtn + $gm/($a*$a*$KdNc)}]
     set p_on [expr {$vdd - 2*$vtp}];    set p_bot [expr {$vdd - 2*$vtp - $gm/($a*$a*$KdPc)}]
-    return [dict create vdd $vdd vtn $vtn vtp $vtp kn $kn kp $kp vcn $vcn vcp $vcp \
+    # quiescent divider overdrive at the signal ground (both inputs at VDD/2): the follower and
+    # diode of each divider carry Kd/2 u_q^2; u_q <= 0 puts the cell at (or past) its window edge,
+    # where the divider node is only held by a subthreshold current (a slow, class-B node)
+    set uqn [expr {$a*($vdd/2.0 - 2*$vtn)}]; set uqp [expr {$a*($vdd - 2*$vtp - $vdd/2.0)}]
+    return [dict create vdd $vdd vtn $vtn vtp $vtp kn $kn kp $kp vcn $vcn vcp $vcp uqn $uqn uqp $uqp \
         n_on $n_on n_top $n_top p_on $p_on p_bot $p_bot dead [expr {$n_on - $p_on}] \
         cm_lo [expr {max($p_bot, 0)}] cm_hi [expr {min($n_top, $vdd)}] kdn $KdNc kdp $KdPc a $a \
         floor [expr {2*$vtn + $vtp}]]
@@ -101,7 +105,7 @@ proc ota_hand::main {argv} {
         $WLp [expr {$KdP*1e6}] [expr {$s*$s*$WLp}] $WL21p $WL22p]
     puts [format "%-13s %6s %6s %6s %6s %6s %6s %6s %6s %7s %6s" corner VtN |VtP| floor Vcn Vcp \
         "N on" "P on" dead CM_lo..hi Iq_uA]
-    set worst [dict create gmro_min 1e9 floor_max 0 vcn_max -1 vcp_min 9 dead_max -9 cm_lo_max -9 cm_hi_min 9 iq_max 0 \
+    set worst [dict create uq_min 9 gmro_min 1e9 floor_max 0 vcn_max -1 vcp_min 9 dead_max -9 cm_lo_max -9 cm_hi_min 9 iq_max 0 \
         vcn_min 9 vcp_max -9 fail_vcn {} fail_vcp {}]
     foreach pt [corners::set_of full] {
         foreach g [list [expr {$gm*0.8}] $gm [expr {$gm*1.2}]] {
@@ -120,6 +124,7 @@ proc ota_hand::main {argv} {
             foreach {k v cmp} [list floor_max $floor > dead_max $dead > cm_lo_max $cm_lo > cm_hi_min $cm_hi < iq_max $iq >] {
                 if "$v $cmp [dict get $worst $k]" { dict set worst $k $v; dict set worst ${k}_at $pt }
             }
+            if {min($uqn, $uqp) < [dict get $worst uq_min]} { dict set worst uq_min [expr {min($uqn, $uqp)}]; dict set worst uq_min_at $pt }
             if {$pt eq $typ} { set ctyp $c; set iqtyp $iq; set gmrotyp $gmro }
             puts [format "%-13s %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %4.2f..%4.2f %6.1f" $pt $vtn $vtp \
                 $floor $vcn $vcp $n_on $p_on $dead $cm_lo $cm_hi [expr {$iq*1e6}]]
@@ -144,6 +149,9 @@ proc ota_hand::main {argv} {
     puts [format "   Vcn floor 2VtN+|VtP| (no sizing removes it): worst %.3f V at %s" [dict get $worst floor_max] [dict get $worst floor_max_at]]
     puts [format "   dead zone between the N and P cells (positive = neither conducts): worst %+.3f V at %s" \
         [dict get $worst dead_max] [dict get $worst dead_max_at]]
+    puts [format "   divider overdrive at the signal ground u_q = a (VDD/2 - 2VtN), a (VDD/2 - 2|VtP|): typical %+.3f / %+.3f V, worst %+.3f V (%s)" \
+        [dict get $ctyp uqn] [dict get $ctyp uqp] [dict get $worst uq_min] [dict get $worst uq_min_at]]
+    puts "   (u_q <= 0: the quiescent point sits at the edge of both cells' windows, 2VtN + 2|VtP| >= VDD; the divider\n    nodes then carry only subthreshold current and the OTA is class-B at the signal ground)"
     puts [format "   input range covered by the linear windows, worst corner: %.2f..%.2f V (brief 0.2..1.6 V)" \
         [dict get $worst cm_lo_max] [dict get $worst cm_hi_min]]
     puts [format "   quiescent current per OTA: %.1f uA typical, %.1f uA worst (%s)" [expr {$iqtyp*1e6}] \
@@ -154,10 +162,12 @@ proc ota_hand::main {argv} {
     file mkdir $out
     set f [open [file join $out hand.res] w]
     foreach {k v} [list gm $gm a $a kd_n $KdN kd_p $KdP wl_div_n $WLn wl_div_p $WLp wl_m21 $WL21 wl_m22 $WL22 \
-        wl_m21p $WL21p wl_m22p $WL22p vcn_typ $vcn vcp_typ $vcp np_eq_err $eq_err \
+        wl_m21p $WL21p wl_m22p $WL22p vcn_typ $vcn vcp_typ $vcp vcn_saving [expr {$w*(0.5 - $a)}] \
+        p_on_std [expr {[dict get $ctyp vdd] - 2*[dev $res $typ pfet_01v8 $L vt]}] np_eq_err $eq_err \
         vcn_max [dict get $worst vcn_max] vcn_min [dict get $worst vcn_min] \
         vcp_min [dict get $worst vcp_min] vcp_max [dict get $worst vcp_max] \
         vcn_headroom [expr {1.71 - [dict get $worst vcn_max]}] vcp_headroom [dict get $worst vcp_min] \
+        uq_typ [expr {min([dict get $ctyp uqn], [dict get $ctyp uqp])}] uq_min [dict get $worst uq_min] \
         floor_max [dict get $worst floor_max] dead_max [dict get $worst dead_max] cm_lo [dict get $worst cm_lo_max] cm_hi [dict get $worst cm_hi_min] \
         iq_typ $iqtyp iq_max [dict get $worst iq_max] gm_rout_typ $gmrotyp gm_rout_min [dict get $worst gmro_min]] {
         puts $f [list hand $k $v]

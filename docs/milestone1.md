@@ -31,9 +31,9 @@ Driver run (all 45 PVT points, then 30 seeds, one ngspice session per job, `npro
 
 ```
 [devices/sch/sqlaw] 45 points in 10 ngspice jobs on 8 cores
-devices/sqlaw: 45 PVT points in 67.3 s
+devices/sqlaw: 45 PVT points in 20.7 s
 [devices/sch/sqlaw_mc] 30 points in 8 ngspice jobs on 8 cores
-devices/sqlaw: 30 Monte Carlo seeds in 22.1 s
+devices/sqlaw: 30 Monte Carlo seeds in 11.7 s
 ```
 
 
@@ -107,6 +107,9 @@ fs_125_1.89    0.419  0.108  0.946  1.219  0.958  0.838  1.674 -0.836 0.48..1.89
    Vcp below 0.15 V at 45 of 135 (corner, Gm) points; at nominal Gm: tt_-40_1.71 tt_-40_1.80 tt_-40_1.89 ss_-40_1.71 ss_-40_1.80 ss_-40_1.89 ss_27_1.71 ss_27_1.80 ff_-40_1.71 sf_-40_1.71 sf_-40_1.80 sf_-40_1.89 sf_27_1.71 sf_27_1.80 sf_27_1.89
    Vcn floor 2VtN+|VtP| (no sizing removes it): worst 1.716 V at ss_-40_1.71
    dead zone between the N and P cells (positive = neither conducts): worst +0.667 V at sf_-40_1.71
+   divider overdrive at the signal ground u_q = a (VDD/2 - 2VtN), a (VDD/2 - 2|VtP|): typical -0.003 / +0.008 V, worst -0.139 V (sf_-40_1.71)
+   (u_q <= 0: the quiescent point sits at the edge of both cells' windows, 2VtN + 2|VtP| >= VDD; the divider
+    nodes then carry only subthreshold current and the OTA is class-B at the signal ground)
    input range covered by the linear windows, worst corner: 0.48..1.49 V (brief 0.2..1.6 V)
    quiescent current per OTA: 44.0 uA typical, 90.6 uA worst (sf_-40_1.71)
    Gm*Rout at the signal ground (mirrors nfet_01v8/pfet_01v8, L = 4 um): 25.1 typical, 14.6 worst (ss_-40_1.71)
@@ -282,8 +285,8 @@ Findings that the OTA issue must answer in simulation (limits are **not** relaxe
         equivalently an OTA non-dominant pole above 241.7 MHz (tau ~ 1/(2 pi fnd))
 
 == h. Results
-   wrote /work/main/run/filter/hand/hand.res (87 figures)
-   run time 3.1 s
+   wrote /work/main/run/filter/hand/hand.res (89 figures)
+   run time 5.1 s
 hand.tcl: PASS
 ```
 
@@ -292,8 +295,8 @@ The realisation is the thesis's: **seven identical single-output OTAs and seven 
 capacitors, of which C2 and C4 are floating.** Seven OTAs with seven *grounded* capacitors
 cannot realise the elliptic zeros: without C2 and C4 the node equations need the inverse
 of the capacitance matrix, whose weights identical OTAs cannot make; the all-grounded
-realisation built and solved above needs 27 identical OTAs and 11 capacitors (about 3.9x
-the power and 25x the capacitance at 40 uA/V; 27 OTAs and 138.7 pF at the chosen Gm). The bottom plates of C2 and C4 go to the node whose
+realisation built and solved above needs 27 identical OTAs and 11 capacitors (3.9x
+the OTAs, so the power, and 25x the capacitance at any Gm; 27 OTAs and 138.7 pF at the chosen Gm). The bottom plates of C2 and C4 go to the node whose
 parasitic matters least; the layout issue accounts for their parasitics.
 
 ## 4. Noise and dynamic range (filter/noise.tcl)
@@ -330,7 +333,7 @@ parasitic matters least; the layout issue accounts for their parasitics.
    P/(N fc) = 0.0008979 W / (5 x 2e+06 Hz) = 8.9790e-11 J per pole
    P/(N fc DR) with DR as a power ratio 10^(DR/10) = 1.8915e+05: 4.7470e-16 J
    wrote /work/main/run/filter/hand/noise.res
-   run time 1.2 s
+   run time 1.8 s
 noise.tcl: PASS
 ```
 
