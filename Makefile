@@ -1,6 +1,7 @@
 # hive-ladder: fifth-order elliptic gm-C ladder test tile on SKY130.
 #   make        hand analysis (devices, OTA, filter, tuning), spec check, milestone report
 #   make test   unit tests, hand-analysis self checks, spec check of the hand view (CI)
+#   (make's stages, also callable alone: layout drc lvs pex caparray, see README)
 TCLSH ?= tclsh
 SET   ?= full
 # run a hand-analysis script $(1)/$(2).tcl with arguments $(3), keep its output as
@@ -8,8 +9,8 @@ SET   ?= full
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
-.PHONY: all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
-all: check report ota-sch filter-sch tuning-sch core-sch
+.PHONY: layout drc lvs pex caparray signoff all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+all: check report ota-sch filter-sch tuning-sch core-sch signoff
 
 preflight:
 	@$(TCLSH) lib/preflight.tcl
@@ -42,7 +43,7 @@ check: hand
 
 # OTA schematic benches over the run's corner set and Monte Carlo, then its spec check
 # (reported, not fatal here: the OTA issue is open; make test checks the pipeline)
-ota-sch: ota-hand plotdeps
+ota-sch: ota-hand tuning-hand plotdeps
 	$(TCLSH) ota/bench.tcl -set $(SET) -seeds $(if $(filter full,$(SET)),30,5)
 	-$(TCLSH) lib/check.tcl -block ota -views sch -set $(SET)
 	$(TCLSH) ota/datasheet.tcl -set $(SET)
@@ -52,7 +53,7 @@ filter-sch: ota-sch filter-hand
 	-$(TCLSH) lib/check.tcl -block filter -views sch -set $(SET)
 	$(TCLSH) filter/datasheet.tcl -set $(SET)
 
-tuning-sch: ota-sch
+tuning-sch: ota-sch tuning-hand
 	$(TCLSH) tuning/bench.tcl -set $(SET)
 	-$(TCLSH) lib/check.tcl -block tuning -views sch -set $(SET)
 
@@ -65,6 +66,28 @@ core-sch: tuning-sch filter-sch
 
 report: hand
 	$(TCLSH) docs/milestone1.tcl
+
+# OTA layout from the schematics (lib/layout.tcl) and its sign-off (lib/signoff.tcl); each
+# stage prints its time and exits non-zero on any error. GDS and reports go to run/ota/layout/.
+layout: preflight
+	$(TCLSH) ota/layout.tcl layout
+	$(TCLSH) ota/layout.tcl area
+	$(TCLSH) ota/layout.tcl png -cells ota
+
+drc: preflight
+	$(TCLSH) ota/layout.tcl drc
+
+lvs: preflight
+	$(TCLSH) ota/layout.tcl lvs
+
+pex: preflight
+	$(TCLSH) ota/layout.tcl pex
+
+# the filter's common-centroid MIM array: build, DRC (both decks), LVS, PEX (filter/caparray.tcl)
+caparray: filter-hand
+	$(TCLSH) filter/caparray.tcl
+
+signoff: layout drc lvs pex caparray
 
 test: preflight
 	$(TCLSH) tests/run.tcl

@@ -24,7 +24,7 @@
 #            The start-up time itself is tuning/bench.tcl's figure (loop.t_settle), not here.
 #
 # Settling transient (shared by tune and power; proc settle): core with in = vref (DC),
-#   clk a 0..vdd square wave at fclk (1 ns edges), vref = vdd/2, vbn/vbp = vref +/- 0.2 V,
+#   clk a 0..vdd square wave at fclk (1 ns edges), vref = vdd/2, vbn/vbp = vref +/- Vb (tuning/hand.tcl),
 #   ibias 1 uA from vdd into the core's ibias pin; tran 1n T 0 5n, T = 16 us (short: 8 us);
 #   settled values = averages over the last W = 4 us (short: 2 us; an integer number of clock
 #   periods for every fclk used); drift = that average minus the one over the W before it;
@@ -83,7 +83,8 @@ source [file join [file dirname [file normalize [info script]]] .. lib ngspice.t
 source [file join [file dirname [file normalize [info script]]] .. lib xschem.tcl]
 
 namespace eval core_bench {
-    variable vb 0.2
+    # Vb of the loops' replicas (vbn/vbp = vref +/- Vb): the tuning hand analysis's
+    variable vb [ngspice::hand tuning vb]
     variable fin 1e5
     variable amp 0.7
     variable cms {0.2 0.55 0.9 1.25 1.6}
@@ -275,7 +276,7 @@ proc core_bench::settlerun {fclk pts guess name} {
         if {[dict exists $f i_vdd]} {
             dict set res $pt p_total [expr {$v * (-[dict get $f i_vdd] + 1e-6)}]
             set pr 0
-            foreach s {vref vbn vbp} vs [list [expr {$v/2}] [expr {$v/2 + 0.2}] [expr {$v/2 - 0.2}]] {
+            foreach s {vref vbn vbp} vs [list [expr {$v/2}] [expr {$v/2 + $core_bench::vb}] [expr {$v/2 - $core_bench::vb}]] {
                 if {[dict exists $f i_$s]} { set pr [expr {$pr - $vs * [dict get $f i_$s]}] }
             }
             dict set res $pt p_refs $pr

@@ -222,3 +222,13 @@ proc ngspice::load {file} {
     close $f
     return $res
 }
+
+# One hand-analysis figure: run/<block>/hand/<bench>.res, point "hand" (an error names the
+# file and the script that writes it when it is missing).
+proc ngspice::hand {block name {bench hand}} {
+    set file [file join $env::run $block hand $bench.res]
+    if {![file exists $file]} { error "no $file: run $block/$bench.tcl (make hand)" }
+    set res [load $file]
+    if {![dict exists $res hand $name]} { error "no $name in $file" }
+    return [dict get $res hand $name]
+}

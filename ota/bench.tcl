@@ -1,6 +1,6 @@
 # OTA benches (schematic or extracted view), one ngspice session per job; at every point:
-#  1. Vcn for GmN = target (V1 = vref + 0.1 V, V2 = vref), then Vcp for GmP = target
-#     (V1 = vref - 0.1 V): what the tuning loops reach; the N/P match after equality
+#  1. Vcn for GmN = target (chord of Iout over V1 = vref + 0..Vb, V2 = vref), then Vcp
+#     for GmP = target (V1 = vref - 0..Vb): what the tuning loops reach; the N/P match
 #  2. at those, differential DC sweeps at input CMs 0.2..1.6 V: Gm(0) and the linearity
 #     error of thesis eq. (2.33), eps = (Io(Vin) - Io(0) - Gm(0) Vin) / (Gm(0) Vin)
 #     over 0.02 V <= |Vin| <= min(0.7 V, 2 CM, 2 (1.71 V - CM)): 0.7 V is the largest
@@ -15,11 +15,14 @@ namespace eval ota_bench {
     variable cms {0.2 0.4 0.6 0.8 0.9 1.0 1.2 1.4 1.6}
     variable vdmax 0.7
     variable vddmin 1.71
+    # Vcn/Vcp and N/P match: chord Gm of each side between these V1 - vref (V): 0..Vb, the
+    # chord the tuning loops' replicas force to fclk*Csc (Vb from tuning/hand.tcl: it reaches
+    # past the rectifier trickle offset T/Gm, ota/hand.tcl); read when the bench runs
+    variable chord {}
 }
 
 proc ota_bench::gm_target {} {
-    set r [ngspice::load [file join $env::run ota hand hand.res]]
-    return [dict get $r hand gm]
+    return [ngspice::hand ota gm]
 }
 
 # The OTA subcircuit's pins, read from its .subckt line; the instance connects by name.
@@ -47,19 +50,38 @@ B2 v2 0 V=v(cm)-v(d)/2
 # diag 1 (schematic view): also the quiescent current of the v1 N-cell and P-cell input dividers
 # (follower M1), which shows where the cells sit in their windows at the signal ground
 proc ota_bench::control {{diag 0}} {
-    variable cms; variable vdmax; variable vddmin
+    variable cms; variable vdmax; variable vddmin; variable chord
+    if {![llength $chord]} { set chord [list 0 [ngspice::hand tuning vb]] }
     set g [gm_target]
-    set c "* 1. Vcn, Vcp for Gm = $g\n"
-    append c "op\nlet x = %VDD%/2 + 0.05\nalter vcm dc = x\nalter vd dc = 0.1\n"
-    append c "dc vvcn 0.8 %VDD% 0.002\nlet gmn = -i(vout)/0.1\nmeas dc vcn_t when gmn=$g\n"
-    append c "echo @@R vcn \$&vcn_t\nalter vvcn dc = vcn_t\n"
-    append c "op\nlet x = %VDD%/2 - 0.05\nalter vcm dc = x\nalter vd dc = -0.1\n"
-    append c "dc vvcp 0 1.0 0.002\nlet gmp = i(vout)/0.1\nmeas dc vcp_t when gmp=$g\n"
-    append c "echo @@R vcp \$&vcp_t\nalter vvcp dc = vcp_t\n"
-    # N/P match at the tuned point: chords over 0.1 V on each side
-    append c "op\nlet x = %VDD%/2 + 0.05\nalter vcm dc = x\nalter vd dc = 0.1\nop\nlet gn = -i(vout)/0.1\nset gnv = \"\$&gn\"\n"
-    append c "let x = %VDD%/2 - 0.05\nalter vcm dc = x\nalter vd dc = -0.1\nop\nlet gp = i(vout)/0.1\n"
-    append c "let nperr = abs(\$gnv - gp)/(\$gnv + gp)*2\necho @@R np_err \$&nperr\n"
+    set c "* 1. Vcn, Vcp for Gm = $g (chords over V1 - vref = $chord V, V2 = vref)\n"
+    lassign $chord lo hi
+    # one side's chord Gm as a vector over a sweep of its control voltage
+    set sweep {{side src range name} {
+        upvar lo lo hi hi
+        set t ""
+        foreach k {lo hi} {
+            set x [set $k]
+            append t "op\nlet x = %VDD%/2 + [expr {$side*$x/2.0}]\nalter vcm dc = x\nalter vd dc = [expr {$side*$x}]\n"
+            append t "dc $src $range\nlet i$k = [expr {-$side}]*i(vout)\nset p$k = \$curplot\n"
+        }
+        append t "let $name = ({\$plo}.ilo - ihi)/[expr {$lo - $hi}]\n"
+    }}
+    append c [apply $sweep 1 vvcn "0.8 %VDD% 0.002" gmn]
+    append c "meas dc vcn_t when gmn=$g\necho @@R vcn \$&vcn_t\nalter vvcn dc = vcn_t\n"
+    append c [apply $sweep -1 vvcp "0 1.0 0.002" gmp]
+    append c "meas dc vcp_t when gmp=$g\necho @@R vcp \$&vcp_t\nalter vvcp dc = vcp_t\n"
+    # N/P match at the tuned point: the same chords, each side's control at its tuned value
+    set one {{side} {
+        upvar lo lo hi hi
+        set t ""
+        foreach k {lo hi} {
+            set x [set $k]
+            append t "let x = %VDD%/2 + [expr {$side*$x/2.0}]\nalter vcm dc = x\nalter vd dc = [expr {$side*$x}]\nop\nlet i$k = [expr {-$side}]*i(vout)\nset v$k = \"\$&i$k\"\n"
+        }
+        append t "let g = (\$vlo - \$vhi)/[expr {$lo - $hi}]\n"
+    }}
+    append c [apply $one 1] "set gnv = \"\$&g\"\n" [apply $one -1]
+    append c "let nperr = abs(\$gnv - g)/(\$gnv + g)*2\necho @@R np_err \$&nperr\n"
     # 2. eps at each input CM
     set worst {}
     set i 0

@@ -49,6 +49,10 @@ proc draw::symbols {} {
 
 # ---------------------------------------------------------------- sheets
 set NL nfet_01v8_lvt; set PL pfet_01v8_lvt; set N nfet_01v8; set P pfet_01v8
+# rectifier and output mirrors (nfet_01v8/pfet_01v8): L = 1 um (at L = 4 um their gate
+# capacitance at sub-uA idle currents gave ~46 deg of excess phase at 2.4 MHz and the filter
+# oscillated); trickle sink MT: nfet_01v8 0.42/2.5 with its gate on ref, ~2 uA (see ota/hand.tcl)
+set LM 1; set WMN 0.5; set WMP 1.5; set WT 0.42; set LT 2.5
 
 proc draw::ncell {} {
     global NL PL
@@ -87,30 +91,32 @@ proc draw::pcell {} {
 proc draw::nota {} {
     global NL PL N P
     sheet -400 "N-OTA (nota): sinks Gm*max(0, in-ref) from o" \
-        "ncell currents into a, b -> PMOS diodes MA, MB; copies MA2 (c), MB2 (d)\nMD/MD2 mirror d onto c; the excess at c flows into the rectifier MN9, copied by MN10 at o" \
+        "ncell currents into a, b -> PMOS diodes MA, MB; copies MA2 (c), MB2 (d)\nMD/MD2 mirror d onto c; the excess at c, less the trickle MT (~2 uA, gate on ref),\nflows into the rectifier MN9, copied by MN10 at o: o sinks Gm*max(0, in-ref - T/Gm)" \
         -200 {{ipin in} {ipin ref} {ipin vcn} {iopin o} {iopin vdd} {iopin vss}}
     inst ota/ncell.sym xc 300 60 {in in ref ref a a b b vcn vcn vss vss}
     fet MA  $PL 560 -120 8 1 {a a vdd vdd}
     fet MA2 $PL 800 -120 8 1 {c a vdd vdd}
     fet MB2 $PL 1040 -120 8 1 {d b vdd vdd} 1
     fet MB  $PL 1280 -120 8 1 {b b vdd vdd} 1
-    fet MN10 $N 560  140 2 4 {o c vss vss}
-    fet MN9  $N 800  140 2 4 {c c vss vss}
-    fet MD2  $N 1040 140 2 4 {c d vss vss} 1
-    fet MD   $N 1280 140 2 4 {d d vss vss} 1
+    fet MN10 $N 560  140 $::WMN $::LM {o c vss vss}
+    fet MN9  $N 800  140 $::WMN $::LM {c c vss vss}
+    fet MD2  $N 1040 140 $::WMN $::LM {c d vss vss} 1
+    fet MD   $N 1280 140 $::WMN $::LM {d d vss vss} 1
+    fet MT   $N 1520 140 $::WT $::LT {c ref vss vss} 1
     write nota.sch
 }
 
 proc draw::pota {} {
     global NL PL N P
     sheet -400 "P-OTA (pota): sources Gm*max(0, ref-in) into o" \
-        "pcell currents out of a, b -> NMOS diodes MA, MB; copies MA2 (c), MB2 (d)\nMD/MD2 mirror d onto c; the deficit at c is supplied by the rectifier MP9, copied by MP10 into o" \
+        "pcell currents out of a, b -> NMOS diodes MA, MB; copies MA2 (c), MB2 (d)\nMD/MD2 mirror d onto c; the deficit at c plus the trickle MT (~2 uA, gate on ref) is supplied\nby the rectifier MP9, copied by MP10 into o: o gets T + Gm*(ref-in) while that is positive" \
         -200 {{ipin in} {ipin ref} {ipin vcp} {iopin o} {iopin vdd} {iopin vss}}
     inst ota/pcell.sym xc 300 -100 {in in ref ref a a b b vcp vcp vdd vdd}
-    fet MP10 $P 560 -120 6 4 {o c vdd vdd}
-    fet MP9  $P 800 -120 6 4 {c c vdd vdd}
-    fet MD2  $P 1040 -120 6 4 {c d vdd vdd} 1
-    fet MD   $P 1280 -120 6 4 {d d vdd vdd} 1
+    fet MP10 $P 560 -120 $::WMP $::LM {o c vdd vdd}
+    fet MP9  $P 800 -120 $::WMP $::LM {c c vdd vdd}
+    fet MD2  $P 1040 -120 $::WMP $::LM {c d vdd vdd} 1
+    fet MD   $P 1280 -120 $::WMP $::LM {d d vdd vdd} 1
+    fet MT   $N 1520 140 $::WT $::LT {c ref vss vss} 1
     fet MA  $NL 560  140 2 1 {a a vss vss}
     fet MA2 $NL 800  140 2 1 {c a vss vss}
     fet MB2 $NL 1040 140 2 1 {d b vss vss} 1
@@ -121,16 +127,16 @@ proc draw::pota {} {
 proc draw::ota {} {
     global N P
     sheet -460 "Wide-range OTA (ota): Iout out of pin out = Gm (v2 - v1)" \
-        "v1 half: N-OTA and P-OTA sink / source straight at out\nv2 half: N-OTA output e turned round by the PMOS mirror ME/ME2, P-OTA output f by the NMOS mirror MF/MF2" \
+        "v1 half: N-OTA and P-OTA sink / source straight at out\nv2 half: N-OTA output e turned round by the PMOS mirror ME/ME2, P-OTA output f by the NMOS mirror MF/MF2\nthe P-OTAs carry the trickle T at the signal ground; the v1 and v2 halves cancel it at out" \
         -260 {{ipin v1} {ipin v2} {ipin vref} {ipin vcn} {ipin vcp} {opin out} {iopin vdd} {iopin vss}}
     inst ota/nota.sym xn1 300 -160 {in v1 ref vref vcn vcn o out vdd vdd vss vss}
     inst ota/pota.sym xp1 300  160 {in v1 ref vref vcp vcp o out vdd vdd vss vss}
     inst ota/nota.sym xn2 700 -160 {in v2 ref vref vcn vcn o e vdd vdd vss vss}
     inst ota/pota.sym xp2 700  160 {in v2 ref vref vcp vcp o f vdd vdd vss vss}
-    fet ME  $P 1000 -160 6 4 {e e vdd vdd}
-    fet ME2 $P 1220 -160 6 4 {out e vdd vdd}
-    fet MF  $N 1000  160 2 4 {f f vss vss}
-    fet MF2 $N 1220  160 2 4 {out f vss vss}
+    fet ME  $P 1000 -160 $::WMP $::LM {e e vdd vdd}
+    fet ME2 $P 1220 -160 $::WMP $::LM {out e vdd vdd}
+    fet MF  $N 1000  160 $::WMN $::LM {f f vss vss}
+    fet MF2 $N 1220  160 $::WMN $::LM {out f vss vss}
     write ota.sch
 }
 

@@ -23,7 +23,8 @@ source [file join [file dirname [info script]] .. lib ngspice.tcl]
 namespace eval ota_hand {
     variable o
     array set o {-gm 10e-6 -s 0.33 -window 0.75 -devn nfet_01v8_lvt -devp pfet_01v8_lvt -L 1
-                 -headroom 0.15 -plant_vcp 0 -mirn nfet_01v8 -mirp pfet_01v8 -Lmir 4}
+                 -headroom 0.15 -plant_vcp 0 -mirn nfet_01v8 -mirp pfet_01v8 -Lmir 1
+                 -wt 0.42 -lt 2.5}
 }
 
 proc ota_hand::dev {res pt dev L what} {
@@ -55,6 +56,18 @@ proc ota_hand::corner {res pt gm KdN KdP devn devp L a} {
 
 # Quiescent current of one OTA at the signal ground (both inputs at VDD/2), by the same
 # square law: dividers, composites, and one mirror copy of each cell's output branch.
+# Rectifier trickle T: nfet_01v8 W/L = -wt/-lt with its gate on the signal ground, one per
+# N-OTA and P-OTA (four per OTA); square law with the L = 2 um parameters (the nearest
+# measured length). The N rectifiers then pass Gm*v - T (on beyond v = T/Gm), the P rectifiers
+# T - Gm*v: at the signal ground the P path carries T and the output mirrors are never idle.
+proc ota_hand::trickle {res pt} {
+    variable o
+    lassign [corners::parse $pt] p t vdd
+    set vt [dev $res $pt nfet_01v8 2 vt]; set kp [dev $res $pt nfet_01v8 2 kp]
+    set ov [expr {$vdd/2.0 - $vt}]
+    return [expr {$ov > 0 ? $kp/2*$o(-wt)/$o(-lt)*$ov**2 : 0}]
+}
+
 proc ota_hand::iq {c} {
     dict with c {
         set mid [expr {$vdd / 2.0}]
@@ -72,13 +85,14 @@ proc ota_hand::iq {c} {
     return [list [expr {2*($ncell * 1.5) + 2*($pcell * 1.5)}] [expr {$idiv + $icmp}] [expr {$idivp + $icmpp}]]
 }
 
-# Output resistance at the signal ground: two NMOS-mirror and two PMOS-mirror output
-# branches meet at the output, each carrying its cell's idle branch current.
-proc ota_hand::rout {res pt ibn ibp} {
+# Output resistance at the signal ground: of the four output branches only the two P paths
+# conduct there (v1 half: MP10, PMOS; v2 half: MF2, NMOS), each carrying the trickle T; the
+# N-rectifier branches are off until v = T/Gm.
+proc ota_hand::rout {res pt tr} {
     variable o
     set ln [dict get $res $pt lam_[string map {. p} $o(-mirn)_L$o(-Lmir)_bro]]
     set lp [dict get $res $pt lam_[string map {. p} $o(-mirp)_L$o(-Lmir)_bro]]
-    return [expr {1.0 / (2*$ibn*$ln + 2*$ibp*$lp)}]
+    return [expr {1.0 / ($tr*$ln + $tr*$lp)}]
 }
 
 proc ota_hand::main {argv} {
@@ -119,13 +133,15 @@ proc ota_hand::main {argv} {
             if {$vcp < $o(-headroom)} { dict lappend worst fail_vcp "$pt@[format %.0f [expr {$g*1e6}]]" }
             if {$g != $gm} continue
             lassign [iq $c] iq ibn ibp
-            set gmro [expr {$g * [rout $res $pt $ibn $ibp]}]
+            set tr [trickle $res $pt]
+            set iq [expr {$iq + 4*$tr}]
+            set gmro [expr {$g * [rout $res $pt $tr]}]
             if {$gmro < [dict get $worst gmro_min]} { dict set worst gmro_min $gmro; dict set worst gmro_min_at $pt }
             foreach {k v cmp} [list floor_max $floor > dead_max $dead > cm_lo_max $cm_lo > cm_hi_min $cm_hi < iq_max $iq >] {
                 if "$v $cmp [dict get $worst $k]" { dict set worst $k $v; dict set worst ${k}_at $pt }
             }
             if {min($uqn, $uqp) < [dict get $worst uq_min]} { dict set worst uq_min [expr {min($uqn, $uqp)}]; dict set worst uq_min_at $pt }
-            if {$pt eq $typ} { set ctyp $c; set iqtyp $iq; set gmrotyp $gmro }
+            if {$pt eq $typ} { set ctyp $c; set iqtyp $iq; set gmrotyp $gmro; set trtyp $tr }
             puts [format "%-13s %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %4.2f..%4.2f %6.1f" $pt $vtn $vtp \
                 $floor $vcn $vcp $n_on $p_on $dead $cm_lo $cm_hi [expr {$iq*1e6}]]
         }
@@ -154,6 +170,8 @@ proc ota_hand::main {argv} {
     puts "   (u_q <= 0: the quiescent point sits at the edge of both cells' windows, 2VtN + 2|VtP| >= VDD; the divider\n    nodes then carry only subthreshold current and the OTA is class-B at the signal ground)"
     puts [format "   input range covered by the linear windows, worst corner: %.2f..%.2f V (brief 0.2..1.6 V)" \
         [dict get $worst cm_lo_max] [dict get $worst cm_hi_min]]
+    puts [format "   rectifier trickle T (MT %s/%s, gate on VDD/2): %.2f uA typical; the N rectifiers turn on at T/Gm = %.3f V" \
+        $o(-wt) $o(-lt) [expr {$trtyp*1e6}] [expr {$trtyp/$gm}]]
     puts [format "   quiescent current per OTA: %.1f uA typical, %.1f uA worst (%s)" [expr {$iqtyp*1e6}] \
         [expr {[dict get $worst iq_max]*1e6}] [dict get $worst iq_max_at]]
     puts [format "   Gm*Rout at the signal ground (mirrors %s/%s, L = %s um): %.1f typical, %.1f worst (%s)" \
@@ -169,7 +187,7 @@ proc ota_hand::main {argv} {
         vcn_headroom [expr {1.71 - [dict get $worst vcn_max]}] vcp_headroom [dict get $worst vcp_min] \
         uq_typ [expr {min([dict get $ctyp uqn], [dict get $ctyp uqp])}] uq_min [dict get $worst uq_min] \
         floor_max [dict get $worst floor_max] dead_max [dict get $worst dead_max] cm_lo [dict get $worst cm_lo_max] cm_hi [dict get $worst cm_hi_min] \
-        iq_typ $iqtyp iq_max [dict get $worst iq_max] gm_rout_typ $gmrotyp gm_rout_min [dict get $worst gmro_min]] {
+        trickle_typ $trtyp iq_typ $iqtyp iq_max [dict get $worst iq_max] gm_rout_typ $gmrotyp gm_rout_min [dict get $worst gmro_min]] {
         puts $f [list hand $k $v]
     }
     close $f

@@ -6,7 +6,8 @@ S {}
 E {}
 T {N-OTA (nota): sinks Gm*max(0, in-ref) from o} 0 -400 0 0 0.8 0.8 {layer=4}
 T {ncell currents into a, b -> PMOS diodes MA, MB; copies MA2 (c), MB2 (d)
-MD/MD2 mirror d onto c; the excess at c flows into the rectifier MN9, copied by MN10 at o} 0 -340 0 0 0.35 0.35 {layer=8}
+MD/MD2 mirror d onto c; the excess at c, less the trickle MT (~2 uA, gate on ref),
+flows into the rectifier MN9, copied by MN10 at o: o sinks Gm*max(0, in-ref - T/Gm)} 0 -340 0 0 0.35 0.35 {layer=8}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} 0 -170 0 0 {name=p2 lab=ref}
 C {ipin.sym} 0 -140 0 0 {name=p3 lab=vcn}
@@ -119,8 +120,8 @@ N 1260 -120 1253 -120 {lab=vdd}
 N 1253 -120 1253 -170 {lab=vdd}
 N 1253 -170 1260 -170 {lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 560 140 0 0 {name=MN10
-L=4
-W=2
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,8 +143,8 @@ N 580 140 587 140 {lab=vss}
 N 587 140 587 190 {lab=vss}
 N 587 190 580 190 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 140 0 0 {name=MN9
-L=4
-W=2
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -165,8 +166,8 @@ N 820 140 827 140 {lab=vss}
 N 827 140 827 190 {lab=vss}
 N 827 190 820 190 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 140 0 1 {name=MD2
-L=4
-W=2
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,8 +189,8 @@ N 1020 140 1013 140 {lab=vss}
 N 1013 140 1013 190 {lab=vss}
 N 1013 190 1020 190 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 140 0 1 {name=MD
-L=4
-W=2
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,4 +211,27 @@ C {lab_pin.sym} 1320 140 0 1 {name=l36 sig_type=std_logic lab=d}
 N 1260 140 1253 140 {lab=vss}
 N 1253 140 1253 190 {lab=vss}
 N 1253 190 1260 190 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 140 0 1 {name=MT
+L=2.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1500 110 1500 90 {lab=c}
+C {lab_pin.sym} 1500 90 0 0 {name=l37 sig_type=std_logic lab=c}
+N 1500 170 1500 190 {lab=vss}
+C {lab_pin.sym} 1500 190 0 0 {name=l38 sig_type=std_logic lab=vss}
+N 1540 140 1560 140 {lab=ref}
+C {lab_pin.sym} 1560 140 0 1 {name=l39 sig_type=std_logic lab=ref}
+N 1500 140 1493 140 {lab=vss}
+N 1493 140 1493 190 {lab=vss}
+N 1493 190 1500 190 {lab=vss}
 N 820 -70 820 90 {lab=c}

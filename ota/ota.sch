@@ -6,7 +6,8 @@ S {}
 E {}
 T {Wide-range OTA (ota): Iout out of pin out = Gm (v2 - v1)} 0 -460 0 0 0.8 0.8 {layer=4}
 T {v1 half: N-OTA and P-OTA sink / source straight at out
-v2 half: N-OTA output e turned round by the PMOS mirror ME/ME2, P-OTA output f by the NMOS mirror MF/MF2} 0 -400 0 0 0.35 0.35 {layer=8}
+v2 half: N-OTA output e turned round by the PMOS mirror ME/ME2, P-OTA output f by the NMOS mirror MF/MF2
+the P-OTAs carry the trickle T at the signal ground; the v1 and v2 halves cancel it at out} 0 -400 0 0 0.35 0.35 {layer=8}
 C {ipin.sym} 0 -260 0 0 {name=p1 lab=v1}
 C {ipin.sym} 0 -230 0 0 {name=p2 lab=v2}
 C {ipin.sym} 0 -200 0 0 {name=p3 lab=vref}
@@ -68,8 +69,8 @@ C {lab_pin.sym} 730 70 0 1 {name=l31 sig_type=std_logic lab=vdd}
 N 700 230 700 250 {lab=vss}
 C {lab_pin.sym} 700 250 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -160 0 0 {name=ME
-L=4
-W=6
+L=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -91,8 +92,8 @@ N 1020 -160 1027 -160 {lab=vdd}
 N 1027 -160 1027 -210 {lab=vdd}
 N 1027 -210 1020 -210 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1220 -160 0 0 {name=ME2
-L=4
-W=6
+L=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,8 +115,8 @@ N 1240 -160 1247 -160 {lab=vdd}
 N 1247 -160 1247 -210 {lab=vdd}
 N 1247 -210 1240 -210 {lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=MF
-L=4
-W=2
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,8 +138,8 @@ N 1020 160 1027 160 {lab=vss}
 N 1027 160 1027 210 {lab=vss}
 N 1027 210 1020 210 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 160 0 0 {name=MF2
-L=4
-W=2
+L=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

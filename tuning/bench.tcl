@@ -1,17 +1,17 @@
 # Tuning-loop bench (schematic view): transient start-up of tuning/tuning.sch.
-#   clk: one square wave at fclk (1 ns edges); vref = vdd/2; vbn = vref + 0.2 V;
-#   vbp = vref - 0.2 V; ibias 1 uA into the bias diode; vdd. Start (.ic): Vcn and its
+#   clk: one square wave at fclk (1 ns edges); vref = vdd/2; vbn = vref + Vb (tuning/hand.tcl);
+#   vbp = vref - Vb; ibias 1 uA into the bias diode; vdd. Start (.ic): Vcn and its
 #   integrator output at 0 V, Vcp and its integrator output at vdd (the rails where each Gm is
 #   off), both virtual grounds at vref. tran to -tstop (40 us) with a 5 ns maximum step.
 #   After the transient a monitor deck (run/tuning/<view>/<name>_mon/<point>.cir) is sourced:
 #   two copies of the OTA with the replicas' drive, Vcn/Vcp from sources set to the final
-#   values, output held at vref: GmN = I(v2 = vref + 0.2 V)/0.2 V, GmP = -I(v2 = vref - 0.2 V)/0.2 V.
+#   values, output held at vref: GmN = I(v2 = vref + Vb)/Vb, GmP = -I(v2 = vref - Vb)/Vb.
 # Figures (echo @@R): vcn_final vcp_final (mean over the last 5 us), ripple_vcn ripple_vcp
 #   (p-p, last 5 us), t_settle (from t = 0, the last time either control voltage is outside
 #   1 % of its final value), t_settle_vcn t_settle_vcp, gm_n gm_p (monitors), gm_target
 #   (fclk*Csc). Added here: settled (1 if t_settle is before the last 5 us), vcn_ota vcp_ota
 #   (run/ota/<view>/ota.res: the OTA bench's tuned values at the same point; its Gm is the
-#   chord over 0.1 V on the v1 side, the loop's over 0.2 V on the v2 side).
+#   chord over 0.25..0.45 V on the v1 side (ota/bench.tcl), the loop's over Vb on the v2 side).
 # Results: run/tuning/<view>/<name>.res (name loop by default; tuning/spec.tcl reads
 #   loop.t_settle); waveforms: run/tuning/<view>/<name>/<point>_loop.txt, columns
 #   time vcn time vcp time vin time vip (vin/vip: integrator outputs before the RC hold).
@@ -21,7 +21,8 @@ source [file join [file dirname [info script]] .. lib ngspice.tcl]
 source [file join [file dirname [info script]] .. lib xschem.tcl]
 
 namespace eval tuning_bench {
-    variable vb 0.2
+    # Vb of the loops' replicas (vbn/vbp = vref +/- Vb): the tuning hand analysis's
+    variable vb [ngspice::hand tuning vb]
     variable csc 1e-12
 }
 

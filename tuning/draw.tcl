@@ -9,9 +9,9 @@
 #
 # Loop (thesis figs. 3.4, 3.7, 3.8; hand numbers in tuning/hand.tcl):
 #   replica OTA, v1 = vref, v2 = vb, output into the integrator's virtual ground x:
-#     N loop vb = vbn = vref + 0.2 V: only the N-OTA of the v2 half conducts, it sources
+#     N loop vb = vbn = vref + 0.4 V: only the N-OTA of the v2 half conducts, it sources
 #       GmN*Vb into x (through the ME mirror);
-#     P loop vb = vbp = vref - 0.2 V: only the P-OTA of the v2 half conducts, it sinks
+#     P loop vb = vbp = vref - 0.4 V: only the P-OTA of the v2 half conducts, it sinks
 #       GmP*Vb from x (through the MF mirror).
 #   switched capacitor Csc (1 pF): ph1 left plate to vb, right plate to vref; ph2 left plate to
 #     vref, right plate to x: it removes Csc*(vb - vref) from x per period (N loop: drains
@@ -133,10 +133,10 @@ proc draw::loop {kind} {
     set other [expr {$kind eq "n" ? "vcp" : "vcn"}]
     if {$kind eq "n"} {
         set title "N-type SC tuning loop (ntune), thesis fig. 3.7: sets Vcn so that GmN = fclk Csc"
-        set note "replica OTA v1 = vref, v2 = vb = vref + 0.2 V: only the N-OTA of the v2 half conducts and sources GmN Vb into x;\nCsc (1 pF) removes Csc Vb from x each period (ph1: vb | vref, ph2: vref | x) = fclk Csc Vb.\nIntegrator: Cint 20 pF from vi to x, Cv 10 pF vi to vss; GmN too small -> vi rises -> Vcn rises. RC hold (Rh ~95 k, Ch 5 pF) -> vcn.\nThe replica's Vcp is the P loop's output: its P-OTAs are off here (v2 above vref, v1 at vref), and with the tile's\nown Vcp the replica sits at the filter's bias; no extra pin, and the two loops barely interact."
+        set note "replica OTA v1 = vref, v2 = vb = vref + 0.4 V: only the N-OTA of the v2 half conducts and sources GmN Vb into x;\nCsc (1 pF) removes Csc Vb from x each period (ph1: vb | vref, ph2: vref | x) = fclk Csc Vb.\nIntegrator: Cint 20 pF from vi to x, Cv 10 pF vi to vss; GmN too small -> vi rises -> Vcn rises. RC hold (Rh ~95 k, Ch 5 pF) -> vcn.\nThe replica's Vcp is the P loop's output: its P-OTAs are off here (v2 above vref, v1 at vref), and with the tile's\nown Vcp the replica sits at the filter's bias; no extra pin, and the two loops barely interact."
     } else {
         set title "P-type SC tuning loop (ptune), thesis fig. 3.8: sets Vcp so that GmP = fclk Csc"
-        set note "replica OTA v1 = vref, v2 = vb = vref - 0.2 V: only the P-OTA of the v2 half conducts and sinks GmP Vb from x;\nCsc (1 pF) brings Csc Vb into x each period (ph1: vb | vref, ph2: vref | x) = fclk Csc Vb.\nIntegrator: Cint 20 pF from vi to x, Cv 10 pF vi to vss; GmP too small -> vi falls -> Vcp falls. RC hold (Rh ~95 k, Ch 5 pF) -> vcp.\nThe replica's Vcn is the N loop's output: its N-OTAs are off here (v2 below vref, v1 at vref)."
+        set note "replica OTA v1 = vref, v2 = vb = vref - 0.4 V: only the P-OTA of the v2 half conducts and sinks GmP Vb from x;\nCsc (1 pF) brings Csc Vb into x each period (ph1: vb | vref, ph2: vref | x) = fclk Csc Vb.\nIntegrator: Cint 20 pF from vi to x, Cv 10 pF vi to vss; GmP too small -> vi falls -> Vcp falls. RC hold (Rh ~95 k, Ch 5 pF) -> vcp.\nThe replica's Vcn is the N loop's output: its N-OTAs are off here (v2 below vref, v1 at vref)."
     }
     sheet -700 $title $note -420 [list {ipin ph1} {ipin ph1b} {ipin ph2} {ipin ph2b} {ipin vref} {ipin vb} {ipin nb} \
         [list ipin $other] [list opin $own] {iopin vdd} {iopin vss}]
@@ -161,7 +161,7 @@ proc draw::loop {kind} {
 proc draw::tuning {} {
     global N
     sheet -600 "Gm tuning (tuning): clock generator, N loop (Vcn), P loop (Vcp)" \
-        "tile pins: clk (fclk square wave, 10 MHz for Gm = 10 uA/V), vref (0.9 V), vbn = vref + 0.2 V, vbp = vref - 0.2 V,\nibias (1 uA sunk into the bias diode MB: nb for both integrating amplifiers), vdd, vss; outputs vcn, vcp to the filter OTAs.\nEach loop's replica takes the other loop's output as its second control voltage." \
+        "tile pins: clk (fclk square wave, 10 MHz for Gm = 10 uA/V), vref (0.9 V), vbn = vref + 0.4 V, vbp = vref - 0.4 V,\nibias (1 uA sunk into the bias diode MB: nb for both integrating amplifiers), vdd, vss; outputs vcn, vcp to the filter OTAs.\nEach loop's replica takes the other loop's output as its second control voltage." \
         -380 {{ipin clk} {ipin vref} {ipin vbn} {ipin vbp} {ipin ibias} {opin vcn} {opin vcp} {iopin vdd} {iopin vss}}
     inst tuning/clkgen.sym xclk 360 -100 {clk clk ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b vdd vdd vss vss}
     fet MB $N 360 260 {*}[sz bias] {ibias ibias vss vss}

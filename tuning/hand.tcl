@@ -4,20 +4,18 @@
 # P-op for Vcp) on C_int drives the control voltage until Gm = N*fclk*C_sc (N = 1 here: the
 # filter is only 2 MHz, thesis 3.3). A passive RC after the integrator holds the ripple.
 # Reads run/ota/hand/hand.res and run/filter/hand/hand.res.
-# Usage: tclsh tuning/hand.tcl ?-fclk 10e6? ?-vb 0.2? ?-cint 10e-12? ?-iop 8e-6?
+# Vb = 0.4 V (was 0.2 V): the replica's chord must reach past the rectifier trickle offset
+# T/Gm (~0.25 V, ota/hand.tcl), below which the N path of the OTA does not conduct.
+# Usage: tclsh tuning/hand.tcl ?-fclk 10e6? ?-vb 0.4? ?-cint 10e-12? ?-iop 8e-6?
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
 
 namespace eval tuning_hand {
     variable o
-    array set o {-fclk 10e6 -vb 0.2 -cint 20e-12 -iop 8e-6 -fhold_ratio 30 -ron_ratio 10
+    array set o {-fclk 10e6 -vb 0.4 -cint 20e-12 -iop 8e-6 -fhold_ratio 30 -ron_ratio 10
                  -cload_clk 1e-12 -n_replica 2 -vdd 1.8}
 }
 
-proc tuning_hand::fig {block name} {
-    set res [ngspice::load [file join $env::run $block hand hand.res]]
-    if {![dict exists $res hand $name]} { error "no $name in run/$block/hand/hand.res" }
-    return [dict get $res hand $name]
-}
+proc tuning_hand::fig {block name} { ngspice::hand $block $name }
 
 proc tuning_hand::main {argv} {
     variable o
@@ -65,7 +63,7 @@ proc tuning_hand::main {argv} {
         [expr {int($nota + $o(-n_replica))}] [expr {$iq*1e6}] [expr {$p_ota*1e3}] [expr {$p_op*1e3}] [expr {$p_clk*1e3}] [expr {$ptot*1e3}]]
     set out [file join $env::run tuning hand]; file mkdir $out
     set f [open [file join $out hand.res] w]
-    foreach {k v} [list csc $csc fclk_nom $fclk fclk_16 $f16 fclk_24 $f24 ron_max $ron_max tau $tau \
+    foreach {k v} [list vb $vb csc $csc fclk_nom $fclk fclk_16 $f16 fclk_24 $f24 ron_max $ron_max tau $tau \
         t_settle $tsettle phase_margin $pm ripple_vc $rip gm_ripple $dgm spur_dbc $spur_dbc p_ota $p_ota p_op $p_op \
         p_clk $p_clk p_total $ptot] { puts $f [list hand $k $v] }
     close $f

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {N-type SC tuning loop (ntune), thesis fig. 3.7: sets Vcn so that GmN = fclk Csc} 0 -700 0 0 0.8 0.8 {layer=4}
-T {replica OTA v1 = vref, v2 = vb = vref + 0.2 V: only the N-OTA of the v2 half conducts and sources GmN Vb into x;
+T {replica OTA v1 = vref, v2 = vb = vref + 0.4 V: only the N-OTA of the v2 half conducts and sources GmN Vb into x;
 Csc (1 pF) removes Csc Vb from x each period (ph1: vb | vref, ph2: vref | x) = fclk Csc Vb.
 Integrator: Cint 20 pF from vi to x, Cv 10 pF vi to vss; GmN too small -> vi rises -> Vcn rises. RC hold (Rh ~95 k, Ch 5 pF) -> vcn.
 The replica's Vcp is the P loop's output: its P-OTAs are off here (v2 above vref, v1 at vref), and with the tile's

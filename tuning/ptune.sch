@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {P-type SC tuning loop (ptune), thesis fig. 3.8: sets Vcp so that GmP = fclk Csc} 0 -700 0 0 0.8 0.8 {layer=4}
-T {replica OTA v1 = vref, v2 = vb = vref - 0.2 V: only the P-OTA of the v2 half conducts and sinks GmP Vb from x;
+T {replica OTA v1 = vref, v2 = vb = vref - 0.4 V: only the P-OTA of the v2 half conducts and sinks GmP Vb from x;
 Csc (1 pF) brings Csc Vb into x each period (ph1: vb | vref, ph2: vref | x) = fclk Csc Vb.
 Integrator: Cint 20 pF from vi to x, Cv 10 pF vi to vss; GmP too small -> vi falls -> Vcp falls. RC hold (Rh ~95 k, Ch 5 pF) -> vcp.
 The replica's Vcn is the N loop's output: its N-OTAs are off here (v2 below vref, v1 at vref).} 0 -640 0 0 0.35 0.35 {layer=8}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Gm tuning (tuning): clock generator, N loop (Vcn), P loop (Vcp)} 0 -600 0 0 0.8 0.8 {layer=4}
-T {tile pins: clk (fclk square wave, 10 MHz for Gm = 10 uA/V), vref (0.9 V), vbn = vref + 0.2 V, vbp = vref - 0.2 V,
+T {tile pins: clk (fclk square wave, 10 MHz for Gm = 10 uA/V), vref (0.9 V), vbn = vref + 0.4 V, vbp = vref - 0.4 V,
 ibias (1 uA sunk into the bias diode MB: nb for both integrating amplifiers), vdd, vss; outputs vcn, vcp to the filter OTAs.
 Each loop's replica takes the other loop's output as its second control voltage.} 0 -540 0 0 0.35 0.35 {layer=8}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=clk}

@@ -1,5 +1,5 @@
 # Filter schematic: filter/filter.sch netlists in both modes (simulation as a .subckt, and
-# LVS), the flattened device counts (7 OTAs x 68 MOSFETs + the MIM unit cells, each cap with
+# LVS), the flattened device counts (7 OTAs x 72 MOSFETs + the MIM unit cells, each cap with
 # the hand analysis's unit count), no ideal element inside the filter, and the AC bench at
 # typical reports every figure the spec table reads (values may fail the spec: the OTA is
 # known to be far from it). Planted fault: a netlist copy with OTA4's inputs swapped must
@@ -7,7 +7,7 @@
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
-test::need_ota_hand
+test::need_filter_hand
 source [file join $root lib xschem.tcl]
 source [file join $root filter bench.tcl]
 
@@ -25,7 +25,7 @@ dict for {k v} [dict get [ngspice::load $hres] hand] {
 }
 test::ok "hand analysis gives 7 capacitor unit counts" [expr {[dict size $units] == 7}] $units
 
-set want [dict create nfet_01v8_lvt [expr {7*24}] pfet_01v8_lvt [expr {7*24}] nfet_01v8 70 pfet_01v8 70]
+set want [dict create nfet_01v8_lvt [expr {7*24}] pfet_01v8_lvt [expr {7*24}] nfet_01v8 98 pfet_01v8 70]
 set nets {}
 foreach {mode lvs} {sim sub lvs 1} {
     set ok [expr {![catch {xschem::netlist [file join $root filter filter.sch] [file join $out $mode] $lvs} net]}]
@@ -42,7 +42,7 @@ foreach {mode lvs} {sim sub lvs 1} {
         if {$m eq "cap_mim_m3_1"} { dict set caps [dict get $d path] [dict get $d m]; continue }
         dict incr mos $m [dict get $d m]; incr nmos
     }
-    test::ok "$mode: $nmos MOSFETs = 7 x 68" [expr {$nmos == 476}]
+    test::ok "$mode: $nmos MOSFETs = 7 x 72" [expr {$nmos == 504}]
     test::ok "$mode: MOSFETs per model [lsort -stride 2 $mos]" \
         [expr {[lsort -stride 2 $mos] eq [lsort -stride 2 $want]}] "want [lsort -stride 2 $want]"
     set nu 0; dict for {k v} $caps { incr nu $v }

@@ -4,7 +4,7 @@
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
-test::need_ota_hand
+test::need_filter_hand
 source [file join $root ota bench.tcl]
 
 set net [xschem::netlist [file join $root ota ota.sch] [file join $root run netlist sub] sub]

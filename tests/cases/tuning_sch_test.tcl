@@ -7,7 +7,7 @@
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
-test::need_ota_hand
+test::need_filter_hand
 source [file join $root lib xschem.tcl]
 source [file join $root lib ngspice.tcl]
 

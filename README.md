@@ -7,24 +7,34 @@ scan chain. Milestone one (hand analysis, spec tables, simulation pipeline) is i
 
 ## Two commands
 
-On a fresh machine of the `chip` kind (ngspice, Magic, netgen, xschem and the sky130A kit in
+On a fresh machine of the `chip` kind (ngspice, Magic, netgen, xschem, KLayout and the sky130A kit in
 `$PDK_ROOT`):
 
-    make          # hand analysis over all 45 PVT points and 30 MC seeds, spec check, milestone report
-    make test     # unit tests, driver tests, hand-analysis self checks (what CI runs)
+    make          # hand analysis, schematic benches over 45 PVT points and 30 MC seeds, spec checks, datasheets, layout sign-off
+    make test     # short forms of every bench and sign-off step with their planted faults (what CI runs)
 
-Both stop at once with one line if `PDK_ROOT`, the kit, or ngspice/magic/netgen/xschem is
+Both stop at once with one line if `PDK_ROOT`, the kit, or ngspice/magic/netgen/xschem/klayout is
 missing. Beyond the machine's tools the project needs only Debian's `gnuplot-nox` for the
 datasheet plots, which `make` installs itself when it is missing (`make test` needs nothing
 beyond the machine; plain Tcl 8.6, no tcllib).
+
+`make` also builds the layouts from their schematics and signs them off; its stages (Makefile
+targets of the same names) are layout (ota/<cell>.mag from the xschem LVS netlists,
+lib/layout.tcl; GDS, area.txt and ota.png in run/ota/layout/), drc (Magic drc(full) and the
+kit's KLayout sky130A_mr.drc with feol, beol, offgrid: 0 errors), lvs (netgen against the
+xschem LVS netlist: unique match, pins, properties), pex (C + coupling in
+run/ota/pex/<cell>.spice, R + C in <cell>_rc.spice, schematic port order) and caparray (the
+filter's common-centroid MIM array, filter/caparray.tcl: build, both DRCs, LVS, PEX).
+After a schematic change the layout stage rewrites the `.mag` files, which are committed
+(`make test` checks that they equal a fresh build).
 
 ## Tree
 
 | folder | what |
 |---|---|
-| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `testing.tcl` |
+| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch |
-| `ota/` | the wide-range OTA: hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), bench, spec table |
+| `ota/` | the wide-range OTA: hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
 | `filter/` | the elliptic ladder: synthesis, gm-C mapping, noise, xschem ladder (`draw.tcl`), AC bench, spec table, datasheet |
 | `tuning/` | the N and P switched-capacitor tuning loops: hand analysis, xschem sheets (clock generator, switches, integrating amplifier, N/P loops; `draw.tcl`), start-up bench, spec table |
 | `core/` | filter + both tuning loops in one cell (`draw.tcl`), benches: cutoff vs fclk, THD, CM, noise, power, clock spur |
