@@ -9,8 +9,8 @@ SET   ?= full
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
-.PHONY: layout drc lvs pex caparray signoff all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
-all: check report ota-sch filter-sch tuning-sch core-sch signoff
+.PHONY: layout drc lvs pex caparray signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+all: check report ota-sch filter-sch tuning-sch core-sch signoff ota-pex
 
 preflight:
 	@$(TCLSH) lib/preflight.tcl
@@ -82,6 +82,13 @@ lvs: preflight
 
 pex: preflight
 	$(TCLSH) ota/layout.tcl pex
+
+# the OTA's extracted netlist (C + coupling) through the same bench, side by side with the
+# schematic (reported, not fatal here; make test checks the pipeline), then the datasheet
+ota-pex: pex ota-hand tuning-hand
+	$(TCLSH) ota/bench.tcl -set $(SET) -view pex -netlist run/ota/pex/ota.spice
+	-$(TCLSH) lib/check.tcl -block ota -compare "sch pex" -set $(SET)
+	$(TCLSH) ota/datasheet.tcl -set $(SET)
 
 # the filter's common-centroid MIM array: build, DRC (both decks), LVS, PEX (filter/caparray.tcl)
 caparray: filter-hand

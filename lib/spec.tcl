@@ -124,3 +124,36 @@ proc spec::_bymargin {r a b} {
     set ma [margin $r $a]; set mb [margin $r $b]
     expr {$ma < $mb ? -1 : ($ma > $mb ? 1 : 0)}
 }
+
+# Side by side: for every row checked over PVT in both views A and B (e.g. sch and pex),
+# one line per point: A's figure, B's figure, limit, brief, B's margin and result. Returns
+# {npass nfail nmissing} counted on view B.
+proc spec::compare {tablefile resultsroot a b set {out stdout}} {
+    set rows [load $tablefile]
+    set res($a) [results [file join $resultsroot $a]]; set res($b) [results [file join $resultsroot $b]]
+    set fmt "%-24s %-18s %11s %11s %14s %-22s %10s %s"
+    puts $out [format $fmt row point $a $b limit brief margin "result ($b)"]
+    set np 0; set nf 0; set nm 0
+    dict for {name r} $rows {
+        if {"$a:pvt" ni [dict get $r -at] || "$b:pvt" ni [dict get $r -at]} continue
+        set meas [dict get $r -meas]
+        foreach pt [points $set pvt] {
+            set v {}
+            foreach view [list $a $b] {
+                set m [dict get $meas $view]; set dot [string first . $m]
+                set bench [string range $m 0 [expr {$dot-1}]]; set fig [string range $m [expr {$dot+1}] end]
+                lappend v [expr {[dict exists $res($view) $bench $pt $fig] ? [dict get $res($view) $bench $pt $fig] * [dict get $r -scale] : "-"}]
+            }
+            lassign $v va vb
+            if {$vb eq "-"} { set mg -; set ok MISSING; incr nm } else {
+                set mg [format %.3g [margin $r $vb]]; set ok [expr {$mg >= 0 ? "PASS" : "FAIL"}]
+                if {$ok eq "PASS"} { incr np } else { incr nf }
+            }
+            foreach x {va vb} { if {[set $x] ne "-"} { set $x [format %.4g [set $x]] } }
+            puts $out [format $fmt $name $pt $va $vb \
+                "[limit_text $r] [dict get $r -unit]" [string range [dict get $r -brief] 0 21] $mg $ok]
+        }
+    }
+    puts $out "compare $a/$b: $np PASS, $nf FAIL, $nm MISSING ($b)"
+    return [list $np $nf $nm]
+}

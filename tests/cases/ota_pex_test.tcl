@@ -1,0 +1,69 @@
+# Post-layout OTA: ota/ota.mag extracted (C + coupling, lib/signoff.tcl) into a .subckt with
+# the schematic's ports, run unchanged through the OTA bench at typical (view pex): every
+# figure the spec table reads is reported, and the extracted Gm and Vcn lie near the
+# schematic's (a broken extraction would not). Planted fault (issue 5): the v1 N cell's composite
+# PMOS (M52, W 17.8 um) halved in a copy of the extracted netlist moves the tuned Vcn and
+# the N/P match well beyond the extraction's own difference.
+set here [file dirname [info script]]
+set root [file normalize [file join $here .. ..]]
+source [file join $root lib testing.tcl]
+test::need_filter_hand
+source [file join $root ota bench.tcl]
+source [file join $root lib signoff.tcl]
+
+set out [file join $root run test ota_pex]
+file delete -force $out
+file mkdir $out
+set t0 [clock milliseconds]
+set lvsnet [xschem::netlist [file join $root ota ota.sch] [file join $out lvs] 1]
+set p [signoff::pex [file join $root ota ota.mag] $lvsnet ota [file join $out ota.spice]]
+test::ok "extraction of ota.mag: ports in schematic order ([dict get $p caps] C, [dict get $p devices] devices)" \
+    [dict get $p ok] [dict get $p why]
+test::ok "extracted devices = schematic devices (72)" [expr {[dict get $p devices] == 72}] [dict get $p devices]
+puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
+
+proc typ {name net} {
+    set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota -circuit [ota_bench::circuit $net] \
+        -control [ota_bench::control] -timeout 120]]
+    return [dict get $r $corners::typical]
+}
+set simnet [xschem::netlist [file join $root ota ota.sch] [file join $out sim] sub]
+set s [typ sch $simnet]
+set x [typ pex [dict get $p file]]
+foreach k {vcn vcp np_err gm eps_worst iq gm_rout phase_24} {
+    test::ok "pex: figure $k reported ([expr {[dict exists $x $k] ? [dict get $x $k] : "-"}], schematic [expr {[dict exists $s $k] ? [dict get $s $k] : "-"}])" [dict exists $x $k]
+}
+set dvcn [expr {abs([dict get $x vcn] - [dict get $s vcn])}]
+test::ok [format "pex: Vcn within 20 mV of the schematic's (%.1f mV)" [expr {$dvcn*1e3}]] [expr {$dvcn < 0.02}]
+set dgm [expr {abs([dict get $x gm] / [dict get $s gm] - 1)}]
+test::ok [format "pex: Gm(0) within 10 %% of the schematic's (%.1f %%)" [expr {$dgm*100}]] [expr {$dgm < 0.1}]
+
+# planted fault on a copy of the extracted netlist
+set fh [open [dict get $p file]]; set txt [read $fh]; close $fh
+# the v1 N cell: its follower M1 (nfet_01v8_lvt, W 0.42, gate v1) has its source on x1; the
+# composite PMOS M52 has its gate on x1 and its drain on vss
+set x1 ""
+foreach l [split $txt \n] {
+    # (drain and source may come in either order: the source is the one tied to the body)
+    if {[regexp -nocase {^X\S+\s+(\S+)\s+v1\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nfet_01v8_lvt\s.*w=0\.42\s} $l -> d s b]} {
+        set x1 [expr {$d eq $b ? $d : $s}]
+    }
+}
+set n 0; set lines {}
+foreach l [split $txt \n] {
+    if {!$n && $x1 ne "" && [regexp -nocase {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__pfet_01v8_lvt\s.*w=17\.8\s} $l -> d g s]
+        && $g eq $x1 && ($d eq "vss" || $s eq "vss")} {
+        regsub {w=17\.8} $l {w=8.9} l; incr n
+    }
+    lappend lines $l
+}
+set bad [file join $out ota_fault.spice]
+set fh [open $bad w]; puts -nonewline $fh [join $lines \n]; close $fh
+test::ok "fault planted: the v1 N cell's composite PMOS M52 W 17.8 -> 8.9 um (gate on $x1)" [expr {$n == 1}]
+set f [typ pexfault $bad]
+set dv [expr {[dict exists $f vcn] ? abs([dict get $f vcn] - [dict get $x vcn]) : 1}]
+set dnp [expr {[dict exists $f np_err] ? abs([dict get $f np_err] - [dict get $x np_err]) : 1}]
+test::ok [format "fault caught: tuned Vcn moves %.1f mV (> 3x the extraction's %.1f mV) or N/P match moves %.2f %%" \
+    [expr {$dv*1e3}] [expr {$dvcn*1e3}] [expr {$dnp*100}]] [expr {$dv > max(0.01, 3*$dvcn) || $dnp > 0.02}]
+puts "   ota_pex_test [expr {([clock milliseconds] - $t0)/1000.0}] s"
+test::done
