@@ -41,11 +41,14 @@ foreach pt [corners::set_of ci] {
 if {[llength $q]} {
     append intro "\n\nQuiescent current of the input dividers (follower M1 of the v1 N-gm and P-gm cells) at the signal
 ground: [join $q {; }]. The hand analysis (u_q in ota/hand.tcl) puts the signal ground at the edge of both
-cells' windows at 1.8 V (2VtN + 2|VtP| is about VDD), so the divider nodes, which drive the composite
-transistors' gates, are held by subthreshold current only, and so are the rectifier mirrors (MN9/MP9):
-the OTA is class-B at its quiescent point, which is where the excess phase (row ota.phase_24) comes from."
+cells' windows at 1.8 V (2VtN + 2|VtP| is about VDD): the divider nodes, which drive the composite
+transistors' gates, are held by subthreshold current only. The rectifier mirrors no longer idle: a
+trickle T (~2 uA, MT with its gate on vref) keeps the P rectifiers on at the signal ground (the N
+rectifiers take over beyond v = T/Gm) and the mirrors are L = 1 um; with L = 4 um mirrors and no
+trickle the excess phase at 2.4 MHz was 65 deg and the filter oscillated. The price: between the P
+cell's window edge and T/Gm neither path is linear (a dead band that the eps row shows), and the
+loops' chord over 0..Vb crosses it."
 }
-# post-layout: the extracted OTA (make ota-pex) beside the schematic, and the layout picture
 set extra [datasheet::compare ota sch pex $o(-set)]
 set png [file join $env::run ota layout ota.png]
 if {[file exists $png]} {
