@@ -9,7 +9,7 @@ SET   ?= full
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
-.PHONY: layout drc lvs pex caparray signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+.PHONY: layout drc lvs pex caparray filter-layout signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
 all: check report ota-sch filter-sch tuning-sch core-sch signoff ota-pex
 
 preflight:
@@ -67,21 +67,27 @@ core-sch: tuning-sch filter-sch
 report: hand
 	$(TCLSH) docs/milestone1.tcl
 
-# OTA layout from the schematics (lib/layout.tcl) and its sign-off (lib/signoff.tcl); each
-# stage prints its time and exits non-zero on any error. GDS and reports go to run/ota/layout/.
+# OTA and tuning-cell layouts from the schematics (lib/layout.tcl) and their sign-off
+# (lib/signoff.tcl, driven by lib/block.tcl); each stage prints its time and exits non-zero on
+# any error. GDS and reports go to run/<block>/layout/.
 layout: preflight
 	$(TCLSH) ota/layout.tcl layout
+	$(TCLSH) tuning/layout.tcl layout
 	$(TCLSH) ota/layout.tcl area
+	$(TCLSH) tuning/layout.tcl area
 	$(TCLSH) ota/layout.tcl png -cells ota
 
 drc: preflight
 	$(TCLSH) ota/layout.tcl drc
+	$(TCLSH) tuning/layout.tcl drc
 
 lvs: preflight
 	$(TCLSH) ota/layout.tcl lvs
+	$(TCLSH) tuning/layout.tcl lvs
 
 pex: preflight
 	$(TCLSH) ota/layout.tcl pex
+	$(TCLSH) tuning/layout.tcl pex
 
 # the OTA's extracted netlist (C + coupling) through the same bench, side by side with the
 # schematic (reported, not fatal here; make test checks the pipeline), then the datasheet
@@ -94,7 +100,12 @@ ota-pex: pex ota-hand tuning-hand
 caparray: filter-hand
 	$(TCLSH) filter/caparray.tcl
 
-signoff: layout drc lvs pex caparray
+# the filter block: 7 OTA instances + the MIM array, routed (filter/layout.tcl, lib/assemble.tcl):
+# build, both DRCs, LVS, PEX, area, PNG
+filter-layout: caparray
+	$(TCLSH) filter/layout.tcl
+
+signoff: layout drc lvs pex caparray filter-layout
 
 test: preflight
 	$(TCLSH) tests/run.tcl

@@ -44,6 +44,14 @@ proc fdraw::load_units {} {
     close $fh
 }
 
+# Dummy unit count of the capacitor array (filter/caparray.tcl writes filter/caparray.sch).
+proc fdraw::dummies {} {
+    variable dir
+    set fh [open [file join $dir caparray.sch]]; set txt [read $fh]; close $fh
+    if {![regexp {name=CD [^\n]*MF=(\d+)} $txt -> n]} { error "filter/draw.tcl: no CD in caparray.sch" }
+    return $n
+}
+
 # hand::otas (filter/hand.tcl) with "0" -> vref and n5 -> out:
 # name  out  Vp(v2)  Vm(v1)
 proc fdraw::otalist {} {
@@ -69,7 +77,8 @@ proc fdraw::filter {} {
 OTA1 Gm(in-n1)->n1 (Rs)   OTA2 Gm(n1-n3)->nL2 (L2)   OTA3 Gm(vref-nL2)->n1   OTA4 Gm(nL2-nL4)->n3
 OTA5 Gm(n3-out)->nL4 (L4)   OTA6 Gm(nL4-vref)->out   OTA7 Gm(vref-out)->out (RL)
 caps: kit cap_mim_m3_1 unit cells W=L=[set fdraw::unitW] um (16.0 fF each), MF = units; c1 = bottom plate (m3)
-floating C2 (n1-n3), C4 (n3-out): bottom plate on n3, the node with the largest grounded C" \
+floating C2 (n1-n3), C4 (n3-out): bottom plate on n3, the node with the largest grounded C
+CD: the capacitor array's dummy units (filter/caparray.tcl), both plates on vss" \
         -260 {{ipin in} {opin out} {ipin vref} {ipin vcn} {ipin vcp} {iopin vdd} {iopin vss}}
     set x 300
     foreach o [otalist] {
@@ -83,6 +92,9 @@ floating C2 (n1-n3), C4 (n3-out): bottom plate on n3, the node with the largest 
         mim $name $x 300 $unitW [dict get $units $name] $top $bot
         incr x 300
     }
+    # the capacitor array's dummy units (ring and spare sites, both plates on vss): real
+    # devices of the layout, so the schematic holds them too (count from filter/caparray.sch)
+    mim CD $x 300 $unitW [dummies] vss vss
     write filter.sch
 }
 

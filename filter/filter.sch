@@ -9,7 +9,8 @@ T {7 identical OTAs, Iout out of pin out = Gm (v2 - v1); signal ground vref; nod
 OTA1 Gm(in-n1)->n1 (Rs)   OTA2 Gm(n1-n3)->nL2 (L2)   OTA3 Gm(vref-nL2)->n1   OTA4 Gm(nL2-nL4)->n3
 OTA5 Gm(n3-out)->nL4 (L4)   OTA6 Gm(nL4-vref)->out   OTA7 Gm(vref-out)->out (RL)
 caps: kit cap_mim_m3_1 unit cells W=L=2.68 um (16.0 fF each), MF = units; c1 = bottom plate (m3)
-floating C2 (n1-n3), C4 (n3-out): bottom plate on n3, the node with the largest grounded C} 0 -500 0 0 0.35 0.35 {layer=8}
+floating C2 (n1-n3), C4 (n3-out): bottom plate on n3, the node with the largest grounded C
+CD: the capacitor array's dummy units (filter/caparray.tcl), both plates on vss} 0 -500 0 0 0.35 0.35 {layer=8}
 C {ipin.sym} 0 -260 0 0 {name=p1 lab=in}
 C {opin.sym} -60 -230 0 0 {name=p2 lab=out}
 C {ipin.sym} 0 -200 0 0 {name=p3 lab=vref}
@@ -171,3 +172,8 @@ N 2100 270 2100 250 {lab=nL4}
 C {lab_pin.sym} 2100 250 0 1 {name=l76 sig_type=std_logic lab=nL4}
 N 2100 330 2100 350 {lab=vss}
 C {lab_pin.sym} 2100 350 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=CD model=cap_mim_m3_1 W=2.68 L=2.68 MF=96 spiceprefix=X}
+N 2400 270 2400 250 {lab=vss}
+C {lab_pin.sym} 2400 250 0 1 {name=l78 sig_type=std_logic lab=vss}
+N 2400 330 2400 350 {lab=vss}
+C {lab_pin.sym} 2400 350 0 1 {name=l79 sig_type=std_logic lab=vss}

@@ -57,7 +57,18 @@ proc layout::Flat {sc cell prefix map} {
             expr {[dict exists $map $n] ? [dict get $map $n] : "$prefix$n"}
         }]
         set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-        if {[string match sky130_fd_pr__* $model]} {
+        if {[string match sky130_fd_pr__res_* $model] || [string match sky130_fd_pr__cap_* $model]} {
+            # two-terminal devices (+ body for the resistor): d = first pin, s = second,
+            # b = body (resistor) or the second pin (capacitor); g repeats d
+            set b [expr {[llength $nets] > 2 ? [lindex $nets 2] : [lindex $nets 1]}]
+            # a fixed-width resistor (res_high_po_0p35 ...) carries its width in its name
+            if {[regexp {res_high_po_(\d)p(\d+)$} $model -> wi wf]} { dict set params w $wi.$wf }
+            for {set k 1} {$k <= $m} {incr k} {
+                lappend out [dict create path $prefix$name[expr {$m > 1 ? "#$k" : ""}] \
+                    model [string range $model 14 end] W [dict get $params w] L [dict get $params l] nf 1 \
+                    d [lindex $nets 0] g [lindex $nets 0] s [lindex $nets 1] b $b]
+            }
+        } elseif {[string match sky130_fd_pr__* $model]} {
             set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
             for {set k 1} {$k <= $m} {incr k} {
                 lappend out [dict create path $prefix$name[expr {$m > 1 ? "#$k" : ""}] \
@@ -113,6 +124,11 @@ proc layout::gendev {model W L nf tmpdir} {
     variable gencache
     set key [list $model $W $L $nf]
     if {[dict exists $gencache $key]} { return [dict get $gencache $key] }
+    if {[string match res_* $model] || [string match cap_* $model]} {
+        set d [genpassive $model $W $L $tmpdir]
+        dict set gencache $key $d
+        return $d
+    }
     # the generator's w is per finger; the schematic's W is the total
     set wf [format %.3f [expr {double($W) / $nf}]]
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model w $wf l $L nf $nf m 1 \
@@ -140,8 +156,87 @@ proc layout::gendev {model W L nf tmpdir} {
                            [expr {[dict exists $r pwell] ? [dict get $r pwell] : {}}] [list $ring]]]
     set d [dict create name $name pmos $pmos strips $strips gbot $gbot gtop $gtop \
         ring $ring well $well]
+    # short single-finger devices (L 0.15): gate and strips too close for three stubs side by
+    # side. The gate jogs on met1 out past the ring's left side (at its contact's height, above
+    # the strips' met1), the right strip jogs on met1 out past the ring's right side (at mid
+    # height); the left strip and the ring corner keep their stubs. Met1 crosses only the
+    # ring's li. Only devices the plain scheme cannot take get this.
+    set sx [lmap sp $strips {expr {([lindex $sp 0] + [lindex $sp 2]) / 2.0}}]
+    if {$nf == 1 && [lindex $sx 1] - [lindex $sx 0] < 1.06} {
+        lassign $ring rx0 ry0 rx1 ry1
+        set gx [expr {$rx0 - 0.6}]; set dx [expr {$rx1 + 0.6}]
+        dict set d jog [list $gx $dx]
+        lassign $well wx0 wy0 wx1 wy1
+        dict set d well [list [expr {min($wx0, $gx - 0.19)}] $wy0 [expr {max($wx1, $dx + 0.19)}] $wy1]
+    }
     dict set gencache $key $d
     return $d
+}
+
+# Resistor (res_high_po*, bottom row, vertical, p-tap guard ring = body) or MIM capacitor
+# (cap_mim_m3_1, top row). Returns the geometry dict with kind passive: terms {role dx dy
+# kind} for its row (role d/s/b: the device's nets) and extra paint {layer x0 y0 x1 y1}
+# (cell-relative um) that brings each terminal to a via1 (met1 kinds) or via2 (kind m3).
+#  - resistor: the near end's contact (li + met1 from the generator) takes the via1 in place;
+#    the far end jogs on met1 out beside the guard ring (met1 crosses only the ring's li)
+#  - capacitor: the bottom plate (met3) gets a met3 tab below the plate for its via2; the
+#    top plate (met4 over the capm) gets a met4 tab down past the plate's edge, via3 onto a
+#    met3 island (0.6 um from the plate) with the via2 stacked on it
+proc layout::genpassive {model W L tmpdir} {
+    if {[string match res_high_po* $model]} {
+        set fixed {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+        set wk [format %.2f $W]
+        if {[dict exists $fixed $wk]} {
+            set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_[dict get $fixed $wk] \
+                l $L nx 1 guard 1 full_metal 1]
+        } else {
+            set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po w $W l $L nx 1 guard 1 full_metal 1]
+        }
+        set row 0
+    } elseif {$model eq "cap_mim_m3_1"} {
+        set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $W l $L nx 1 ny 1]
+        set row 1
+    } else { error "layout: device $model not handled" }
+    set f [file join $tmpdir $name.mag]
+    set cur [magic::cellname list self]
+    magic::load $name
+    magic::save $f
+    magic::load $cur
+    set r [magrects $f]
+    set paint {}
+    if {$row == 0} {
+        # end contacts (xpolycontact), top = channel side
+        set ends [lsort -real -index 1 [dict get $r xpolycontact]]
+        lassign [lindex $ends end] a b c e
+        set xt [expr {($a+$c)/2.0}]; set yt [expr {($b+$e)/2.0}]
+        lassign [lindex $ends 0] a b c e
+        set yb [expr {($b+$e)/2.0}]
+        set ring [bbox [concat [dict get $r psubdiff] [dict get $r psubdiffcont]]]
+        lassign $ring rx0 ry0 rx1 ry1
+        set xj [expr {$rx1 + 0.6}]
+        lappend paint [list metal1 [expr {$xt - 0.15}] [expr {$yb - 0.15}] [expr {$xj + 0.19}] [expr {$yb + 0.15}]]
+        set terms [list [list d $xt $yt sd] [list s $xj $yb sd] [list b [expr {$rx0 + 0.085}] [expr {$ry1 - 0.085}] ring]]
+        set well [bbox [concat [dict get $r pwell] [list [list $rx0 $ry0 [expr {$xj + 0.19}] $ry1]]]]
+    } else {
+        set plate [bbox [dict get $r metal3]]
+        set capm [bbox [dict get $r mimcap]]
+        lassign $plate px0 py0 px1 py1
+        lassign $capm cx0 cy0 cx1 cy1
+        # bottom plate tab (met3) right of centre, top plate tab (met4) left of centre
+        set xb [expr {$cx1 - 1.5}]; set xt [expr {$cx0 + 1.5}]
+        # the top plate's met3 island clears the capm by 1.34 (capm.11), the bottom plate
+        # tab is the plate's own metal3
+        set yv [expr {$cy0 - 1.34 - 0.3 - 0.1}]
+        lappend paint [list metal3 [expr {$xb - 0.3}] $yv [expr {$xb + 0.3}] $py0]
+        lappend paint [list metal3 [expr {$xb - 0.3}] [expr {$yv - 0.3}] [expr {$xb + 0.3}] [expr {$yv + 0.3}]]
+        lappend paint [list metal4 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$xt + 0.3}] [expr {$cy0 + 0.5}]]
+        lappend paint [list metal3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]]
+        lappend paint [list via3 [expr {$xt - 0.16}] [expr {$yv - 0.16}] [expr {$xt + 0.16}] [expr {$yv + 0.16}]]
+        set terms [list [list s $xb $yv m3] [list d $xt $yv m3]]
+        set ring $plate
+        set well [list $px0 [expr {$yv - 0.6}] $px1 $py1]
+    }
+    return [dict create name $name pmos $row passive 1 terms $terms paint $paint ring $ring well $well]
 }
 
 # Channel-side terminals of a placed device relative to its origin: {net dx dy kind}.
@@ -151,6 +246,26 @@ proc layout::relterms {d hassup sup} {
     set geo [dict get $d geo]
     set r [dict get $d row]
     set terms {}
+    if {[dict exists $geo jog]} {
+        lassign [dict get $geo jog] gx jx
+        # the left strip's via1 pad sits 0.02 left of centre (met1.2 to the right strip)
+        lassign [lindex [dict get $geo strips] 0] a b c e
+        lappend terms [list [dict get $d d] [expr {($a+$c)/2.0 - 0.02}] [expr {($b+$e)/2.0}] sd]
+        lassign [lindex [dict get $geo strips] 1] a b c e
+        lappend terms [list [dict get $d s] $jx [expr {($b+$e)/2.0}] jog [expr {($a+$c)/2.0}] [expr {($b+$e)/2.0}]]
+        lassign [lindex [dict get $geo [expr {$r == 0 ? "gtop" : "gbot"}]] 0] a b c e
+        lappend terms [list [dict get $d g] $gx [expr {($b+$e)/2.0}] jog [expr {($a+$c)/2.0}] [expr {($b+$e)/2.0}]]
+        lassign [dict get $geo ring] a b c e
+        lappend terms [list [dict get $d b] [expr {$a + 0.085}] [expr {$r == 0 ? $e - 0.085 : $b + 0.085}] ring]
+        return [CheckTerms $d $terms]
+    }
+    if {[dict exists $geo passive]} {
+        foreach t [dict get $geo terms] {
+            lassign $t role dx dy kind
+            lappend terms [list [dict get $d $role] $dx $dy $kind]
+        }
+        return [CheckTerms $d $terms]
+    }
     # source/drain strips alternate d s d s ... (fingers share them)
     set k 0
     foreach sp [dict get $geo strips] {
@@ -172,8 +287,11 @@ proc layout::relterms {d hassup sup} {
         lappend terms [list $sup [expr {$a - $P(holem) - $bw/2.0}] \
             [expr {$r == 0 ? $e + $P(holem) + $bw/2.0 : $b - $P(holem) - $bw/2.0}] ntap]
     }
-    # stubs of different nets must clear each other (stub 0.3 beside a via2 pad 0.46,
-    # spacing 0.14; the via2 pads of different nets sit on different tracks)
+    return [CheckTerms $d $terms]
+}
+# stubs of different nets must clear each other (stub 0.3 beside a via2 pad 0.46,
+# spacing 0.14; the via2 pads of different nets sit on different tracks)
+proc layout::CheckTerms {d terms} {
     foreach t1 $terms {
         foreach t2 $terms {
             if {[lindex $t1 0] ne [lindex $t2 0] && abs([lindex $t1 1] - [lindex $t2 1]) < 0.53} {
@@ -208,7 +326,7 @@ proc layout::build {cell netlist outmag args} {
         set geo [gendev [dict get $d model] [dict get $d W] [dict get $d L] [dict get $d nf] $tmp]
         dict set d geo $geo
         # isolated p-well island: NMOS whose body is not the ground net
-        set iso [expr {![dict get $geo pmos] && [dict get $d b] ne $gnd}]
+        set iso [expr {![dict get $geo pmos] && [dict get $d b] ne $gnd && ![dict exists $geo passive]}]
         dict set d iso $iso
         lassign [dict get $geo well] x0 y0 x1 y1
         if {$iso} {
@@ -320,15 +438,42 @@ proc layout::build {cell netlist outmag args} {
             sq nsubdiffcont $tx $ty 0.17
             sq locali $tx $ty 0.33
         }
+        if {[dict exists $geo jog]} {
+            # the unused gate contact on the far side: its met1 grown outward to met1.6 area
+            foreach gp [dict get $geo [expr {$r == 0 ? "gbot" : "gtop"}]] {
+                lassign $gp a b c e
+                if {$r == 0} { set b [expr {$b - 0.11}]; set e [expr {$e + 0.03}] } else { set b [expr {$b - 0.03}]; set e [expr {$e + 0.11}] }
+                paint metal1 [expr {$cx + $a - 0.06}] [expr {$cy + $b}] [expr {$cx + $c + 0.06}] [expr {$cy + $e}]
+            }
+        }
+        if {[dict exists $geo passive]} {
+            foreach p [dict get $geo paint] {
+                lassign $p l a b c e
+                paint $l [expr {$cx + $a}] [expr {$cy + $b}] [expr {$cx + $c}] [expr {$cy + $e}]
+            }
+        }
         set terms {}
         foreach t [dict get $d rel] {
-            lassign $t n dx dy kind
+            lassign $t n dx dy kind ox oy
             set x [g [expr {$cx + $dx}]]; set y [g [expr {$cy + $dy}]]
             lappend terms [list $n $x $y $kind]
-            if {$kind in {ring ntap}} { sq mcon $x $y 0.17 }
-            sq metal1 $x $y $P(m1pad)
-            sq via1 $x $y $P(v1)
-            sq metal2 $x $y $P(m2pad)
+            if {$kind eq "jog"} {
+                # met1 from the contact (ox, oy) out to the via1 (0.26 high: met1.2 to the strips)
+                # (it starts 0.05 behind the contact's centre: clear of a via1 pad left of it)
+                set xo [expr {$cx + $ox}]
+                if {$x > $xo} { set a [expr {$xo - 0.05}]; set c [expr {$x + 0.13}] } else { set a [expr {$x - 0.13}]; set c [expr {$xo + 0.05}] }
+                paint metal1 $a [expr {$y - 0.13}] $c [expr {$y + 0.13}]
+            }
+            if {$kind eq "m3"} {
+                # a met3 terminal: via2 on it, the met2 stub starts there
+                sq via2 $x $y $P(v2)
+                sq metal2 $x $y $P(m2pad2)
+            } else {
+                if {$kind in {ring ntap}} { sq mcon $x $y 0.17 }
+                sq metal1 $x $y $P(m1pad)
+                sq via1 $x $y $P(v1)
+                sq metal2 $x $y $P(m2pad)
+            }
             set ty [dict get $tracky $n]
             set yb [expr {min($y,$ty)}]; set yt [expr {max($y,$ty)}]
             paint metal2 [expr {$x-$P(stub)/2}] $yb [expr {$x+$P(stub)/2}] $yt

@@ -122,7 +122,8 @@ proc signoff::lvs {mag schspice cell outdir} {
     set setup [file join [env::pdk] libs.tech netgen sky130A_setup.tcl]
     set rep [file join $outdir $cell.lvs.txt]
     file delete -force $rep [file rootname $rep].json
-    lassign [exe netgen -batch lvs "$lay $laycell" "[file normalize $schspice] $cell" $setup $rep -json] code out
+    set sch [file normalize $schspice]
+    lassign [exe netgen -batch lvs "$lay $laycell" "$sch $cell" $setup $rep -json] code out
     set fh [open [file join $outdir netgen.log] w]; puts $fh $out; close $fh
     if {![file exists $rep]} { error "signoff::lvs: netgen wrote no report (exit $code):\n[string range $out end-2000 end]" }
     set fh [open $rep]; set txt [read $fh]; close $fh

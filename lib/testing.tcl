@@ -54,6 +54,45 @@ proc test::need_filter_hand {} {
     }
 }
 
+# A .mag's text without its timestamp line (a fresh build differs from the committed file
+# only there).
+proc test::stripts {f} {
+    set fh [open $f]; set t [read $fh]; close $fh
+    return [regsub -all -line {^timestamp .*$} $t ""]
+}
+
+# Layout sign-off of one cell of block BLK (needs lib/signoff.tcl): built from BLK/<c>.sch into
+# OUT/<c>/, equal to the committed BLK/<c>.mag, Magic drc(full) and KLayout sky130A_mr.drc 0,
+# LVS match, PEX with the schematic's ports in order. Returns dict mag, spice (LVS netlist), dir
+# ("" when the build failed).
+proc test::cell_signoff {blk c out} {
+    variable root
+    set d [file join $out $c]
+    set mag [file join $d $c.mag]
+    if {[catch {signoff::build $c [file join $root $blk $c.sch] $mag -gds [file join $d $c.gds] \
+            -sites [file join $d $c.sites] -netdir [file join $d net]} r]} {
+        test::ok "$c: layout built from the schematic" 0 $r
+        return ""
+    }
+    set spice [dict get $r spice]
+    test::ok "$c: layout built from the schematic ([dict get $r result])" 1
+    set cm [file join $root $blk $c.mag]
+    test::ok "$c: committed $blk/$c.mag equals a fresh build (else rerun tclsh $blk/layout.tcl layout)" \
+        [expr {[file exists $cm] && [stripts $cm] eq [stripts $mag]}]
+    set m [signoff::drc_magic $mag [file join $d drc.log]]
+    test::ok "$c: Magic drc(full) 0 errors" [expr {[dict get $m count] == 0}] $m
+    set k [signoff::drc_klayout [file join $d $c.gds] $c [file join $d $c.lyrdb]]
+    test::ok "$c: KLayout sky130A_mr.drc 0 errors" [expr {[dict get $k count] == 0}] $k
+    set l [signoff::lvs $mag $spice $c [file join $d lvs]]
+    test::ok "$c: LVS match" [dict get $l ok] $l
+    set p [signoff::pex $mag $spice $c [file join $d pex $c.spice]]
+    set fh [open [dict get $p file]]; set txt [read $fh]; close $fh
+    set ports [dict get [xschem::subckts $spice] $c ports]
+    test::ok "$c: PEX written, .subckt $c with the schematic's ports in order, capacitors" \
+        [expr {[dict get $p ok] && [regexp -line "^\\.subckt $c [join $ports]\$" $txt] && [dict get $p caps] > 0}] $p
+    return [dict create mag $mag spice $spice dir $d]
+}
+
 proc test::done {} {
     variable pass; variable fail
     puts "$pass passed, $fail failed"

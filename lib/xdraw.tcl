@@ -129,8 +129,17 @@ proc xdraw::mim {name x y w mf top bot} {
     stub $x [expr {$y + 30}] d $bot
 }
 
+# A width the kit has as a fixed-width device (0.35 0.69 1.41 2.85 5.73 um) is drawn as that
+# device (res_high_po_0p35 ...), the one Magic extracts, so LVS compares like with like and
+# the simulation uses that device's own model; other widths use the generic res_high_po.
 proc xdraw::res {name x y W L p m b} {
-    emit "C \{sky130_fd_pr/res_high_po.sym\} $x $y 0 0 \{name=$name W=$W L=$L model=res_high_po spiceprefix=X mult=1\}"
+    set fixed [dict create 0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73]
+    if {[dict exists $fixed $W]} {
+        set mdl res_high_po_[dict get $fixed $W]
+        emit "C \{sky130_fd_pr/$mdl.sym\} $x $y 0 0 \{name=$name L=$L model=$mdl spiceprefix=X mult=1\}"
+    } else {
+        emit "C \{sky130_fd_pr/res_high_po.sym\} $x $y 0 0 \{name=$name W=$W L=$L model=res_high_po spiceprefix=X mult=1\}"
+    }
     stub $x [expr {$y - 30}] u $p
     stub $x [expr {$y + 30}] d $m
     stub [expr {$x - 20}] $y l $b

@@ -96,6 +96,8 @@ proc xschem::Flat {sc cell prefix mult} {
         set model [lindex $pos end]
         set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
         if {[string match sky130_fd_pr__* $model]} {
+            # a fixed-width resistor (res_high_po_0p35 ...) carries its width in its name
+            if {[regexp {res_high_po_(\d)p(\d+)$} $model -> wi wf]} { dict set params w $wi.$wf }
             lappend out [dict create path $prefix$name model [string range $model 14 end] \
                 W [dict get $params w] L [dict get $params l] \
                 nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}] m [expr {$m * $mult}]]

@@ -118,7 +118,7 @@ N 1320 30 1320 10 {lab=vi}
 C {lab_pin.sym} 1320 10 0 1 {name=l54 sig_type=std_logic lab=vi}
 N 1320 90 1320 110 {lab=vss}
 C {lab_pin.sym} 1320 110 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 -180 0 0 {name=Rh W=0.35 L=93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1460 -180 0 0 {name=Rh L=93 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1460 -210 1460 -230 {lab=vi}
 C {lab_pin.sym} 1460 -230 0 1 {name=l56 sig_type=std_logic lab=vi}
 N 1460 -150 1460 -130 {lab=vcn}

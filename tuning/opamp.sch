@@ -175,7 +175,7 @@ C {lab_pin.sym} 860 280 0 0 {name=l27 sig_type=std_logic lab=nb}
 N 920 280 927 280 {lab=vss}
 N 927 280 927 330 {lab=vss}
 N 927 330 920 330 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1160 -200 0 0 {name=Rz W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1160 -200 0 0 {name=Rz L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 1160 -230 1160 -250 {lab=d2}
 C {lab_pin.sym} 1160 -250 0 1 {name=l28 sig_type=std_logic lab=d2}
 N 1160 -170 1160 -150 {lab=z}

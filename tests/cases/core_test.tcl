@@ -25,7 +25,7 @@ file mkdir $out
 set view coretest
 
 # ---------------------------------------------------------------- netlists
-set allowed {nfet_01v8 pfet_01v8 cap_mim_m3_1 res_high_po nfet_01v8_lvt pfet_01v8_lvt}
+set allowed {nfet_01v8 pfet_01v8 cap_mim_m3_1 res_high_po res_high_po_0p35 nfet_01v8_lvt pfet_01v8_lvt}
 # per model count (MIM unit cells and multipliers included) and instance count
 proc tally {devs} {
     set t [dict create]; set n 0

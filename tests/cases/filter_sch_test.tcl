@@ -24,6 +24,10 @@ dict for {k v} [dict get [ngspice::load $hres] hand] {
     if {[regexp {^gmc\.(C\w+)_units$} $k -> c]} { dict set units [string tolower x$c] $v }
 }
 test::ok "hand analysis gives 7 capacitor unit counts" [expr {[dict size $units] == 7}] $units
+# plus the capacitor array's dummy units (CD, both plates on vss), counted in filter/caparray.sch
+set fh [open [file join $root filter caparray.sch]]; set ctxt [read $fh]; close $fh
+test::ok "caparray.sch has its dummy capacitor CD" [regexp {name=CD [^\n]*MF=(\d+)} $ctxt -> ndummy]
+dict set units xcd $ndummy
 
 set want [dict create nfet_01v8_lvt [expr {7*24}] pfet_01v8_lvt [expr {7*24}] nfet_01v8 98 pfet_01v8 70]
 set nets {}
@@ -46,7 +50,7 @@ foreach {mode lvs} {sim sub lvs 1} {
     test::ok "$mode: MOSFETs per model [lsort -stride 2 $mos]" \
         [expr {[lsort -stride 2 $mos] eq [lsort -stride 2 $want]}] "want [lsort -stride 2 $want]"
     set nu 0; dict for {k v} $caps { incr nu $v }
-    test::ok "$mode: 7 MIM caps, $nu unit cells, each with its hand unit count" \
+    test::ok "$mode: 7 MIM caps + the dummies, $nu unit cells, each with its hand (or array) unit count" \
         [expr {[lsort -stride 2 $caps] eq [lsort -stride 2 $units]}] "got $caps want $units"
     set bad [xschem::ideal $net]
     test::ok "$mode: no ideal element (V I E G F H B C R) inside the filter" [expr {![llength $bad]}] $bad

@@ -14,35 +14,10 @@ file delete -force $out
 file mkdir $out
 set cells {ncell pcell nota pota ota}
 
-proc stripts {f} {
-    set fh [open $f]; set t [read $fh]; close $fh
-    return [regsub -all -line {^timestamp .*$} $t ""]
-}
-
 foreach c $cells {
-    set d [file join $out $c]
-    set mag [file join $d $c.mag]
-    if {[catch {signoff::build $c [file join $root ota $c.sch] $mag -gds [file join $d $c.gds] \
-            -sites [file join $d $c.sites] -netdir [file join $d net]} r]} {
-        test::ok "$c: layout built from the schematic" 0 $r
-        continue
-    }
-    set spice($c) [dict get $r spice]
-    test::ok "$c: layout built from the schematic ([dict get $r result])" 1
-    set cm [file join $root ota $c.mag]
-    test::ok "$c: committed ota/$c.mag equals a fresh build (else rerun make layout)" \
-        [expr {[file exists $cm] && [stripts $cm] eq [stripts $mag]}]
-    set m [signoff::drc_magic $mag [file join $d drc.log]]
-    test::ok "$c: Magic drc(full) 0 errors" [expr {[dict get $m count] == 0}] $m
-    set k [signoff::drc_klayout [file join $d $c.gds] $c [file join $d $c.lyrdb]]
-    test::ok "$c: KLayout sky130A_mr.drc 0 errors" [expr {[dict get $k count] == 0}] $k
-    set l [signoff::lvs $mag $spice($c) $c [file join $d lvs]]
-    test::ok "$c: LVS match" [dict get $l ok] $l
-    set p [signoff::pex $mag $spice($c) $c [file join $d pex $c.spice]]
-    set fh [open [dict get $p file]]; set txt [read $fh]; close $fh
-    set ports [dict get [xschem::subckts $spice($c)] $c ports]
-    test::ok "$c: PEX written, .subckt $c with the schematic's ports in order, capacitors" \
-        [expr {[dict get $p ok] && [regexp -line "^\\.subckt $c [join $ports]\$" $txt] && [dict get $p caps] > 0}] $p
+    set r [test::cell_signoff ota $c $out]
+    if {$r eq ""} continue
+    set spice($c) [dict get $r spice]; set mag [dict get $r mag]; set d [dict get $r dir]
     if {$c eq "ncell"} {
         set q [signoff::pex $mag $spice($c) $c [file join $d pex ${c}_rc.spice] rc]
         test::ok "$c: RC extraction (extresist) writes resistors and all 8 devices" \
@@ -118,7 +93,7 @@ test::ok "fault (e) port label vcn erased: PEX port check fails" [expr {![dict g
 
 # (f) the up-to-date check tells a differing layout (the M22 fault) from the fresh build
 test::ok "fault (f) a changed layout is not equal to the fresh build" \
-    [expr {[stripts [file join $out fault_size ncell.mag]] ne [stripts [file join $out ncell ncell.mag]]}]
+    [expr {[test::stripts [file join $out fault_size ncell.mag]] ne [test::stripts [file join $out ncell ncell.mag]]}]
 
 # ---------------------------------------------------------------- the scheme beyond the OTA's
 # devices: fingers (nf 2, 3), multipliers (m 2), an NMOS body on a non-ground net, a PMOS body

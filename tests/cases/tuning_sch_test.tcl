@@ -16,7 +16,7 @@ file delete -force $out
 file mkdir $out
 
 # models allowed: the kit's 1.8 V fets, MIM and high-po resistor; the OTA's lvt devices
-set allowed {nfet_01v8 pfet_01v8 cap_mim_m3_1 res_high_po nfet_01v8_lvt pfet_01v8_lvt}
+set allowed {nfet_01v8 pfet_01v8 cap_mim_m3_1 res_high_po res_high_po_0p35 nfet_01v8_lvt pfet_01v8_lvt}
 set sheets {clkgen tgate opamp ntune ptune tuning}
 foreach s $sheets {
     foreach {mode lvs} {sub sub lvs 1} {

@@ -19,12 +19,16 @@ datasheet plots, which `make` installs itself when it is missing (`make test` ne
 beyond the machine; plain Tcl 8.6, no tcllib).
 
 `make` also builds the layouts from their schematics and signs them off; its stages (Makefile
-targets of the same names) are layout (ota/<cell>.mag from the xschem LVS netlists,
-lib/layout.tcl; GDS, area.txt and ota.png in run/ota/layout/), drc (Magic drc(full) and the
+targets of the same names) are layout (ota/<cell>.mag and tuning/<cell>.mag from the xschem
+LVS netlists, lib/layout.tcl: transistors, high-po resistors, MIM capacitors; GDS, area.txt and
+ota.png in run/<block>/layout/), drc (Magic drc(full) and the
 kit's KLayout sky130A_mr.drc with feol, beol, offgrid: 0 errors), lvs (netgen against the
 xschem LVS netlist: unique match, pins, properties), pex (C + coupling in
-run/ota/pex/<cell>.spice, R + C in <cell>_rc.spice, schematic port order) and caparray (the
-filter's common-centroid MIM array, filter/caparray.tcl: build, both DRCs, LVS, PEX).
+run/<block>/pex/<cell>.spice, R + C for the OTA cells in <cell>_rc.spice, schematic port order) caparray (the
+filter's common-centroid MIM array, filter/caparray.tcl: build, both DRCs, LVS, PEX) and
+filter-layout (filter/filter.mag: the seven OTA instances and the array routed by
+lib/assemble.tcl; both DRCs, LVS, PEX in run/filter/pex/filter.spice, area and filter.png in
+run/filter/layout/).
 After a schematic change the layout stage rewrites the `.mag` files, which are committed
 (`make test` checks that they equal a fresh build).
 
@@ -32,7 +36,7 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 
 | folder | what |
 |---|---|
-| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `testing.tcl` |
+| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch |
 | `ota/` | the wide-range OTA: hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
 | `filter/` | the elliptic ladder: synthesis, gm-C mapping, noise, xschem ladder (`draw.tcl`), AC bench, spec table, datasheet |
