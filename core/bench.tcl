@@ -416,10 +416,13 @@ proc core_bench::tune {pts} {
     dict for {pt f} $res {
         foreach fc $fcl {
             set t [ftag $fc]
+            # a figure the point did not report prints as "-" (a failed settle must not stop the bench)
             set g {}
-            foreach k [list vcn_$t vcp_$t fc_$t gain_$t p_total_$t settled_$t] { lappend g [expr {[dict exists $f $k] ? [dict get $f $k] : "nan"}] }
-            lassign $g a b c d e s
-            puts [format "%-14s %5s %8.4f %8.4f %10.4f %8.3f %8.4f %4s" $pt $fc $a $b [expr {$c/1e6}] $d [expr {$e*1e3}] $s]
+            foreach k [list vcn_$t vcp_$t fc_$t gain_$t p_total_$t settled_$t] fmt {%8.4f %8.4f %10.4f %8.3f %8.4f %4s} sc {1 1 1e-6 1 1e3 1} {
+                set v [expr {[dict exists $f $k] ? [dict get $f $k] : "-"}]
+                if {[string is double -strict $v] && $v == $v} { lappend g [format $fmt [expr {$v*$sc}]] } else { lappend g [format [regsub {\.\d+f} $fmt s] -] }
+            }
+            puts [format "%-14s %5s %s" $pt $fc [join $g " "]]
         }
         foreach k {fc_min fc_max fclk_16 fclk_24} {
             if {[dict exists $f $k]} { puts [format "   %-8s %.4g MHz%s" $k [expr {[dict get $f $k]/1e6}] \

@@ -36,5 +36,5 @@ proc datasheet::compare {block a b set} {
     lassign [spec::compare [file join $env::root $block spec.tcl] [file join $env::run $block] $a $b $set $fh] p f m
     close $fh
     set fh [open $log]; set t [read $fh]; close $fh
-    return "## Schematic ($a) vs extracted ($b) ($p PASS, $f FAIL, $m MISSING on $b)\n\n```\n[string trimright $t]\n```\n"
+    return "## Schematic ($a) vs extracted ($b), corner set `$set` ($p PASS, $f FAIL, $m MISSING on $b)\n\n```\n[string trimright $t]\n```\n"
 }

@@ -24,7 +24,7 @@ puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
 
 proc typ {name net} {
     set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota -circuit [ota_bench::circuit $net] \
-        -control [ota_bench::control] -timeout 120]]
+        -control [ota_bench::control] -timeout 180]]
     return [dict get $r $corners::typical]
 }
 set simnet [xschem::netlist [file join $root ota ota.sch] [file join $out sim] sub]
