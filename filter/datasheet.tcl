@@ -53,7 +53,10 @@ netlist, core/core.sch) give the cutoff vs fclk, THD, CM, noise, power and the c
 loops running. The tuning block's rows are in tuning/DATASHEET.md. A row whose points show MISSING
 (no figure) was not run there: the core benches over all 45 PVT points take longer than a session
 on this machine, and the last run covered the CI points (make SET=ci core-sch)."
-datasheet::write filter {hand sch} $o(-set) "make filter-sch core-sch && tclsh filter/datasheet.tcl -set $o(-set)" $intro $plots
+# post-layout: the extracted filter block (filter/filter.mag, C + coupling) through the AC bench
+# (tclsh filter/bench.tcl -view pex -netlist run/filter/pex/filter.spice), at the CI points
+datasheet::write filter {hand sch} $o(-set) "make filter-sch core-sch && tclsh filter/datasheet.tcl -set $o(-set)" $intro $plots \
+    [datasheet::compare filter sch pex ci]
 datasheet::write tuning {hand sch} $o(-set) "make tuning-sch core-sch && tclsh filter/datasheet.tcl -set $o(-set)" \
     "The N and P switched-capacitor tuning loops (tuning/*.sch, tuning/draw.tcl; hand analysis tuning/hand.tcl),
 simulated alone (tuning/bench.tcl) and with the filter (core/bench.tcl). Plots are in filter/DATASHEET.md." {}

@@ -333,191 +333,23 @@ ota.phase_24             sch   fs_125_1.89               1.706    <= 0.47 deg (n
 spec check: 18 PASS, 289 FAIL, 0 MISSING
 ```
 
-## Schematic (sch) vs extracted (pex) (0 PASS, 12 FAIL, 168 MISSING on pex)
+## Schematic (sch) vs extracted (pex), corner set `ci` (0 PASS, 12 FAIL, 0 MISSING on pex)
 
 ```
 row                      point                      sch         pex          limit brief                      margin result (pex)
-ota.gm_typ               tt_-40_1.71              15.93           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               tt_-40_1.80              16.37           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               tt_-40_1.89              14.84           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               tt_27_1.71               14.73           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
 ota.gm_typ               tt_27_1.80               13.29       13.19     9..11 uA/V 37.5 uA/V (thesis tt)       -2.19 FAIL
-ota.gm_typ               tt_27_1.89               11.67           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               tt_125_1.71              10.78           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               tt_125_1.80              10.16           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               tt_125_1.89              9.742           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ss_-40_1.71             0.7796           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ss_-40_1.80              1.346           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ss_-40_1.89              14.67           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ss_27_1.71               14.57           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ss_27_1.80               14.72           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ss_27_1.89               13.28           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
 ota.gm_typ               ss_125_1.71              12.56       19.82     9..11 uA/V 37.5 uA/V (thesis tt)       -8.82 FAIL
-ota.gm_typ               ss_125_1.80              11.41           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ss_125_1.89               10.6           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ff_-40_1.71              17.47           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ff_-40_1.80              15.41           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
 ota.gm_typ               ff_-40_1.89              12.74       12.72     9..11 uA/V 37.5 uA/V (thesis tt)       -1.72 FAIL
-ota.gm_typ               ff_27_1.71               12.53           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ff_27_1.80               11.11           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ff_27_1.89               10.12           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ff_125_1.71               9.57           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ff_125_1.80              9.222           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               ff_125_1.89              9.058           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_-40_1.71             0.8036           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_-40_1.80              1.354           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_-40_1.89              15.44           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_27_1.71                16.7           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_27_1.80               15.47           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_27_1.89               13.92           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_125_1.71              13.83           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_125_1.80              12.47           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               sf_125_1.89              11.28           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_-40_1.71              14.77           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_-40_1.80              12.92           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_-40_1.89              11.08           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_27_1.71               11.04           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_27_1.80               10.08           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_27_1.89               9.523           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_125_1.71              9.161           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_125_1.80              8.972           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.gm_typ               fs_125_1.89              14.62           -     9..11 uA/V 37.5 uA/V (thesis tt)           - MISSING
-ota.eps_worst            tt_-40_1.71          2.545e+08           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            tt_-40_1.80          3.525e+09           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            tt_-40_1.89              52.55           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            tt_27_1.71               39.12           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
 ota.eps_worst            tt_27_1.80               36.68       38.13         <= 4 % +/-4 % over CM 0.2-1.6      -34.1 FAIL
-ota.eps_worst            tt_27_1.89               72.13           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            tt_125_1.71              33.55           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            tt_125_1.80              39.26           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            tt_125_1.89              26.67           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ss_-40_1.71              135.6           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ss_-40_1.80          9.208e+07           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ss_-40_1.89          4.167e+10           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ss_27_1.71                1231           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ss_27_1.80               49.57           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ss_27_1.89               36.34           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
 ota.eps_worst            ss_125_1.71              37.23       50.08         <= 4 % +/-4 % over CM 0.2-1.6      -46.1 FAIL
-ota.eps_worst            ss_125_1.80              28.43           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ss_125_1.89              40.04           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ff_-40_1.71              59.64           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ff_-40_1.80              47.25           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
 ota.eps_worst            ff_-40_1.89          5.867e+06       40.37         <= 4 % +/-4 % over CM 0.2-1.6      -36.4 FAIL
-ota.eps_worst            ff_27_1.71               29.86           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ff_27_1.80               41.76           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ff_27_1.89               37.61           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ff_125_1.71              26.07           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ff_125_1.80              25.47           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            ff_125_1.89              16.72           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_-40_1.71          2.578e+04           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_-40_1.80               6434           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_-40_1.89          2.269e+10           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_27_1.71                1653           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_27_1.80            1.86e+05           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_27_1.89                1966           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_125_1.71              31.69           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_125_1.80              42.21           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            sf_125_1.89               5073           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_-40_1.71              45.98           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_-40_1.80              56.53           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_-40_1.89              35.18           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_27_1.71               37.99           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_27_1.80               29.62           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_27_1.89               36.53           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_125_1.71              38.68           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_125_1.80              32.26           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.eps_worst            fs_125_1.89              16.66           -         <= 4 % +/-4 % over CM 0.2-1.6          - MISSING
-ota.gm_rout              tt_-40_1.71              75.12           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              tt_-40_1.80              63.17           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              tt_-40_1.89              47.63           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              tt_27_1.71               69.01           -     >= 357 V/V (none)                          - MISSING
 ota.gm_rout              tt_27_1.80               52.73       86.78     >= 357 V/V (none)                       -270 FAIL
-ota.gm_rout              tt_27_1.89               39.74           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              tt_125_1.71              49.42           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              tt_125_1.80              40.72           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              tt_125_1.89              34.53           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ss_-40_1.71              4.939           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ss_-40_1.80              6.595           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ss_-40_1.89              55.14           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ss_27_1.71               78.93           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ss_27_1.80               68.06           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ss_27_1.89               52.62           -     >= 357 V/V (none)                          - MISSING
 ota.gm_rout              ss_125_1.71              66.18         162     >= 357 V/V (none)                       -195 FAIL
-ota.gm_rout              ss_125_1.80              52.83           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ss_125_1.89              43.45           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ff_-40_1.71              68.87           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ff_-40_1.80              49.84           -     >= 357 V/V (none)                          - MISSING
 ota.gm_rout              ff_-40_1.89              34.49          59     >= 357 V/V (none)                       -298 FAIL
-ota.gm_rout              ff_27_1.71               49.68           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ff_27_1.80               37.35           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ff_27_1.89               29.33           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ff_125_1.71              37.39           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ff_125_1.80              31.52           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              ff_125_1.89              27.44           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_-40_1.71              3.187           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_-40_1.80              4.374           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_-40_1.89              40.84           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_27_1.71               63.42           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_27_1.80               50.63           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_27_1.89               39.72           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_125_1.71              52.19           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_125_1.80              41.83           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              sf_125_1.89              33.95           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_-40_1.71              100.1           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_-40_1.80               63.6           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_-40_1.89               44.4           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_27_1.71               66.32           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_27_1.80               49.99           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_27_1.89               39.64           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_125_1.71              52.09           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_125_1.80              43.61           -     >= 357 V/V (none)                          - MISSING
-ota.gm_rout              fs_125_1.89              34.21           -     >= 357 V/V (none)                          - MISSING
-ota.phase_24             tt_-40_1.71              29.15           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             tt_-40_1.80              23.99           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             tt_-40_1.89              17.48           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             tt_27_1.71                5.76           -    <= 0.47 deg (none)                          - MISSING
 ota.phase_24             tt_27_1.80               4.588       15.06    <= 0.47 deg (none)                      -14.6 FAIL
-ota.phase_24             tt_27_1.89               3.753           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             tt_125_1.71              2.897           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             tt_125_1.80              2.693           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             tt_125_1.89              2.532           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ss_-40_1.71              27.77           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ss_-40_1.80              25.75           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ss_-40_1.89              27.59           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ss_27_1.71               16.95           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ss_27_1.80               12.75           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ss_27_1.89               9.388           -    <= 0.47 deg (none)                          - MISSING
 ota.phase_24             ss_125_1.71              3.877       15.19    <= 0.47 deg (none)                      -14.7 FAIL
-ota.phase_24             ss_125_1.80              3.433           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ss_125_1.89              3.101           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ff_-40_1.71              8.967           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ff_-40_1.80              6.431           -    <= 0.47 deg (none)                          - MISSING
 ota.phase_24             ff_-40_1.89              4.731       14.62    <= 0.47 deg (none)                      -14.1 FAIL
-ota.phase_24             ff_27_1.71               3.019           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ff_27_1.80               2.676           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ff_27_1.89               2.432           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ff_125_1.71              2.483           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ff_125_1.80              2.345           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             ff_125_1.89              2.222           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_-40_1.71              19.58           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_-40_1.80              13.41           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_-40_1.89              10.61           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_27_1.71               30.81           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_27_1.80               25.76           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_27_1.89               19.55           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_125_1.71              4.851           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_125_1.80              4.079           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             sf_125_1.89              3.517           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_-40_1.71              4.978           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_-40_1.80              3.578           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_-40_1.89              2.986           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_27_1.71                2.89           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_27_1.80               2.646           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_27_1.89               2.453           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_125_1.71              2.725           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_125_1.80              2.529           -    <= 0.47 deg (none)                          - MISSING
-ota.phase_24             fs_125_1.89              1.706           -    <= 0.47 deg (none)                          - MISSING
-compare sch/pex: 0 PASS, 12 FAIL, 168 MISSING (pex)
+compare sch/pex: 0 PASS, 12 FAIL, 0 MISSING (pex)
 ```
 
 ## Layout area (thesis: whole filter 1.16 x 0.93 mm2)
