@@ -26,5 +26,5 @@ spec::row filter.dr -unit dB -min 50 -brief "1.4 Vpp input range (publish DR)" \
     -revised "new row: DR at 1.4 Vpp over the passband noise; limit from filter/noise.tcl less margin" \
     -at {hand:one sch:pvt} -meas {hand noise.dr_db sch noise.dr_db}
 spec::row filter.osc_pp -unit mV -max 1 -scale 1e3 -brief "(none: a filter must be stable)" \
-    -revised "new row: with no input, a 10 mV kick must decay; peak-to-peak output after settling (core/bench.tcl thd)" \
+    -revised "new row: no input, a 100 nA x 100 ns current kick into out at 1 us must decay: p-p of out over 15..20 us (core/bench.tcl thd), 1 mV = well under the smallest test signal" \
     -at {sch:pvt pex:pvt} -meas {sch thd.osc_pp pex thd.osc_pp}

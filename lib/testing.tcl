@@ -93,6 +93,33 @@ proc test::cell_signoff {blk c out} {
     return [dict create mag $mag spice $spice dir $d]
 }
 
+# Planted layout faults. A layout build's sites file (lib/layout.tcl: one line per via/terminal,
+# "what ? x y path kind ..."), the sites of one kind, and a faulted copy of CELL's .mag from
+# BASE in OUT/fault_NAME after a Magic EDIT (its GDS written beside it); um formats coordinates.
+proc test::sites {file} {
+    set r {}
+    set fh [open $file]
+    while {[gets $fh l] >= 0} { lappend r $l }
+    close $fh
+    return $r
+}
+proc test::site {sites what path kind} {
+    set r {}
+    foreach s $sites {
+        if {[lindex $s 0] eq $what && [lindex $s 4] eq $path && [lindex $s 5] eq $kind} { lappend r $s }
+    }
+    return $r
+}
+proc test::magfault {base cell out name edit} {
+    set d [file join $out fault_$name]
+    file mkdir $d
+    file copy -force [file join $base $cell.mag] [file join $d $cell.mag]
+    set s "cd [list $d]\nload $cell\nselect top cell\n$edit\nsave $cell\ngds write $cell.gds\n"
+    signoff::magic $s [file join $d edit.log]
+    return [file join $d $cell.mag]
+}
+proc test::um {args} { return [lmap v $args {format %.3fum $v}] }
+
 proc test::done {} {
     variable pass; variable fail
     puts "$pass passed, $fail failed"

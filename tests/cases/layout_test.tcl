@@ -27,26 +27,11 @@ foreach c $cells {
 
 # ---------------------------------------------------------------- planted faults (ncell)
 set base [file join $out ncell]
-set sites {}
-set fh [open [file join $base ncell.sites]]
-while {[gets $fh l] >= 0} { lappend sites $l }
-close $fh
-proc site {what path kind} {
-    foreach s $::sites {
-        if {[lindex $s 0] eq $what && [lindex $s 4] eq $path && [lindex $s 5] eq $kind} { lappend r $s }
-    }
-    return $r
-}
-# copy ncell.mag to run/test/layout/fault_NAME, run a Magic edit on it, write its GDS
-proc fault {name edit} {
-    set d [file join $::out fault_$name]
-    file mkdir $d
-    file copy -force [file join $::base ncell.mag] [file join $d ncell.mag]
-    set s "cd [list $d]\nload ncell\nselect top cell\n$edit\nsave ncell\ngds write ncell.gds\n"
-    signoff::magic $s [file join $d edit.log]
-    return [file join $d ncell.mag]
-}
-proc um {args} { return [lmap v $args {format %.3fum $v}] }
+set sites [test::sites [file join $base ncell.sites]]
+proc site {what path kind} { test::site $::sites $what $path $kind }
+# a faulted copy of ncell.mag in run/test/.../fault_NAME (test::magfault)
+proc fault {name edit} { test::magfault $::base ncell $::out $name $edit }
+interp alias {} um {} test::um
 
 # (a) a met1 box 0.10 um from the met1 pad on M21's drain/source strip (met1.2: 0.14)
 lassign [lindex [site via1 xm21 sd] 0] - - x y

@@ -31,26 +31,11 @@ if {[info exists spice(opamp)]} {
 
 # ---------------------------------------------------------------- planted faults (tgate)
 set base [file join $out tgate]
-set sites {}
-set fh [open [file join $base tgate.sites]]
-while {[gets $fh l] >= 0} { lappend sites $l }
-close $fh
-proc site {what path kind} {
-    set r {}
-    foreach s $::sites {
-        if {[lindex $s 0] eq $what && [lindex $s 4] eq $path && [lindex $s 5] eq $kind} { lappend r $s }
-    }
-    return $r
-}
-proc fault {name edit} {
-    set d [file join $::out fault_$name]
-    file mkdir $d
-    file copy -force [file join $::base tgate.mag] [file join $d tgate.mag]
-    set s "cd [list $d]\nload tgate\nselect top cell\n$edit\nsave tgate\ngds write tgate.gds\n"
-    signoff::magic $s [file join $d edit.log]
-    return [file join $d tgate.mag]
-}
-proc um {args} { return [lmap v $args {format %.3fum $v}] }
+set sites [test::sites [file join $base tgate.sites]]
+proc site {what path kind} { test::site $::sites $what $path $kind }
+# a faulted copy of tgate.mag in run/test/.../fault_NAME (test::magfault)
+proc fault {name edit} { test::magfault $::base tgate $::out $name $edit }
+interp alias {} um {} test::um
 
 # (a) a met1 box 0.10 um left of the via1 pad on MN's left strip (met1.2: 0.14)
 lassign [lindex [site via1 xmn sd] 0] - - x y
