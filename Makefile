@@ -9,7 +9,7 @@ SET   ?= full
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
-.PHONY: layout drc lvs pex caparray filter-layout signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+.PHONY: layout drc lvs pex caparray filter-layout core-layout signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
 all: check report ota-sch filter-sch tuning-sch core-sch signoff ota-pex
 
 preflight:
@@ -105,7 +105,13 @@ caparray: filter-hand
 filter-layout: caparray
 	$(TCLSH) filter/layout.tcl
 
-signoff: layout drc lvs pex caparray filter-layout
+# the core: the filter block and the tuning cells (both loops with their replica OTAs, bias,
+# clock generator) in one cell, routed (core/layout.tcl): build, both DRCs, LVS, PEX, area, PNG
+core-layout: filter-layout
+	$(TCLSH) core/layout.tcl
+	$(TCLSH) core/datasheet.tcl
+
+signoff: layout drc lvs pex caparray filter-layout core-layout
 
 test: preflight
 	$(TCLSH) tests/run.tcl

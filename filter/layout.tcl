@@ -39,22 +39,8 @@ namespace eval flt {
 
 # Instances of the schematic: list of {inst cell {pin net ..}} (ota instances); the top ports.
 proc flt::netlist {spice} {
-    set sc [xschem::subckts $spice]
-    set top filter
-    set ports [dict get $sc $top ports]
-    set insts {}
-    foreach l [dict get $sc $top body] {
-        set w [regexp -all -inline {\S+} $l]
-        if {![string match x* [lindex $w 0]]} continue
-        set cell [lindex $w end]
-        if {![dict exists $sc $cell]} continue
-        set pins [dict get $sc $cell ports]
-        set nets [lrange $w 1 [llength $pins]]
-        set map {}
-        foreach p $pins n $nets { lappend map $p $n }
-        lappend insts [list [lindex $w 0] $cell $map]
-    }
-    return [dict create ports $ports insts $insts]
+    return [dict create ports [dict get [xschem::subckts $spice] filter ports] \
+        insts [asm::leaves $spice filter {ota}]]
 }
 
 # The plan: route database and geometry facts.
@@ -85,19 +71,9 @@ proc flt::plan {spice} {
     }
     set H [expr {$k * $pitch - $gapy}]
     # channel
-    set bx [dict create]
-    set x [expr {$ox1 - $ox0 + 3.0}]
-    set prev ""
-    foreach {n w} $buses {
-        if {$prev ne ""} {
-            set gap [expr {$w < 1.0 && [dict get $buses $prev] < 1.0 ? 2.6 : 2.0}]
-            set x [expr {$x + $gap}]
-        }
-        dict set bx $n [list [asm::g [expr {$x + $w / 2.0}]] $w]
-        set x [expr {$x + $w}]
-        set prev $n
-    }
-    set chanR $x
+    set ch [asm::channel $buses [expr {$ox1 - $ox0 + 3.0}]]
+    set bx [dict get $ch bx]
+    set chanR [dict get $ch right]
     # capacitor array right of the channel, centred on the column
     set capx [asm::g [expr {$chanR + 4.0 - $cx0}]]
     set capy [asm::g [expr {($H - ($cy1 - $cy0)) / 2.0 - $cy0}]]
@@ -113,17 +89,12 @@ proc flt::plan {spice} {
         lassign $t n from ly xe y0 y1
         if {![dict exists $bx $n]} { error "filter layout: no bus for net $n" }
         lassign [dict get $bx $n] cx w
-        set yc [expr {($y0 + $y1) / 2.0}]
         if {$from eq "ota"} {
-            # met3 from the track's end to the bus's far edge, via3s over the bus width
-            asm::rect db $n metal3 [expr {$xe - 0.2}] $y0 [expr {$cx + max($w / 2.0, 0.2)}] $y1
-            set nv [expr {max(1, int(($w - 0.4) / 0.8) + 1)}]
-            for {set v 0} {$v < $nv} {incr v} {
-                asm::via db $n via3 [asm::g [expr {$cx + ($v - ($nv - 1) / 2.0) * 0.8}]] [asm::g $yc]
-            }
+            set yc [asm::tap3 db $n $xe $y0 $y1 $cx $w]
         } else {
             # met5 from the bus's via4 to the array's bus end
             asm::rect db $n metal5 [expr {$cx - 0.8}] $y0 [expr {$xe + 0.2}] $y1
+            set yc [expr {($y0 + $y1) / 2.0}]
             asm::via db $n via4 $cx [asm::g $yc]
         }
         dict lappend span $n [expr {$yc - 1.0}] [expr {$yc + 1.0}]
@@ -159,92 +130,17 @@ proc flt::build {mag dir} {
     set mag [file normalize $mag]; set dir [file normalize $dir]
     set spice [xschem::netlist [file join $root filter filter.sch] [file join $dir lvs_netlist] 1]
     set p [plan $spice]
-    set bad [asm::check [dict get $p db]]
-    if {[llength $bad]} { error "filter layout: wiring of different nets too close: $bad" }
-    set cell [file rootname [file tail $mag]]
-    set gds [file join $dir $cell.gds]
-    file delete -force $mag $gds
-    set s [asm::script [dict get $p db] $cell [file dirname $mag] $gds [list [file join $root ota] [file join $root filter]]]
-    signoff::magic $s [file join $dir build_$cell.log]
-    if {![file exists $mag]} { error "filter layout: $mag not written (see $dir/build_$cell.log)" }
-    asm::relpaths $mag
+    set gds [asm::write [dict get $p db] $mag $dir [paths]]
     return [dict create mag $mag gds $gds spice $spice plan $p]
 }
 
-# A flat copy of MAG (cell <cell>_flat in DIR) for LVS: the extraction of the hierarchical cell
-# gives each OTA instance extra ports (its deep-n-well p-well islands), which netgen reports as
-# port errors of the ota class; the flat copy has the same geometry without them.
-proc flt::flat {mag dir} {
-    variable root
-    set mag [file normalize $mag]; set cell [file rootname [file tail $mag]]
-    file mkdir $dir
-    set dir [file normalize $dir]
-    set f [file join $dir ${cell}_flat.mag]
-    file delete -force $f
-    set s "addpath [list [file join $root ota]]\naddpath [list [file join $root filter]]\ncd [list [file dirname $mag]]\nload [list $cell]\n"
-    append s "select top cell\nexpand\nflatten ${cell}_flat\nload ${cell}_flat\ncd [list $dir]\nsave ${cell}_flat\n"
-    signoff::magic $s [file join $dir flatten.log]
-    if {![file exists $f]} { error "filter layout: $f not written" }
-    return $f
-}
+# the folders of the block's child cells
+proc flt::paths {} { variable root; return [list [file join $root ota] [file join $root filter]] }
 
-# LVS of MAG (flattened) against the reference REF
-proc flt::lvs {mag ref dir} {
-    set f [flat $mag [file join $dir flat]]
-    return [signoff::lvs $f $ref filter [file join $dir lvs]]
-}
-
-# Sign-off: dict drc_magic drc_klayout lvs pex ok
-proc flt::signoff {b dir pexfile} {
-    set mag [dict get $b mag]; set cell [file rootname [file tail $mag]]
-    set dm [signoff::drc_magic $mag [file join $dir drc_magic_$cell.log]]
-    set dk [signoff::drc_klayout [dict get $b gds] $cell [file join $dir $cell.lyrdb]]
-    set ref [dict get $b spice]
-    set lvs [lvs $mag $ref [file join $dir lvs_$cell]]
-    set pex [signoff::pex $mag [dict get $b spice] filter $pexfile]
-    set ok [expr {[dict get $dm count] == 0 && [dict get $dk count] == 0 && [dict get $lvs ok] && [dict get $pex ok]}]
-    return [dict create drc_magic $dm drc_klayout $dk lvs $lvs pex $pex ok $ok ref $ref]
-}
-
-proc flt::area {mag} {
-    set cd [asm::readmag $mag]
-    # the bbox of a hierarchical cell: its own paint and its instances' boxes
-    lassign [dict get $cd bbox] x0 y0 x1 y1
-    set fh [open $mag]; set txt [read $fh]; close $fh
-    set s 0.005
-    foreach {- a b c d} [regexp -all -inline -line {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $txt] {
-        set x0 [expr {min($x0,$a*$s)}]; set y0 [expr {min($y0,$b*$s)}]
-        set x1 [expr {max($x1,$c*$s)}]; set y1 [expr {max($y1,$d*$s)}]
-    }
-    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-}
+# LVS of MAG (flattened) against the reference REF; sign-off of a build (lib/assemble.tcl)
+proc flt::lvs {mag ref dir} { return [asm::lvs $mag $ref filter $dir [paths]] }
+proc flt::signoff {b dir pexfile} { return [asm::signoff $b filter $dir $pexfile [paths]] }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set opt [dict create -mag [file join $root filter filter.mag] -dir [file join $root run filter layout] -signoff 1 \
-        -pex [file join $root run filter pex filter.spice]]
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { puts stderr "usage: tclsh filter/layout.tcl ?-mag F? ?-dir D? ?-signoff 0|1? ?-pex F?"; exit 2 }
-        dict set opt $k $v
-    }
-    set dir [file normalize [dict get $opt -dir]]
-    set t0 [clock milliseconds]
-    if {[catch {flt::build [dict get $opt -mag] $dir} b]} { puts stderr $b; exit 1 }
-    lassign [flt::area [dict get $b mag]] w h
-    set txt [format "filter %.2f x %.2f um = %.4f mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)\n" $w $h [expr {$w * $h * 1e-6}]]
-    set fh [open [file join $dir area.txt] w]; puts -nonewline $fh $txt; close $fh
-    puts -nonewline $txt
-    puts "built [dict get $b mag] in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
-    puts "png [signoff::png [dict get $b gds] [file join $dir filter.png]]"
-    set rc 0
-    if {[dict get $opt -signoff]} {
-        set t1 [clock milliseconds]
-        set so [flt::signoff $b $dir [dict get $opt -pex]]
-        puts "  DRC magic drc(full): [dict get $so drc_magic count] [dict get $so drc_magic why]"
-        puts "  DRC KLayout sky130A_mr.drc (feol beol offgrid): [dict get $so drc_klayout count] [dict get $so drc_klayout why]"
-        puts "  LVS netgen: [expr {[dict get $so lvs ok] ? "match" : "FAIL [dict get $so lvs why]"}] ([dict get $so lvs report])"
-        puts "  PEX: [dict get $so pex file] ([dict get $so pex devices] devices, [dict get $so pex caps] capacitors) [dict get $so pex why]"
-        puts "  sign-off time [format %.1f [expr {([clock milliseconds] - $t1) / 1000.0}]] s"
-        set rc [expr {![dict get $so ok]}]
-    }
-    exit $rc
+    exit [asm::main filter filter flt::build [flt::paths] $argv "thesis: 1.16 x 0.93 mm2 = 1.0788 mm2"]
 }

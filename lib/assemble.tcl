@@ -188,3 +188,171 @@ proc asm::relpaths {mag} {
     }
     set fh [open $mag w]; puts -nonewline $fh [join $out \n]; close $fh
 }
+
+# ---------------------------------------------------------------- channel routing helpers
+# A met3 run from a cell's horizontal track (right end XE, band Y0..Y1) to the far edge of
+# the met4 bus of NET centred on CX (width W), with a row of via3s over the bus; returns the
+# run's centre height.
+proc asm::tap3 {dbv net xe y0 y1 cx w} {
+    upvar $dbv db
+    rect db $net metal3 [expr {$xe - 0.2}] $y0 [expr {$cx + max($w / 2.0, 0.2)}] $y1
+    set yc [expr {($y0 + $y1) / 2.0}]
+    set nv [expr {max(1, int(($w - 0.4) / 0.8) + 1)}]
+    for {set v 0} {$v < $nv} {incr v} {
+        via db $net via3 [g [expr {$cx + ($v - ($nv - 1) / 2.0) * 0.8}]] [g $yc]
+    }
+    return $yc
+}
+
+# Bus x positions of a channel: BUSES {net width ..} from the left edge X (2.6 um between two
+# narrow buses, 2.0 um otherwise); returns {bx {net {cx w} ..} right R}.
+proc asm::channel {buses x} {
+    set bx [dict create]
+    set prev ""
+    foreach {n w} $buses {
+        if {$prev ne ""} {
+            set x [expr {$x + ($w < 1.0 && [dict get $buses $prev] < 1.0 ? 2.6 : 2.0)}]
+        }
+        dict set bx $n [list [g [expr {$x + $w / 2.0}]] $w]
+        set x [expr {$x + $w}]
+        set prev $n
+    }
+    return [dict create bx $bx right $x]
+}
+
+# ---------------------------------------------------------------- hierarchical blocks
+# The instances of LEAVES (cell names) below subckt TOP of an LVS netlist, through any other
+# subckt levels: list of {inst cell {pin net ..}} in netlist order; nets are TOP's where a
+# port reaches TOP, else the net's name in the subckt that holds the instance.
+proc asm::leaves {spice top leaves} {
+    set sc [xschem::subckts $spice]
+    return [Leaves $sc $top $leaves {}]
+}
+proc asm::Leaves {sc cell leaves up} {
+    set out {}
+    foreach l [dict get $sc $cell body] {
+        set w [regexp -all -inline {\S+} $l]
+        if {![string match x* [lindex $w 0]]} continue
+        set sub [lindex $w end]
+        if {![dict exists $sc $sub]} continue
+        set pins [dict get $sc $sub ports]
+        set map {}
+        foreach p $pins n [lrange $w 1 [llength $pins]] {
+            lappend map $p [expr {[dict exists $up $n] ? [dict get $up $n] : $n}]
+        }
+        if {$sub in $leaves} {
+            lappend out [list [lindex $w 0] $sub $map]
+        } else {
+            lappend out {*}[Leaves $sc $sub $leaves $map]
+        }
+    }
+    return $out
+}
+
+# A flat copy of MAG (cell <cell>_flat in DIR; PATHS: the folders of its child cells) for LVS:
+# the extraction of a hierarchical cell gives each child its deep-n-well p-well islands as
+# ports, which netgen reports as port errors of the child class; the flat copy has the same
+# geometry without them.
+proc asm::flat {mag dir paths} {
+    set mag [file normalize $mag]; set cell [file rootname [file tail $mag]]
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set f [file join $dir ${cell}_flat.mag]
+    file delete -force $f
+    set s ""
+    foreach p $paths { append s "addpath [list $p]\n" }
+    append s "cd [list [file dirname $mag]]\nload [list $cell]\n"
+    append s "select top cell\nexpand\nflatten ${cell}_flat\nload ${cell}_flat\ncd [list $dir]\nsave ${cell}_flat\n"
+    signoff::magic $s [file join $dir flatten.log]
+    if {![file exists $f]} { error "asm::flat: $f not written" }
+    return $f
+}
+
+# LVS of MAG (flattened) against the schematic netlist REF, subckt TOP
+proc asm::lvs {mag ref top dir paths} {
+    set f [flat $mag [file join $dir flat] $paths]
+    return [signoff::lvs $f $ref $top [file join $dir lvs]]
+}
+
+# Sign-off of a built block B (dict mag gds spice) whose schematic subckt is TOP: both DRC
+# decks on the whole cell, LVS of the flat copy, PEX (C + coupling) to PEXFILE.
+# Returns dict drc_magic drc_klayout lvs pex ok ref
+proc asm::signoff {b top dir pexfile paths} {
+    set mag [dict get $b mag]; set cell [file rootname [file tail $mag]]
+    set dm [signoff::drc_magic $mag [file join $dir drc_magic_$cell.log]]
+    set dk [signoff::drc_klayout [dict get $b gds] $cell [file join $dir $cell.lyrdb]]
+    set ref [dict get $b spice]
+    set lvs [lvs $mag $ref $top [file join $dir lvs_$cell] $paths]
+    set pex [signoff::pex $mag $ref $top $pexfile]
+    set ok [expr {[dict get $dm count] == 0 && [dict get $dk count] == 0 && [dict get $lvs ok] && [dict get $pex ok]}]
+    return [dict create drc_magic $dm drc_klayout $dk lvs $lvs pex $pex ok $ok ref $ref]
+}
+
+# Width and height (um) of a hierarchical cell: its own paint and its instances' boxes
+proc asm::area {mag} {
+    set cd [readmag $mag]
+    lassign [dict get $cd bbox] x0 y0 x1 y1
+    set fh [open $mag]; set txt [read $fh]; close $fh
+    set s 0.005
+    # each instance's box (child coordinates) through its transform (a b c / d e f)
+    set re {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)\nbox (-?\d+) (-?\d+) (-?\d+) (-?\d+)$}
+    foreach {- ta tb tc td te tf a b c d} [regexp -all -inline -line $re $txt] {
+        foreach {u v} [list $a $b $c $d $a $d $c $b] {
+            set X [expr {($ta * $u + $tb * $v + $tc) * $s}]; set Y [expr {($td * $u + $te * $v + $tf) * $s}]
+            set x0 [expr {min($x0,$X)}]; set y0 [expr {min($y0,$Y)}]
+            set x1 [expr {max($x1,$X)}]; set y1 [expr {max($y1,$Y)}]
+        }
+    }
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# Write the block's MAG (+ GDS in DIR) from the route database DB (PATHS: child folders)
+proc asm::write {db mag dir paths} {
+    set bad [check $db]
+    if {[llength $bad]} { error "[file tail $mag]: wiring of different nets too close: $bad" }
+    set cell [file rootname [file tail $mag]]
+    set gds [file join $dir $cell.gds]
+    file delete -force $mag $gds
+    signoff::magic [script $db $cell [file dirname $mag] $gds $paths] [file join $dir build_$cell.log]
+    if {![file exists $mag]} { error "$mag not written (see $dir/build_$cell.log)" }
+    relpaths $mag
+    return $gds
+}
+
+# Command-line driver of a block layout script: BUILD is a command taking {mag dir} and
+# returning dict mag gds spice; TOP the schematic subckt; PATHS the child folders.
+#   argv: ?-mag F? ?-dir D? ?-signoff 0|1? ?-pex F?   (defaults: BLK/<top>.mag, run/BLK/layout,
+#   1, run/BLK/pex/<top>.spice). Prints area (THESIS text beside it), time, PNG and sign-off
+#   results; returns the exit code.
+proc asm::main {blk top build paths argv thesis} {
+    set root $env::root
+    set opt [dict create -mag [file join $root $blk $top.mag] -dir [file join $root run $blk layout] -signoff 1 \
+        -pex [file join $root run $blk pex $top.spice]]
+    foreach {k v} $argv {
+        if {![dict exists $opt $k]} { puts stderr "usage: tclsh $blk/layout.tcl ?-mag F? ?-dir D? ?-signoff 0|1? ?-pex F?"; return 2 }
+        dict set opt $k $v
+    }
+    set dir [file normalize [dict get $opt -dir]]
+    file mkdir $dir
+    set t0 [clock milliseconds]
+    if {[catch {{*}$build [dict get $opt -mag] $dir} b]} { puts stderr $b; return 1 }
+    lassign [area [dict get $b mag]] w h
+    set txt [format "%s %.2f x %.2f um = %.4f mm2 (%s)\n" $top $w $h [expr {$w * $h * 1e-6}] $thesis]
+    set fh [open [file join $dir area.txt] w]; puts -nonewline $fh $txt; close $fh
+    puts -nonewline $txt
+    puts "built [dict get $b mag] in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    puts "png [signoff::png [dict get $b gds] [file join $dir $top.png]]"
+    if {![dict get $opt -signoff]} { return 0 }
+    set t1 [clock milliseconds]
+    set so [signoff $b $top $dir [dict get $opt -pex] $paths]
+    set r [file join $env::run $blk]
+    set txt "  DRC magic drc(full): [dict get $so drc_magic count] errors [dict get $so drc_magic why]\n"
+    append txt "  DRC KLayout sky130A_mr.drc (feol beol offgrid): [dict get $so drc_klayout count] errors [dict get $so drc_klayout why]\n"
+    append txt "  LVS netgen (flat copy vs the xschem LVS netlist): [expr {[dict get $so lvs ok] ? "circuits match uniquely" : "FAIL [dict get $so lvs why]"}] ([string map [list $r/ {}] [dict get $so lvs report]])\n"
+    append txt "  PEX (C + coupling): [string map [list $root/ {}] [dict get $so pex file]] ([dict get $so pex devices] devices, [dict get $so pex caps] capacitors) [dict get $so pex why]\n"
+    append txt "  sign-off time [format %.1f [expr {([clock milliseconds] - $t1) / 1000.0}]] s\n"
+    puts -nonewline $txt
+    # the summary the datasheet reads
+    set fh [open [file join $dir signoff.txt] w]; puts -nonewline $fh $txt; close $fh
+    return [expr {![dict get $so ok]}]
+}

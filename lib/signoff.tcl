@@ -67,6 +67,12 @@ proc signoff::drc_magic {mag {log ""}} {
     set n [lindex [regexp -all -inline {\d+} $n] end]
     if {$n eq ""} { set n 0 }
     set why [lmap {- l} [regexp -all -line -inline {^DRC-WHY: (.*)$} $out] {set l}]
+    # a child cell that could not be read would leave its area unchecked
+    if {[regexp -line {couldn't be read|Failure to read} $out line]} { error "signoff::drc_magic: $mag: $line" }
+    # the listed boxes count too (the total line can miss errors found in the hierarchy)
+    set listed 0
+    foreach w $why { incr listed [lindex $w 0] }
+    set n [expr {max($n, $listed)}]
     return [dict create count $n why $why]
 }
 

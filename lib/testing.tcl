@@ -54,11 +54,13 @@ proc test::need_filter_hand {} {
     }
 }
 
-# A .mag's text without its timestamp line (a fresh build differs from the committed file
-# only there).
+# A .mag's text without its timestamp lines and its children's paths (a fresh build differs
+# from the committed file only there).
 proc test::stripts {f} {
     set fh [open $f]; set t [read $fh]; close $fh
-    return [regsub -all -line {^timestamp .*$} $t ""]
+    regsub -all -line {^timestamp .*$} $t "" t
+    # a child's path depends on where the cell was written
+    return [regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $t {\1}]
 }
 
 # Layout sign-off of one cell of block BLK (needs lib/signoff.tcl): built from BLK/<c>.sch into
@@ -95,7 +97,8 @@ proc test::cell_signoff {blk c out} {
 
 # Planted layout faults. A layout build's sites file (lib/layout.tcl: one line per via/terminal,
 # "what ? x y path kind ..."), the sites of one kind, and a faulted copy of CELL's .mag from
-# BASE in OUT/fault_NAME after a Magic EDIT (its GDS written beside it); um formats coordinates.
+# BASE in OUT/fault_NAME after a Magic EDIT (its GDS written beside it; PATHS: the folders of a
+# hierarchical cell's children); um formats coordinates.
 proc test::sites {file} {
     set r {}
     set fh [open $file]
@@ -110,13 +113,27 @@ proc test::site {sites what path kind} {
     }
     return $r
 }
-proc test::magfault {base cell out name edit} {
-    set d [file join $out fault_$name]
+proc test::magfault {base cell out name edit {paths {}}} {
+    set d [file normalize [file join $out fault_$name]]
     file mkdir $d
-    file copy -force [file join $base $cell.mag] [file join $d $cell.mag]
-    set s "cd [list $d]\nload $cell\nselect top cell\n$edit\nsave $cell\ngds write $cell.gds\n"
+    set s ""
+    foreach p $paths { append s "addpath [list $p]\n" }
+    append s "cd [list [file normalize $base]]\nload $cell\nselect top cell\n$edit\ncd [list $d]\nsave $cell\ngds write $cell.gds\n"
     signoff::magic $s [file join $d edit.log]
-    return [file join $d $cell.mag]
+    set f [file join $d $cell.mag]
+    if {[llength $paths]} {
+        # children by absolute path (Magic saved them relative to where they were read)
+        set fh [open $f]; set txt [read $fh]; close $fh
+        set lines {}
+        foreach l [split $txt \n] {
+            if {[regexp {^(use (\S+)\s+\S+)\s+\S+$} $l -> head child]} {
+                foreach p $paths { if {[file exists [file join $p $child.mag]]} { set l "$head [file normalize $p]"; break } }
+            }
+            lappend lines $l
+        }
+        set fh [open $f w]; puts -nonewline $fh [join $lines \n]; close $fh
+    }
+    return $f
 }
 proc test::um {args} { return [lmap v $args {format %.3fum $v}] }
 

@@ -1,5 +1,5 @@
 # Generator of the tuning-loop schematics and symbols (xschem 3.4.7):
-#   tuning/clkgen tgate opamp ntune ptune tuning  (.sch and .sym)
+#   tuning/clkgen tgate opamp ntune ptune nbias tuning  (.sch and .sym)
 # The generated files are committed; edit the sizes here and rerun:   tclsh tuning/draw.tcl
 # Same style as ota/draw.tcl: kit devices in rows/columns, every pin on a short stub ending
 # in a lab_pin net label; ipin/opin/iopin ports; a title text per sheet; the drawing
@@ -53,6 +53,7 @@ proc draw::symbols {} {
     set lp {{ph1 in l} {ph1b in l} {ph2 in l} {ph2b in l} {vref in l} {vb in l} {nb in l}}
     boxsym ntune.sym "N tuning loop" [concat $lp {{vcp in r} {vcn out r} {vdd inout t} {vss inout b}}] 200
     boxsym ptune.sym "P tuning loop" [concat $lp {{vcn in r} {vcp out r} {vdd inout t} {vss inout b}}] 200
+    boxsym nbias.sym "bias" {{ibias inout l} {vss inout b}} 100
     boxsym tuning.sym "Gm tuning" {{clk in l} {vref in l} {vbn in l} {vbp in l} {ibias in l}
         {vcn out r} {vcp out r} {vdd inout t} {vss inout b}} 200
 }
@@ -158,13 +159,22 @@ proc draw::loop {kind} {
     write ${kind}tune.sch
 }
 
+# the loops' bias diode in a cell of its own (the core layout places it as an instance)
+proc draw::nbias {} {
+    global N
+    sheet -300 "Bias diode (nbias)" "the tile's ibias (1 uA) sunk into MB sets nb, the bias of both integrating amplifiers" \
+        -200 {{iopin ibias} {iopin vss}}
+    fet MB $N 360 60 {*}[sz bias] {ibias ibias vss vss}
+    write nbias.sch
+}
+
 proc draw::tuning {} {
     global N
     sheet -600 "Gm tuning (tuning): clock generator, N loop (Vcn), P loop (Vcp)" \
         "tile pins: clk (fclk square wave, 10 MHz for Gm = 10 uA/V), vref (0.9 V), vbn = vref + 0.4 V, vbp = vref - 0.4 V,\nibias (1 uA sunk into the bias diode MB: nb for both integrating amplifiers), vdd, vss; outputs vcn, vcp to the filter OTAs.\nEach loop's replica takes the other loop's output as its second control voltage." \
         -380 {{ipin clk} {ipin vref} {ipin vbn} {ipin vbp} {ipin ibias} {opin vcn} {opin vcp} {iopin vdd} {iopin vss}}
     inst tuning/clkgen.sym xclk 360 -100 {clk clk ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b vdd vdd vss vss}
-    fet MB $N 360 260 {*}[sz bias] {ibias ibias vss vss}
+    inst tuning/nbias.sym xb 360 260 {ibias ibias vss vss}
     set c {ph1 ph1 ph1b ph1b ph2 ph2 ph2b ph2b vref vref nb ibias vdd vdd vss vss}
     inst tuning/ntune.sym xn 800 -200 [dict merge $c {vb vbn vcp vcp vcn vcn}]
     inst tuning/ptune.sym xp 800 260 [dict merge $c {vb vbp vcn vcn vcp vcp}]
@@ -177,4 +187,5 @@ draw::tgate
 draw::opamp
 draw::loop n
 draw::loop p
+draw::nbias
 draw::tuning

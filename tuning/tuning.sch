@@ -32,72 +32,54 @@ N 360 -210 360 -230 {lab=vdd}
 C {lab_pin.sym} 360 -230 0 1 {name=l15 sig_type=std_logic lab=vdd}
 N 360 10 360 30 {lab=vss}
 C {lab_pin.sym} 360 30 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 260 0 0 {name=MB
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 380 230 380 210 {lab=ibias}
-C {lab_pin.sym} 380 210 0 1 {name=l17 sig_type=std_logic lab=ibias}
-N 380 290 380 310 {lab=vss}
+C {tuning/nbias.sym} 360 260 0 0 {name=xb}
+N 290 260 270 260 {lab=ibias}
+C {lab_pin.sym} 270 260 0 0 {name=l17 sig_type=std_logic lab=ibias}
+N 360 310 380 310 {lab=vss}
 C {lab_pin.sym} 380 310 0 1 {name=l18 sig_type=std_logic lab=vss}
-N 340 260 320 260 {lab=ibias}
-C {lab_pin.sym} 320 260 0 0 {name=l19 sig_type=std_logic lab=ibias}
-N 380 260 387 260 {lab=vss}
-N 387 260 387 310 {lab=vss}
-N 387 310 380 310 {lab=vss}
 C {tuning/ntune.sym} 800 -200 0 0 {name=xn}
 N 680 -320 660 -320 {lab=ph1}
-C {lab_pin.sym} 660 -320 0 0 {name=l20 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 660 -320 0 0 {name=l19 sig_type=std_logic lab=ph1}
 N 680 -280 660 -280 {lab=ph1b}
-C {lab_pin.sym} 660 -280 0 0 {name=l21 sig_type=std_logic lab=ph1b}
+C {lab_pin.sym} 660 -280 0 0 {name=l20 sig_type=std_logic lab=ph1b}
 N 680 -240 660 -240 {lab=ph2}
-C {lab_pin.sym} 660 -240 0 0 {name=l22 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 660 -240 0 0 {name=l21 sig_type=std_logic lab=ph2}
 N 680 -200 660 -200 {lab=ph2b}
-C {lab_pin.sym} 660 -200 0 0 {name=l23 sig_type=std_logic lab=ph2b}
+C {lab_pin.sym} 660 -200 0 0 {name=l22 sig_type=std_logic lab=ph2b}
 N 680 -160 660 -160 {lab=vref}
-C {lab_pin.sym} 660 -160 0 0 {name=l24 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 660 -160 0 0 {name=l23 sig_type=std_logic lab=vref}
 N 680 -120 660 -120 {lab=vbn}
-C {lab_pin.sym} 660 -120 0 0 {name=l25 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 -120 0 0 {name=l24 sig_type=std_logic lab=vbn}
 N 680 -80 660 -80 {lab=ibias}
-C {lab_pin.sym} 660 -80 0 0 {name=l26 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 660 -80 0 0 {name=l25 sig_type=std_logic lab=ibias}
 N 920 -320 940 -320 {lab=vcp}
-C {lab_pin.sym} 940 -320 0 1 {name=l27 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 940 -320 0 1 {name=l26 sig_type=std_logic lab=vcp}
 N 920 -280 940 -280 {lab=vcn}
-C {lab_pin.sym} 940 -280 0 1 {name=l28 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 940 -280 0 1 {name=l27 sig_type=std_logic lab=vcn}
 N 800 -370 800 -390 {lab=vdd}
-C {lab_pin.sym} 800 -390 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 -390 0 1 {name=l28 sig_type=std_logic lab=vdd}
 N 800 -30 800 -10 {lab=vss}
-C {lab_pin.sym} 800 -10 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -10 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {tuning/ptune.sym} 800 260 0 0 {name=xp}
 N 680 140 660 140 {lab=ph1}
-C {lab_pin.sym} 660 140 0 0 {name=l31 sig_type=std_logic lab=ph1}
+C {lab_pin.sym} 660 140 0 0 {name=l30 sig_type=std_logic lab=ph1}
 N 680 180 660 180 {lab=ph1b}
-C {lab_pin.sym} 660 180 0 0 {name=l32 sig_type=std_logic lab=ph1b}
+C {lab_pin.sym} 660 180 0 0 {name=l31 sig_type=std_logic lab=ph1b}
 N 680 220 660 220 {lab=ph2}
-C {lab_pin.sym} 660 220 0 0 {name=l33 sig_type=std_logic lab=ph2}
+C {lab_pin.sym} 660 220 0 0 {name=l32 sig_type=std_logic lab=ph2}
 N 680 260 660 260 {lab=ph2b}
-C {lab_pin.sym} 660 260 0 0 {name=l34 sig_type=std_logic lab=ph2b}
+C {lab_pin.sym} 660 260 0 0 {name=l33 sig_type=std_logic lab=ph2b}
 N 680 300 660 300 {lab=vref}
-C {lab_pin.sym} 660 300 0 0 {name=l35 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 660 300 0 0 {name=l34 sig_type=std_logic lab=vref}
 N 680 340 660 340 {lab=vbp}
-C {lab_pin.sym} 660 340 0 0 {name=l36 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 660 340 0 0 {name=l35 sig_type=std_logic lab=vbp}
 N 680 380 660 380 {lab=ibias}
-C {lab_pin.sym} 660 380 0 0 {name=l37 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 660 380 0 0 {name=l36 sig_type=std_logic lab=ibias}
 N 920 140 940 140 {lab=vcn}
-C {lab_pin.sym} 940 140 0 1 {name=l38 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 940 140 0 1 {name=l37 sig_type=std_logic lab=vcn}
 N 920 180 940 180 {lab=vcp}
-C {lab_pin.sym} 940 180 0 1 {name=l39 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 940 180 0 1 {name=l38 sig_type=std_logic lab=vcp}
 N 800 90 800 70 {lab=vdd}
-C {lab_pin.sym} 800 70 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 70 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 800 430 800 450 {lab=vss}
-C {lab_pin.sym} 800 450 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 450 0 1 {name=l40 sig_type=std_logic lab=vss}

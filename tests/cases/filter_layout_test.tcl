@@ -22,15 +22,9 @@ set plan [dict get $b plan]
 set db [dict get $plan db]
 test::ok "built: 7 ota instances and 1 caparray instance" \
     [expr {[llength [lsearch -all -index 0 [dict get $db uses] ota]] == 7 && [llength [lsearch -all -index 0 [dict get $db uses] caparray]] == 1}] [dict get $db uses]
-proc norm {f} {
-    set fh [open $f]; set t [read $fh]; close $fh
-    regsub -all -line {^timestamp .*$} $t "" t
-    regsub -all -line {^(use \S+\s+\S+)\s+\S+$} $t {\1} t
-    return $t
-}
 set cm [file join $root filter filter.mag]
 test::ok "committed filter/filter.mag equals a fresh build (else rerun tclsh filter/layout.tcl)" \
-    [expr {[file exists $cm] && [norm $cm] eq [norm [dict get $b mag]]}]
+    [expr {[file exists $cm] && [test::stripts $cm] eq [test::stripts [dict get $b mag]]}]
 
 set so [flt::signoff $b $out [file join $out pex filter.spice]]
 test::ok "Magic drc(full): 0 errors" [expr {[dict get $so drc_magic count] == 0}] [dict get $so drc_magic why]
@@ -45,15 +39,7 @@ foreach {- a c} [regexp -all -inline -line {^C\S*\s+(\S+)\s+(\S+)\s} $ptxt] { if
 test::ok "PEX: coupling capacitors between the named nets n1 and n3 ($cc)" [expr {$cc > 0}]
 
 # planted faults on copies (the copy is saved from the built cell with the edit applied)
-proc fault {name edit} {
-    global out root
-    set d [file join $out fault_$name]
-    file mkdir $d
-    set s "addpath [list [file join $root ota]]\naddpath [list [file join $root filter]]\ncd [list $out]\nload filter\n$edit\nselect top cell\ncd [list $d]\nsave filter\n"
-    signoff::magic $s [file join $d edit.log]
-    return [file join $d filter.mag]
-}
-proc um {args} { return [lmap v $args {format %.3fum $v}] }
+proc fault {name edit} { test::magfault $::out filter $::out $name $edit [flt::paths] }
 set ref [dict get $so ref]
 lassign [dict get $plan bx n1] x1 w1
 lassign [dict get $plan bx n3] x3 w3
@@ -62,13 +48,13 @@ lassign [dict get $plan span n3] a3 b3
 set y [expr {(max($a1,$a3) + min($b1,$b3)) / 2.0}]
 set between [lmap {n v} [dict get $plan bx] {expr {[lindex $v 0] > $x1 && [lindex $v 0] < $x3 ? $n : [continue]}}]
 test::ok "fault short: n1 and n3 buses are neighbours sharing heights (nothing between: $between)" [expr {$x3 > $x1 && $b1 > $a3 && $b3 > $a1 && ![llength $between]}]
-set mag [fault short "box [um $x1 [expr {$y - 0.5}] $x3 [expr {$y + 0.5}]]\npaint metal4"]
+set mag [fault short "box [test::um $x1 [expr {$y - 0.5}] $x3 [expr {$y + 0.5}]]\npaint metal4"]
 set lvs [flt::lvs $mag $ref [file dirname $mag]]
 test::ok "fault short n1-n3 (met4 bridge): LVS fails" [expr {![dict get $lvs ok]}] [dict get $lvs why]
 
 set vias [lmap r [dict get $db rects] {expr {[lindex $r 0] eq "n3" && [lindex $r 1] eq "via3" ? $r : [continue]}}]
 lassign [lindex $vias 0] - - v0 v1 v2 v3
-set mag [fault via "box [um $v0 $v1 $v2 $v3]\nerase via3"]
+set mag [fault via "box [test::um $v0 $v1 $v2 $v3]\nerase via3"]
 set lvs [flt::lvs $mag $ref [file dirname $mag]]
 test::ok "fault via: one via3 of n3 ([llength $vias] on its route) erased: LVS fails" [expr {[llength $vias] > 0 && ![dict get $lvs ok]}] [dict get $lvs why]
 

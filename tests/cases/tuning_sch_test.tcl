@@ -90,7 +90,7 @@ foreach v {good nand nodly} {
 append ctl "dc va 0.7 1.1 0.02\nlet ron = 1e-3/abs(i(vx))\nlet rmax = vecmax(ron)\necho @@R ron_max \$&rmax\n"
 set res [ngspice::run -block test -view tuning_sch -name clkgen -circuit $circ -control $ctl -timeout 60]
 set r [dict get $res [corners::set_of typ]]
-proc fig {r k} { expr {[dict exists $r $k] ? [dict get $r $k] : "nan"} }
+proc fig {r k} { if {[dict exists $r $k]} { return [dict get $r $k] }; return nan }
 proc nonoverlap {r v} {
     set ov [fig $r ${v}_overlap]; set g1 [fig $r ${v}_gap1]; set g2 [fig $r ${v}_gap2]
     if {"nan" in [list $ov $g1 $g2]} { return 0 }

@@ -28,7 +28,10 @@ run/<block>/pex/<cell>.spice, R + C for the OTA cells in <cell>_rc.spice, schema
 filter's common-centroid MIM array, filter/caparray.tcl: build, both DRCs, LVS, PEX) and
 filter-layout (filter/filter.mag: the seven OTA instances and the array routed by
 lib/assemble.tcl; both DRCs, LVS, PEX in run/filter/pex/filter.spice, area and filter.png in
-run/filter/layout/).
+run/filter/layout/) and core-layout (core/core.mag: the filter block and the tuning cells
+ptune, ntune, nbias, clkgen (both loops with their replica OTAs) in one cell, routed by
+core/layout.tcl; both DRCs, LVS, PEX in run/core/pex/core.spice; core/DATASHEET.md with the
+area, the sign-off summary and the layout picture).
 After a schematic change the layout stage rewrites the `.mag` files, which are committed
 (`make test` checks that they equal a fresh build).
 
@@ -36,12 +39,12 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 
 | folder | what |
 |---|---|
-| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block), `testing.tcl` |
+| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch |
 | `ota/` | the wide-range OTA: hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
 | `filter/` | the elliptic ladder: synthesis, gm-C mapping, noise, xschem ladder (`draw.tcl`), AC bench, spec table, datasheet |
 | `tuning/` | the N and P switched-capacitor tuning loops: hand analysis, xschem sheets (clock generator, switches, integrating amplifier, N/P loops; `draw.tcl`), start-up bench, spec table |
-| `core/` | filter + both tuning loops in one cell (`draw.tcl`), benches: cutoff vs fclk, THD, CM, noise, power, clock spur |
+| `core/` | filter + both tuning loops in one cell (`draw.tcl`), benches: cutoff vs fclk, THD, CM, noise, power, clock spur; its layout (`layout.tcl` -> `core.mag`) and layout datasheet |
 | `docs/` | milestone report and its generator |
 | `tests/cases/` | tests the project writes; `tests/fixtures/` files taken from elsewhere |
 
