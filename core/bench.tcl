@@ -2,9 +2,10 @@
 # the loops' vcn/vcp driving the filter) and the filter with vcn/vcp held at the loop's
 # settled values.
 #
-# Usage: tclsh core/bench.tcl ?-set typ|ci|full? ?-view sch? ?-only {tune thd cm noise power}?
+# Usage: tclsh core/bench.tcl ?-set typ|ci|full? ?-view sch|pex? ?-only {tune thd cm noise power}?
 #          ?-fclks {6 8 10 12 15}? ?-short 0|1? ?-vc {vcn vcp}? ?-start guess|rails? ?-jobs N?
-#          ?-netlist FILE (default: xschem netlist of core/core.sch, top as a .subckt)?
+#          ?-netlist FILE (default: sch, the xschem netlist of core/core.sch, top as a .subckt;
+#          pex, the extracted core/core.mag beside the extracted filter, make core-layout)?
 #   -fclks   clock frequencies (MHz) of the tune bench. Five by default for every set; one
 #            transient per point and fclk (typical: ~2-3 min on 8 cores; ci: ~6 min; full:
 #            225 transients, about 1 h on 8 cores). To cut the ci/full run use -fclks {8 12}:
@@ -107,9 +108,18 @@ proc core_bench::save {res args} {
 
 proc core_bench::ftag {f} { return [string map {. p} [expr {$f == int($f) ? int($f) : $f}]] }
 
+# A netlist's text with the files it .includes (one level) appended
+proc core_bench::text {netlist} {
+    set f [open $netlist r]; set txt [read $f]; close $f
+    foreach {- inc} [regexp -all -inline -line -nocase {^\.include\s+(\S+)\s*$} $txt] {
+        if {[file exists $inc]} { set f [open $inc r]; append txt \n [read $f]; close $f }
+    }
+    return $txt
+}
+
 # Port line of a subckt in the netlist; the instance connects by name (vss -> 0).
 proc core_bench::instance {netlist cell name {map {}}} {
-    set f [open $netlist r]; set txt [read $f]; close $f
+    set txt [text $netlist]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $txt -> pins]} { error "no .subckt $cell in $netlist" }
     return "$name [string map [concat {vss 0} $map] [string trim $pins]] $cell"
 }
@@ -127,9 +137,37 @@ proc core_bench::corecircuit {netlist fclk vin} {
     set c ".include $netlist\n.param vcn0=1.45 vcp0=0.36\n[sources]"
     append c "Vclk clk 0 pulse(0 {vdd} 0 1n 1n $pw $per)\nVin in vref $vin\n"
     append c "[instance $netlist core Xdut]\n"
-    append c ".ic v(vcn)={vcn0} v(xdut.xtune.xn.vi)={vcn0} v(vcp)={vcp0} v(xdut.xtune.xp.vi)={vcp0}"
-    append c " v(xdut.xtune.xn.x)={vdd/2} v(xdut.xtune.xp.x)={vdd/2}\n"
+    set n [loopnode $netlist]
+    append c ".ic v(vcn)={vcn0} v([format $n n vi])={vcn0} v(vcp)={vcp0} v([format $n p vi])={vcp0}"
+    append c " v([format $n n x])={vdd/2} v([format $n p x])={vdd/2}\n"
     return $c
+}
+
+# Name pattern (format LOOP NODE, LOOP n|p) of a tuning loop's internal node in the core
+# instance Xdut: the schematic netlist keeps the hierarchy (xdut.xtune.xn.vi), the extracted
+# core is flat with the layout's instance paths (xdut.xn/vi, lib/layout.tcl labels vi and x).
+proc core_bench::loopnode {netlist} {
+    set txt [text $netlist]
+    if {[regexp -nocase -line {^\.subckt\s+tuning\s} $txt]} { return "xdut.xtune.x%s.%s" }
+    return "xdut.x%s/%s"
+}
+
+# The netlist of a view: sch, the xschem netlist of core/core.sch; pex, the extracted core
+# (run/core/pex/core.spice, make core-layout) with the extracted filter beside it
+# (run/filter/pex/filter.spice, make filter-layout) for the filter-only decks.
+proc core_bench::viewnetlist {view} {
+    if {$view ne "pex"} {
+        return [xschem::netlist [file join $env::root core core.sch] [file join $env::run core $view netlist] sub]
+    }
+    set f [file join $env::run core pex core_view.spice]
+    set s "* core view pex: extracted core and filter (C + coupling)\n"
+    foreach {blk c} {core core filter filter} {
+        set x [file join $env::run $blk pex $c.spice]
+        if {![file exists $x]} { error "core/bench.tcl -view pex: $x missing (make $blk-layout)" }
+        append s ".include $x\n"
+    }
+    set fh [open $f w]; puts -nonewline $fh $s; close $fh
+    return $f
 }
 
 # The filter alone, vcn/vcp from sources (set per point by the control).
@@ -197,6 +235,8 @@ proc core_bench::acdecks {netlist pts dir} {
 proc core_bench::guesses {pts fclk} {
     variable o; variable slope_n; variable slope_p
     set lf [file join $env::run tuning $o(-view) loop.res]
+    # a view without its own loop bench (pex) starts from the schematic's settled values
+    if {![file exists $lf]} { set lf [file join $env::run tuning sch loop.res] }
     set loop [expr {[file exists $lf] ? [ngspice::load $lf] : {}}]
     set out [dict create]
     foreach pt $pts {
@@ -654,9 +694,7 @@ proc core_bench::main {argv} {
         if {![info exists o($k)]} { puts stderr "core/bench.tcl: unknown option $k"; exit 2 }
         set o($k) $v
     }
-    if {$o(-netlist) eq ""} {
-        set o(-netlist) [xschem::netlist [file join $env::root core core.sch] [file join $env::run core $o(-view) netlist] sub]
-    }
+    if {$o(-netlist) eq ""} { set o(-netlist) [viewnetlist $o(-view)] }
     set o(-netlist) [file normalize $o(-netlist)]
     set pts [corners::set_of $o(-set)]
     if {$o(-only) eq "settle"} { settle1 $o(-fclk) $pts; return }

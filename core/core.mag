@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407170
+timestamp 1797407803
 << checkpaint >>
 rect -27332 73730 1260 81728
 rect -2059 71964 1260 73730
@@ -768,19 +768,19 @@ timestamp 1797406489
 transform 1 0 -792 0 1 72924
 box -7 -620 792 466
 use clkgen  xclk ../tuning
-timestamp 1797398736
+timestamp 1797407542
 transform 1 0 -26050 0 1 75610
 box -22 -620 26050 4858
 use filter  xfilt ../filter
-timestamp 1797407107
+timestamp 1797407758
 transform 1 0 9680 0 1 0
 box 0 0 96152 105886
 use ntune  xn ../tuning
-timestamp 1797398751
+timestamp 1797407550
 transform 1 0 -232114 0 1 55916
 box -7 -19764 232114 14788
 use ptune  xp ../tuning
-timestamp 1797398752
+timestamp 1797407556
 transform 1 0 -232114 0 1 19764
 box -7 -19764 232114 14788
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797399117
+timestamp 1797407758
 << checkpaint >>
 rect -1260 -1260 66892 106746
 rect 73052 36091 97412 69395
@@ -700,31 +700,31 @@ timestamp 1797396514
 transform 1 0 74812 0 1 38733
 box -500 -1382 21340 29402
 use ota  xota1 ../ota
-timestamp 1797397392
+timestamp 1797407537
 transform 1 0 0 0 1 1840
 box 0 -1840 65632 11858
 use ota  xota2
-timestamp 1797397392
+timestamp 1797407537
 transform 1 0 0 0 1 17138
 box 0 -1840 65632 11858
 use ota  xota3
-timestamp 1797397392
+timestamp 1797407537
 transform 1 0 0 0 1 32436
 box 0 -1840 65632 11858
 use ota  xota4
-timestamp 1797397392
+timestamp 1797407537
 transform 1 0 0 0 1 47734
 box 0 -1840 65632 11858
 use ota  xota5
-timestamp 1797397392
+timestamp 1797407537
 transform 1 0 0 0 1 63032
 box 0 -1840 65632 11858
 use ota  xota6
-timestamp 1797397392
+timestamp 1797407537
 transform 1 0 0 0 1 78330
 box 0 -1840 65632 11858
 use ota  xota7
-timestamp 1797397392
+timestamp 1797407537
 transform 1 0 0 0 1 93628
 box 0 -1840 65632 11858
 << labels >>

@@ -14,7 +14,8 @@
 #    via1 and a vertical met2 stub to the channel; each net owns one horizontal met3 track
 #    there (via2 at the stub's end). met2 runs only vertically, met3 only horizontally, so
 #    different nets cross but never touch;
-#  - ports are labelled on their met3 track, in the subckt's port order.
+#  - ports are labelled on their met3 track, in the subckt's port order; internal nets of the
+#    cell's own level get a plain label there too (named in extracted netlists).
 # The finished cell is flattened (self-contained .mag, no child cells).
 # nf > 1: one stub per source/drain strip and per finger gate; m > 1: m separate devices.
 
@@ -520,6 +521,16 @@ proc layout::build {cell netlist outmag args} {
         magic::port make $idx
         magic::port use [expr {$p eq $sup ? "power" : ($p eq $gnd ? "ground" : "signal")}]
         magic::port class inout
+    }
+    # internal nets of the cell's own level (no instance path in the name): a plain label on
+    # their track, so that extracted netlists name them (benches set initial conditions there)
+    foreach n $order {
+        if {$n in $ports || ![dict exists $stubs $n] || ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $n]} continue
+        set xs [lsort -real [dict get $stubs $n]]
+        set ty [dict get $tracky $n]
+        set x [expr {[lindex $xs 0] - 0.3}]
+        box $x [expr {$ty - $P(track)/2}] [expr {$x + 0.4}] [expr {$ty + $P(track)/2}]
+        magic::label $n FreeSans 0.3 0 0 0 c metal3
     }
     # flatten into the final cell and save
     magic::select top cell

@@ -95,6 +95,17 @@ proc test::cell_signoff {blk c out} {
     return [dict create mag $mag spice $spice dir $d]
 }
 
+# Checks of a routed block (lib/assemble.tcl): the build B (dict mag ...) equals the committed
+# COMMITTED .mag (REBUILD: the command that refreshes it), and its sign-off SO (asm::signoff)
+# has 0 errors in both DRC decks and a unique LVS match.
+proc test::block_checks {b so committed rebuild} {
+    test::ok "committed [file tail [file dirname $committed]]/[file tail $committed] equals a fresh build (else rerun $rebuild)" \
+        [expr {[file exists $committed] && [stripts $committed] eq [stripts [dict get $b mag]]}]
+    test::ok "Magic drc(full): 0 errors" [expr {[dict get $so drc_magic count] == 0}] [dict get $so drc_magic why]
+    test::ok "KLayout sky130A_mr.drc (feol beol offgrid): 0 errors" [expr {[dict get $so drc_klayout count] == 0}] [dict get $so drc_klayout why]
+    test::ok "netgen LVS: circuits match uniquely" [dict get $so lvs ok] [dict get $so lvs why]
+}
+
 # Planted layout faults. A layout build's sites file (lib/layout.tcl: one line per via/terminal,
 # "what ? x y path kind ..."), the sites of one kind, and a faulted copy of CELL's .mag from
 # BASE in OUT/fault_NAME after a Magic EDIT (its GDS written beside it; PATHS: the folders of a

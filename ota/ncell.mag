@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797397387
+timestamp 1797407525
 << dnwell >>
 rect 80 -1104 1792 -80
 rect 4944 -1760 6056 -80
@@ -1371,4 +1371,8 @@ flabel metal3 5440 920 5520 1000 0 FreeSans 2 0 0 0 vcn
 port 5 nsew signal bidirectional
 flabel metal3 3065 1100 3145 1180 0 FreeSans 2 0 0 0 vss
 port 6 nsew ground bidirectional
+flabel metal3 333 1280 413 1360 0 FreeSans 2 0 0 0 x1
+flabel metal3 5197 1460 5277 1540 0 FreeSans 2 0 0 0 s2
+flabel metal3 6230 1640 6310 1720 0 FreeSans 2 0 0 0 x2
+flabel metal3 6879 1820 6959 1900 0 FreeSans 2 0 0 0 s5
 << end >>

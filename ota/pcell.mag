@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797397387
+timestamp 1797407528
 << dnwell >>
 rect 934 -1760 2046 -80
 rect 3406 -1760 4518 -80
@@ -1393,4 +1393,8 @@ flabel metal3 3040 920 3120 1000 0 FreeSans 2 0 0 0 vcp
 port 5 nsew signal bidirectional
 flabel metal3 -7 1100 73 1180 0 FreeSans 2 0 0 0 vdd
 port 6 nsew power bidirectional
+flabel metal3 107 1280 187 1360 0 FreeSans 2 0 0 0 x1
+flabel metal3 1430 1460 1510 1540 0 FreeSans 2 0 0 0 x2
+flabel metal3 1187 1640 1267 1720 0 FreeSans 2 0 0 0 s2
+flabel metal3 3659 1820 3739 1900 0 FreeSans 2 0 0 0 s5
 << end >>

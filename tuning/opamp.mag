@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797398665
+timestamp 1797407544
 << dnwell >>
 rect 2554 -1820 3666 -80
 rect 5026 -1820 6138 -80
@@ -1458,4 +1458,8 @@ flabel metal3 -7 920 73 1000 0 FreeSans 2 0 0 0 vdd
 port 5 nsew power bidirectional
 flabel metal3 7411 1100 7491 1180 0 FreeSans 2 0 0 0 vss
 port 6 nsew ground bidirectional
+flabel metal3 107 1280 187 1360 0 FreeSans 2 0 0 0 d1
+flabel metal3 999 1460 1079 1540 0 FreeSans 2 0 0 0 d2
+flabel metal3 2807 1640 2887 1720 0 FreeSans 2 0 0 0 t
+flabel metal3 2956 1820 3036 1900 0 FreeSans 2 0 0 0 z
 << end >>

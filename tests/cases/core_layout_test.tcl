@@ -25,14 +25,8 @@ set plan [dict get $b plan]
 set db [dict get $plan db]
 set cells [lsort [lmap u [dict get $db uses] {lindex $u 0}]]
 test::ok "built: instances $cells" [expr {$cells eq {clkgen filter nbias ntune ptune}}]
-set cm [file join $root core core.mag]
-test::ok "committed core/core.mag equals a fresh build (else rerun tclsh core/layout.tcl)" \
-    [expr {[file exists $cm] && [test::stripts $cm] eq [test::stripts [dict get $b mag]]}]
-
 set so [core::signoff $b $out [file join $out pex core.spice]]
-test::ok "Magic drc(full): 0 errors" [expr {[dict get $so drc_magic count] == 0}] [dict get $so drc_magic why]
-test::ok "KLayout sky130A_mr.drc (feol beol offgrid): 0 errors" [expr {[dict get $so drc_klayout count] == 0}] [dict get $so drc_klayout why]
-test::ok "netgen LVS: circuits match uniquely" [dict get $so lvs ok] [dict get $so lvs why]
+test::block_checks $b $so [file join $root core core.mag] {tclsh core/layout.tcl}
 set pex [dict get $so pex]
 set fh [open [dict get $pex file]]; set ptxt [read $fh]; close $fh
 test::ok "PEX: .subckt core in out clk vref vbn vbp ibias vcn vcp vdd vss, devices, parasitic C" \

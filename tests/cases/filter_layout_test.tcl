@@ -22,14 +22,8 @@ set plan [dict get $b plan]
 set db [dict get $plan db]
 test::ok "built: 7 ota instances and 1 caparray instance" \
     [expr {[llength [lsearch -all -index 0 [dict get $db uses] ota]] == 7 && [llength [lsearch -all -index 0 [dict get $db uses] caparray]] == 1}] [dict get $db uses]
-set cm [file join $root filter filter.mag]
-test::ok "committed filter/filter.mag equals a fresh build (else rerun tclsh filter/layout.tcl)" \
-    [expr {[file exists $cm] && [test::stripts $cm] eq [test::stripts [dict get $b mag]]}]
-
 set so [flt::signoff $b $out [file join $out pex filter.spice]]
-test::ok "Magic drc(full): 0 errors" [expr {[dict get $so drc_magic count] == 0}] [dict get $so drc_magic why]
-test::ok "KLayout sky130A_mr.drc (feol beol offgrid): 0 errors" [expr {[dict get $so drc_klayout count] == 0}] [dict get $so drc_klayout why]
-test::ok "netgen LVS: circuits match uniquely" [dict get $so lvs ok] [dict get $so lvs why]
+test::block_checks $b $so [file join $root filter filter.mag] {tclsh filter/layout.tcl}
 set pex [dict get $so pex]
 set fh [open [dict get $pex file]]; set ptxt [read $fh]; close $fh
 test::ok "PEX: .subckt filter in out vref vcn vcp vdd vss, 504 transistors + 437 MIM units, parasitic C" \

@@ -22,7 +22,7 @@ filter 480.76 x 529.43 um = 0.2545 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
   DRC KLayout sky130A_mr.drc (feol beol offgrid): 0 errors 
   LVS netgen (flat copy vs the xschem LVS netlist): circuits match uniquely (layout/lvs_core/lvs/core.lvs.txt)
   PEX (C + coupling): run/core/pex/core.spice (1230 devices, 4226 capacitors) 
-  sign-off time 66.1 s
+  sign-off time 69.5 s
 ```
 
 ## Sign-off of the filter block
@@ -32,7 +32,7 @@ filter 480.76 x 529.43 um = 0.2545 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
   DRC KLayout sky130A_mr.drc (feol beol offgrid): 0 errors 
   LVS netgen (flat copy vs the xschem LVS netlist): circuits match uniquely (layout/lvs_filter/lvs/filter.lvs.txt)
   PEX (C + coupling): run/filter/pex/filter.spice (941 devices, 2595 capacitors) 
-  sign-off time 51.6 s
+  sign-off time 36.2 s
 ```
 
 ## Layout
