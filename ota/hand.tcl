@@ -18,6 +18,16 @@
 #      Vcn = 2 VtN + |VtP| + a w  >=  2 VtN + |VtP|   (the floor no sizing removes).
 #   At the signal ground each composite carries Kd/2 (a w)^2 = Gm w / 2.
 # Usage: tclsh ota/hand.tcl ?-plant_vcp DV? ?-gm 10e-6? ?-s 0.33? ?-window 0.75? ?-devn nfet_01v8_lvt? ?-devp pfet_01v8_lvt? ?-L 1?
+#   Study options (device alternatives for the N cell; all default to the values above, and
+#   with none given the output is that of the default run):
+#     -devd DEV   N-cell divider NMOS (follower/diode M1, M1d, M4, M4d), default -devn; -devn is
+#                 then the composite NMOS M21/M51 only ("mixed": Vteq = VtN21 + |VtP|,
+#                 GmN = a Kd (Vcn - VtD - VtN21 - |VtP|), window from 2 VtD)
+#     -devnp DEV  NMOS of the P cell's composites (M22'/M52'), default -devn
+#     -Ln L       length of the N-cell NMOS (default -L); -Ld L: of the divider NMOS (default -Ln);
+#     -Lp L       of the P cell and M22 (default -L); -Lnp L: of the P cell's composite NMOS (default -Lp)
+#     -wn W       window width of the N cell (default -window)
+#     -out FILE   results file (default run/ota/hand/hand.res, which filter/ and tuning/ read)
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
 
 namespace eval ota_hand {
@@ -25,6 +35,12 @@ namespace eval ota_hand {
     array set o {-gm 10e-6 -s 0.33 -window 0.75 -devn nfet_01v8_lvt -devp pfet_01v8_lvt -L 1
                  -headroom 0.15 -plant_vcp 0 -mirn nfet_01v8 -mirp pfet_01v8 -Lmir 1
                  -wt 0.42 -lt 2.5}
+}
+
+# a study option's value, or the default given
+proc ota_hand::opt {name default} {
+    variable o
+    return [expr {[info exists o($name)] ? $o($name) : $default}]
 }
 
 proc ota_hand::dev {res pt dev L what} {
@@ -35,23 +51,32 @@ proc ota_hand::dev {res pt dev L what} {
 
 # Per corner: the Vcn/Vcp that give Gm, the windows, the dead zone between the N and P cells.
 proc ota_hand::corner {res pt gm KdN KdP devn devp L a} {
+    variable o
     lassign [corners::parse $pt] p t vdd
-    set vtn [dev $res $pt $devn $L vt]; set vtp [dev $res $pt $devp $L vt]
-    set kn  [dev $res $pt $devn $L kp]; set kp  [dev $res $pt $devp $L kp]
-    set KdNc [expr {$KdN / [dev $res $corners::typical $devn $L kp] * $kn}]
-    set KdPc [expr {$KdP / [dev $res $corners::typical $devp $L kp] * $kp}]
-    set vcn [expr {$gm/($a*$KdNc) + 2*$vtn + $vtp}]
-    set vcp [expr {$vdd - ($gm/($a*$KdPc) + 2*$vtp + $vtn)}]
-    set n_on [expr {2*$vtn}];           set n_top [expr {2*$vtn + $gm/($a*$a*$KdNc)}]
+    # study options (see the header); by default devd = devnp = devn, Ln = Lp = L
+    set devd [opt -devd $devn]; set devnp [opt -devnp $devn]; set Ln [opt -Ln $L]; set Lp [opt -Lp $L]; set Ld [opt -Ld $Ln]; set Lnp [opt -Lnp $Lp]
+    set vtn [dev $res $pt $devn $Ln vt]; set vtp [dev $res $pt $devp $Lp vt]
+    set kn  [dev $res $pt $devn $Ln kp]; set kp  [dev $res $pt $devp $Lp kp]
+    set vtd [dev $res $pt $devd $Ld vt]; set vtnp [dev $res $pt $devnp $Lnp vt]
+    set KdNc [expr {$KdN / [dev $res $corners::typical $devd $Ld kp] * [dev $res $pt $devd $Ld kp]}]
+    set KdPc [expr {$KdP / [dev $res $corners::typical $devp $Lp kp] * $kp}]
+    # composite K at this corner over the divider's Kd (1 at typical by sizing; (2.17)-(2.18)
+    # cancel the square terms only where Keq = Kd)
+    set k21 [expr {4*$KdN / [dev $res $corners::typical $devn $Ln kp] * $kn}]
+    set k22 [expr {4*$KdN / [dev $res $corners::typical $devp $Lp kp] * $kp}]
+    set keqr [expr {1.0/(1.0/sqrt($k21) + 1.0/sqrt($k22))**2 / $KdNc}]
+    set vcn [expr {$gm/($a*$KdNc) + ($vtd + $vtn) + $vtp}]
+    set vcp [expr {$vdd - ($gm/($a*$KdPc) + 2*$vtp + $vtnp)}]
+    set n_on [expr {2*$vtd}];           set n_top [expr {2*$vtd + $gm/($a*$a*$KdNc)}]
     set p_on [expr {$vdd - 2*$vtp}];    set p_bot [expr {$vdd - 2*$vtp - $gm/($a*$a*$KdPc)}]
     # quiescent divider overdrive at the signal ground (both inputs at VDD/2): the follower and
     # diode of each divider carry Kd/2 u_q^2; u_q <= 0 puts the cell at (or past) its window edge,
     # where the divider node is only held by a subthreshold current (a slow, class-B node)
-    set uqn [expr {$a*($vdd/2.0 - 2*$vtn)}]; set uqp [expr {$a*($vdd - 2*$vtp - $vdd/2.0)}]
+    set uqn [expr {$a*($vdd/2.0 - 2*$vtd)}]; set uqp [expr {$a*($vdd - 2*$vtp - $vdd/2.0)}]
     return [dict create vdd $vdd vtn $vtn vtp $vtp kn $kn kp $kp vcn $vcn vcp $vcp uqn $uqn uqp $uqp \
         n_on $n_on n_top $n_top p_on $p_on p_bot $p_bot dead [expr {$n_on - $p_on}] \
         cm_lo [expr {max($p_bot, 0)}] cm_hi [expr {min($n_top, $vdd)}] kdn $KdNc kdp $KdPc a $a \
-        floor [expr {2*$vtn + $vtp}]]
+        floor [expr {($vtd + $vtn) + $vtp}] vtd $vtd vtnp $vtnp keqr $keqr]
 }
 
 # Quiescent current of one OTA at the signal ground (both inputs at VDD/2), by the same
@@ -71,13 +96,13 @@ proc ota_hand::trickle {res pt} {
 proc ota_hand::iq {c} {
     dict with c {
         set mid [expr {$vdd / 2.0}]
-        set x [expr {$vtn + $a*($mid - 2*$vtn)}]
-        set idiv [expr {$x > $vtn ? $kdn/2*($x-$vtn)**2 : 0}]
+        set x [expr {$vtd + $a*($mid - 2*$vtd)}]
+        set idiv [expr {$x > $vtd ? $kdn/2*($x-$vtd)**2 : 0}]
         set ov   [expr {$vcn - $x - $vtn - $vtp}]
         set icmp [expr {$ov > 0 ? $kdn/2*$ov**2 : 0}]
         set xp [expr {$vdd - $vtp - $a*($vdd - 2*$vtp - $mid)}]
         set idivp [expr {$vdd-$xp > $vtp ? $kdp/2*($vdd-$xp-$vtp)**2 : 0}]
-        set ovp  [expr {$xp - $vcp - $vtn - $vtp}]
+        set ovp  [expr {$xp - $vcp - $vtnp - $vtp}]
         set icmpp [expr {$ovp > 0 ? $kdp/2*$ovp**2 : 0}]
     }
     # per cell: 2 dividers + 2 composites; a cell's two output branches, one mirrored once more
@@ -98,21 +123,30 @@ proc ota_hand::rout {res pt tr} {
 proc ota_hand::main {argv} {
     variable o
     array set o $argv
+    # study mode: a device/length/window option other than the default run's (extra output)
+    set study 0
+    foreach k {-devd -devnp -Ln -Ld -Lp -Lnp -wn} { if {[info exists o($k)]} { set study 1 } }
+    foreach {k v} {-devn nfet_01v8_lvt -devp pfet_01v8_lvt -L 1} { if {$o($k) ne $v} { set study 1 } }
     set res [ngspice::load [file join $env::run devices sch sqlaw.res]]
     set typ $corners::typical
     set L $o(-L); set gm $o(-gm); set w $o(-window); set s $o(-s)
+    set Ln [opt -Ln $L]; set Lp [opt -Lp $L]; set Ld [opt -Ld $Ln]; set Lnp [opt -Lnp $Lp]; set wn [opt -wn $w]
+    set devd [opt -devd $o(-devn)]; set devnp [opt -devnp $o(-devn)]
     set a [expr {$s / (1.0 + $s)}]
     # Sizing at typical: window width w = Gm / (a^2 Kd), so Kd = Gm / (a^2 w)
-    set KdN [expr {$gm/($a*$a*$w)}]; set KdP $KdN
-    set knt [dev $res $typ $o(-devn) $L kp]; set kpt [dev $res $typ $o(-devp) $L kp]
-    set WLn [expr {$KdN/$knt}]; set WLp [expr {$KdP/$kpt}]
+    set KdN [expr {$gm/($a*$a*$wn)}]; set KdP [expr {$gm/($a*$a*$w)}]
+    set knt [dev $res $typ $o(-devn) $Ln kp]; set kpt [dev $res $typ $o(-devp) $Lp kp]
+    set WLn [expr {$KdN/[dev $res $typ $devd $Ld kp]}]; set WLp [expr {$KdP/$kpt}]
     # composite: Kn21 = Kp22 = 4 Keq gives 1/sqrt(Keq) = 2/sqrt(4 Keq)
     set WL21 [expr {4*$KdN/$knt}]; set WL22 [expr {4*$KdN/$kpt}]
-    set WL21p [expr {4*$KdP/$kpt}]; set WL22p [expr {4*$KdP/$knt}]
+    set WL21p [expr {4*$KdP/$kpt}]; set WL22p [expr {4*$KdP/[dev $res $typ $devnp $Lnp kp]}]
     puts "== OTA hand analysis: Gm = [format %.1f [expr {$gm*1e6}]] uA/V, window w = $w V, divider s = $s (a = [format %.3f $a]), L = $L um"
     puts "   devices: $o(-devn) / $o(-devp) (bodies tied to sources: N-cell NMOS in deep-nwell p-wells)"
+    if {$study} {
+        puts "   study: N-cell divider $devd (L = $Ld um), composite M21/M51 $o(-devn) (L = $Ln um); P cell $o(-devp), its composite NMOS $devnp (L = $Lnp um); N window wn = $wn V"
+    }
     puts [format "   typical K'n = %.1f uA/V2, K'p = %.1f uA/V2, VtN = %.3f V, |VtP| = %.3f V" \
-        [expr {$knt*1e6}] [expr {$kpt*1e6}] [dev $res $typ $o(-devn) $L vt] [dev $res $typ $o(-devp) $L vt]]
+        [expr {$knt*1e6}] [expr {$kpt*1e6}] [dev $res $typ $o(-devn) $Ln vt] [dev $res $typ $o(-devp) $Lp vt]]
     puts [format "   N cell: diode W/L = %.3f (Kd = %.1f uA/V2), follower W/L = %.3f; composite M21 W/L = %.3f, M22 W/L = %.3f" \
         $WLn [expr {$KdN*1e6}] [expr {$s*$s*$WLn}] $WL21 $WL22]
     puts [format "   P cell: diode W/L = %.3f (Kd = %.1f uA/V2), follower W/L = %.3f; composite M21' W/L = %.3f, M22' W/L = %.3f" \
@@ -120,7 +154,8 @@ proc ota_hand::main {argv} {
     puts [format "%-13s %6s %6s %6s %6s %6s %6s %6s %6s %7s %6s" corner VtN |VtP| floor Vcn Vcp \
         "N on" "P on" dead CM_lo..hi Iq_uA]
     set worst [dict create uq_min 9 gmro_min 1e9 floor_max 0 vcn_max -1 vcp_min 9 dead_max -9 cm_lo_max -9 cm_hi_min 9 iq_max 0 \
-        vcn_min 9 vcp_max -9 fail_vcn {} fail_vcp {}]
+        vcn_min 9 vcp_max -9 fail_vcn {} fail_vcp {} n_top_min 9 n_on_max -9 p_on_min 9 p_bot_max -9 \
+        keqr_min 9 keqr_max 0 gap_n_max -1 gap_p_max -1]
     foreach pt [corners::set_of full] {
         foreach g [list [expr {$gm*0.8}] $gm [expr {$gm*1.2}]] {
             set c [corner $res $pt $g $KdN $KdP $o(-devn) $o(-devp) $L $a]
@@ -141,6 +176,15 @@ proc ota_hand::main {argv} {
                 if "$v $cmp [dict get $worst $k]" { dict set worst $k $v; dict set worst ${k}_at $pt }
             }
             if {min($uqn, $uqp) < [dict get $worst uq_min]} { dict set worst uq_min [expr {min($uqn, $uqp)}]; dict set worst uq_min_at $pt }
+            # study figures: the window edges, Keq/Kd, and the parts of the brief's input range on
+            # each side of the signal ground that the cell owning that side does not cover linearly
+            # (the rectifiers pass the N cell above VDD/2 and the P cell below it)
+            set gap_n [expr {max(0, $n_on - $vdd/2.0) + max(0, 1.6 - max($n_top, $vdd/2.0))}]
+            set gap_p [expr {max(0, $vdd/2.0 - $p_on) + max(0, min($p_bot, $vdd/2.0) - 0.2)}]
+            foreach {k v cmp} [list n_top_min $n_top < n_on_max $n_on > p_on_min $p_on < p_bot_max $p_bot > \
+                keqr_min $keqr < keqr_max $keqr > gap_n_max $gap_n > gap_p_max $gap_p >] {
+                if "$v $cmp [dict get $worst $k]" { dict set worst $k $v; dict set worst ${k}_at $pt }
+            }
             if {$pt eq $typ} { set ctyp $c; set iqtyp $iq; set gmrotyp $gmro; set trtyp $tr }
             puts [format "%-13s %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %6.3f %4.2f..%4.2f %6.1f" $pt $vtn $vtp \
                 $floor $vcn $vcp $n_on $p_on $dead $cm_lo $cm_hi [expr {$iq*1e6}]]
@@ -150,8 +194,8 @@ proc ota_hand::main {argv} {
     dict with ctyp {}
     # -plant_vcp: a planted error on the typical Vcp, which the equality check must catch
     set vcp [expr {$vcp + $o(-plant_vcp)}]
-    set gmn [expr {$a*$KdN*($vcn - 2*$vtn - $vtp)}]
-    set gmp [expr {$a*$KdP*($vdd - $vcp - 2*$vtp - $vtn)}]
+    set gmn [expr {$a*$KdN*($vcn - ($vtd + $vtn) - $vtp)}]
+    set gmp [expr {$a*$KdP*($vdd - $vcp - 2*$vtp - $vtnp)}]
     set eq_err [expr {abs($gmn-$gmp)/$gm}]
     puts [format "   typical: Vcn = %.3f V, Vcp = %.3f V; GmN = %.2f uA/V, GmP = %.2f uA/V (2.26 error %.2g)" \
         $vcn $vcp [expr {$gmn*1e6}] [expr {$gmp*1e6}] $eq_err]
@@ -176,12 +220,24 @@ proc ota_hand::main {argv} {
         [expr {[dict get $worst iq_max]*1e6}] [dict get $worst iq_max_at]]
     puts [format "   Gm*Rout at the signal ground (mirrors %s/%s, L = %s um): %.1f typical, %.1f worst (%s)" \
         $o(-mirn) $o(-mirp) $o(-Lmir) $gmrotyp [dict get $worst gmro_min] [dict get $worst gmro_min_at]]
+    if {$study} {
+        puts [format "   study: N window %.3f..%.3f V worst edges (max N on at %s, min N top at %s); P window %.3f..%.3f V (max P bottom at %s, min P on at %s)" \
+            [dict get $worst n_on_max] [dict get $worst n_top_min] [dict get $worst n_on_max_at] [dict get $worst n_top_min_at] \
+            [dict get $worst p_bot_max] [dict get $worst p_on_min] [dict get $worst p_bot_max_at] [dict get $worst p_on_min_at]]
+        puts [format "   study: input range not covered linearly on its own side of VDD/2 (brief 0.2..1.6 V): N side worst %.3f V (%s), P side worst %.3f V (%s)" \
+            [dict get $worst gap_n_max] [dict get $worst gap_n_max_at] [dict get $worst gap_p_max] [dict get $worst gap_p_max_at]]
+        puts [format "   study: composite Keq/Kd over the corners (1 at typical; (2.17)-(2.18) cancel only at 1): %.3f (%s) .. %.3f (%s)" \
+            [dict get $worst keqr_min] [dict get $worst keqr_min_at] [dict get $worst keqr_max] [dict get $worst keqr_max_at]]
+        puts [format "   study: Vcn headroom 1.71 V - max Vcn = %+.3f V; Vcp headroom min Vcp = %+.3f V" \
+            [expr {1.71 - [dict get $worst vcn_max]}] [dict get $worst vcp_min]]
+    }
     set out [file join $env::run ota hand]
-    file mkdir $out
-    set f [open [file join $out hand.res] w]
+    set resfile [opt -out [file join $out hand.res]]
+    file mkdir [file dirname $resfile]
+    set f [open $resfile w]
     foreach {k v} [list gm $gm a $a kd_n $KdN kd_p $KdP wl_div_n $WLn wl_div_p $WLp wl_m21 $WL21 wl_m22 $WL22 \
         wl_m21p $WL21p wl_m22p $WL22p vcn_typ $vcn vcp_typ $vcp vcn_saving [expr {$w*(0.5 - $a)}] \
-        p_on_std [expr {[dict get $ctyp vdd] - 2*[dev $res $typ pfet_01v8 $L vt]}] np_eq_err $eq_err \
+        p_on_std [expr {[dict exists $res $typ vt_[string map {. p} pfet_01v8_L${Lp}_b0]] ? [dict get $ctyp vdd] - 2*[dev $res $typ pfet_01v8 $Lp vt] : "n/a"}] np_eq_err $eq_err \
         vcn_max [dict get $worst vcn_max] vcn_min [dict get $worst vcn_min] \
         vcp_min [dict get $worst vcp_min] vcp_max [dict get $worst vcp_max] \
         vcn_headroom [expr {1.71 - [dict get $worst vcn_max]}] vcp_headroom [dict get $worst vcp_min] \
