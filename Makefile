@@ -9,8 +9,8 @@ SET   ?= full
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
-.PHONY: layout drc lvs pex caparray filter-layout core-layout signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
-all: check report ota-sch filter-sch tuning-sch core-sch signoff ota-pex
+.PHONY: layout drc lvs pex caparray filter-layout core-layout core-pex signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+all: check report ota-sch filter-sch tuning-sch core-sch signoff ota-pex core-pex
 
 preflight:
 	@$(TCLSH) lib/preflight.tcl
@@ -112,6 +112,13 @@ core-layout: filter-layout
 	$(TCLSH) core/datasheet.tcl
 
 signoff: layout drc lvs pex caparray filter-layout core-layout
+
+# the extracted core (loops, replicas and filter, C + coupling) with the clock running: cutoff
+# vs fclk and power at typical (about 8x the schematic's run time: ~50 min per transient)
+core-pex: core-layout
+	$(TCLSH) core/bench.tcl -set typ -view pex -only "tune power" -fclks "6 10 15"
+	-$(TCLSH) lib/check.tcl -block filter -compare "sch pex" -set typ
+	-$(TCLSH) lib/check.tcl -block tuning -compare "sch pex" -set typ
 
 test: preflight
 	$(TCLSH) tests/run.tcl

@@ -5,7 +5,8 @@
 # Usage: tclsh core/bench.tcl ?-set typ|ci|full? ?-view sch|pex? ?-only {tune thd cm noise power}?
 #          ?-fclks {6 8 10 12 15}? ?-short 0|1? ?-vc {vcn vcp}? ?-start guess|rails? ?-jobs N?
 #          ?-netlist FILE (default: sch, the xschem netlist of core/core.sch, top as a .subckt;
-#          pex, the extracted core/core.mag beside the extracted filter, make core-layout)?
+#          pex, the extracted core/core.mag beside the extracted filter, make core-layout;
+#          its transients run about 8x slower than the schematic's, timeouts scale by 8)?
 #   -fclks   clock frequencies (MHz) of the tune bench. Five by default for every set; one
 #            transient per point and fclk (typical: ~2-3 min on 8 cores; ci: ~6 min; full:
 #            225 transients, about 1 h on 8 cores). To cut the ci/full run use -fclks {8 12}:
@@ -308,7 +309,7 @@ proc core_bench::settlerun {fclk pts guess name} {
     set W [expr {$o(-short) ? 2e-6 : 4e-6}]
     set acdir [file join $env::run core $o(-view) acdeck]
     set res [ngspice::run -block core -view $o(-view) -name $name -points $pts -jobs $o(-jobs) \
-        -timeout [expr {$T / 1e-6 * 40 + 120}] -circuit [corecircuit $o(-netlist) $fclk "dc 0"] \
+        -timeout [expr {($T / 1e-6 * 40 + 120) * ($o(-view) eq "pex" ? 8 : 1)}] -circuit [corecircuit $o(-netlist) $fclk "dc 0"] \
         -control [settlectl $fclk $T $W $acdir $guess]]
     dict for {pt f} $res {
         if {[dict exists $f __error__]} continue

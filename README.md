@@ -31,7 +31,9 @@ lib/assemble.tcl; both DRCs, LVS, PEX in run/filter/pex/filter.spice, area and f
 run/filter/layout/) and core-layout (core/core.mag: the filter block and the tuning cells
 ptune, ntune, nbias, clkgen (both loops with their replica OTAs) in one cell, routed by
 core/layout.tcl; both DRCs, LVS, PEX in run/core/pex/core.spice; core/DATASHEET.md with the
-area, the sign-off summary and the layout picture).
+area, the sign-off summary and the layout picture), then core-pex (the extracted core through
+core/bench.tcl -view pex with the clock running: cutoff and power at typical, side by side with
+the schematic).
 After a schematic change the layout stage rewrites the `.mag` files, which are committed
 (`make test` checks that they equal a fresh build).
 
