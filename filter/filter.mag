@@ -1,749 +1,749 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797407758
+timestamp 1797408581
 << checkpaint >>
-rect -1260 -1260 66892 106746
-rect 73052 36091 97412 69395
+rect -1260 -1260 97691 106746
+rect 103851 36091 128211 69395
 << metal3 >>
-rect 60509 95160 68232 95168
-rect 60509 95096 67480 95160
-rect 67544 95096 67640 95160
-rect 67704 95096 67800 95160
-rect 67864 95096 67960 95160
-rect 68024 95096 68120 95160
-rect 68184 95096 68232 95160
-rect 60509 95088 68232 95096
-rect 65485 94980 67032 94988
-rect 65485 94916 66280 94980
-rect 66344 94916 66440 94980
-rect 66504 94916 66600 94980
-rect 66664 94916 66760 94980
-rect 66824 94916 66920 94980
-rect 66984 94916 67032 94980
-rect 65485 94908 67032 94916
-rect 65227 94800 72912 94808
-rect 65227 94736 72840 94800
-rect 72904 94736 72912 94800
-rect 65227 94728 72912 94736
-rect 53120 94620 69432 94628
-rect 53120 94556 69300 94620
-rect 69364 94556 69432 94620
-rect 53120 94548 69432 94556
-rect 38028 94440 68832 94448
-rect 38028 94376 68700 94440
-rect 68764 94376 68832 94440
-rect 38028 94368 68832 94376
-rect 55304 94260 70032 94268
-rect 55304 94196 69900 94260
-rect 69964 94196 70032 94260
-rect 55304 94188 70032 94196
-rect 50746 94080 70032 94088
-rect 50746 94016 69900 94080
-rect 69964 94016 70032 94080
-rect 50746 94008 70032 94016
-rect 24074 93900 72912 93908
-rect 24074 93836 72840 93900
-rect 72904 93836 72912 93900
-rect 24074 93828 72912 93836
-rect 60509 79862 68232 79870
-rect 60509 79798 67480 79862
-rect 67544 79798 67640 79862
-rect 67704 79798 67800 79862
-rect 67864 79798 67960 79862
-rect 68024 79798 68120 79862
-rect 68184 79798 68232 79862
-rect 60509 79790 68232 79798
-rect 65485 79682 67032 79690
-rect 65485 79618 66280 79682
-rect 66344 79618 66440 79682
-rect 66504 79618 66600 79682
-rect 66664 79618 66760 79682
-rect 66824 79618 66920 79682
-rect 66984 79618 67032 79682
-rect 65485 79610 67032 79618
-rect 65227 79502 72912 79510
-rect 65227 79438 72840 79502
-rect 72904 79438 72912 79502
-rect 65227 79430 72912 79438
-rect 53120 79322 69432 79330
-rect 53120 79258 69300 79322
-rect 69364 79258 69432 79322
-rect 53120 79250 69432 79258
-rect 38028 79142 68832 79150
-rect 38028 79078 68700 79142
-rect 68764 79078 68832 79142
-rect 38028 79070 68832 79078
-rect 55304 78962 70032 78970
-rect 55304 78898 69900 78962
-rect 69964 78898 70032 78962
-rect 55304 78890 70032 78898
-rect 50746 78782 73512 78790
-rect 50746 78718 73440 78782
-rect 73504 78718 73512 78782
-rect 50746 78710 73512 78718
-rect 24074 78602 70032 78610
-rect 24074 78538 69900 78602
-rect 69964 78538 70032 78602
-rect 24074 78530 70032 78538
-rect 60509 64564 68232 64572
-rect 60509 64500 67480 64564
-rect 67544 64500 67640 64564
-rect 67704 64500 67800 64564
-rect 67864 64500 67960 64564
-rect 68024 64500 68120 64564
-rect 68184 64500 68232 64564
-rect 60509 64492 68232 64500
-rect 65485 64384 67032 64392
-rect 65485 64320 66280 64384
-rect 66344 64320 66440 64384
-rect 66504 64320 66600 64384
-rect 66664 64320 66760 64384
-rect 66824 64320 66920 64384
-rect 66984 64320 67032 64384
-rect 65485 64312 67032 64320
-rect 65227 64204 73512 64212
-rect 65227 64140 73440 64204
-rect 73504 64140 73512 64204
-rect 65227 64132 73512 64140
-rect 53120 64024 69432 64032
-rect 53120 63960 69300 64024
-rect 69364 63960 69432 64024
-rect 53120 63952 69432 63960
-rect 38028 63844 68832 63852
-rect 38028 63780 68700 63844
-rect 68764 63780 68832 63844
-rect 38028 63772 68832 63780
-rect 55304 63664 70032 63672
-rect 55304 63600 69900 63664
-rect 69964 63600 70032 63664
-rect 55304 63592 70032 63600
-rect 50746 63484 72312 63492
-rect 50746 63420 72240 63484
-rect 72304 63420 72312 63484
-rect 50746 63412 72312 63420
-rect 24074 63304 72912 63312
-rect 24074 63240 72840 63304
-rect 72904 63240 72912 63304
-rect 24074 63232 72912 63240
-rect 60509 49266 68232 49274
-rect 60509 49202 67480 49266
-rect 67544 49202 67640 49266
-rect 67704 49202 67800 49266
-rect 67864 49202 67960 49266
-rect 68024 49202 68120 49266
-rect 68184 49202 68232 49266
-rect 60509 49194 68232 49202
-rect 65485 49086 67032 49094
-rect 65485 49022 66280 49086
-rect 66344 49022 66440 49086
-rect 66504 49022 66600 49086
-rect 66664 49022 66760 49086
-rect 66824 49022 66920 49086
-rect 66984 49022 67032 49086
-rect 65485 49014 67032 49022
-rect 65227 48906 72312 48914
-rect 65227 48842 72240 48906
-rect 72304 48842 72312 48906
-rect 65227 48834 72312 48842
-rect 53120 48726 69432 48734
-rect 53120 48662 69300 48726
-rect 69364 48662 69432 48726
-rect 53120 48654 69432 48662
-rect 38028 48546 68832 48554
-rect 38028 48482 68700 48546
-rect 68764 48482 68832 48546
-rect 38028 48474 68832 48482
-rect 55304 48366 70032 48374
-rect 55304 48302 69900 48366
-rect 69964 48302 70032 48366
-rect 55304 48294 70032 48302
-rect 50746 48186 71112 48194
-rect 50746 48122 71040 48186
-rect 71104 48122 71112 48186
-rect 50746 48114 71112 48122
-rect 24074 48006 73512 48014
-rect 24074 47942 73440 48006
-rect 73504 47942 73512 48006
-rect 24074 47934 73512 47942
-rect 60509 33968 68232 33976
-rect 60509 33904 67480 33968
-rect 67544 33904 67640 33968
-rect 67704 33904 67800 33968
-rect 67864 33904 67960 33968
-rect 68024 33904 68120 33968
-rect 68184 33904 68232 33968
-rect 60509 33896 68232 33904
-rect 65485 33788 67032 33796
-rect 65485 33724 66280 33788
-rect 66344 33724 66440 33788
-rect 66504 33724 66600 33788
-rect 66664 33724 66760 33788
-rect 66824 33724 66920 33788
-rect 66984 33724 67032 33788
-rect 65485 33716 67032 33724
-rect 65227 33608 71712 33616
-rect 65227 33544 71640 33608
-rect 71704 33544 71712 33608
-rect 65227 33536 71712 33544
-rect 53120 33428 69432 33436
-rect 53120 33364 69300 33428
-rect 69364 33364 69432 33428
-rect 53120 33356 69432 33364
-rect 38028 33248 68832 33256
-rect 38028 33184 68700 33248
-rect 68764 33184 68832 33248
-rect 38028 33176 68832 33184
-rect 55304 33068 70032 33076
-rect 55304 33004 69900 33068
-rect 69964 33004 70032 33068
-rect 55304 32996 70032 33004
-rect 50746 32888 70032 32896
-rect 50746 32824 69900 32888
-rect 69964 32824 70032 32888
-rect 50746 32816 70032 32824
-rect 24074 32708 71112 32716
-rect 24074 32644 71040 32708
-rect 71104 32644 71112 32708
-rect 24074 32636 71112 32644
-rect 60509 18670 68232 18678
-rect 60509 18606 67480 18670
-rect 67544 18606 67640 18670
-rect 67704 18606 67800 18670
-rect 67864 18606 67960 18670
-rect 68024 18606 68120 18670
-rect 68184 18606 68232 18670
-rect 60509 18598 68232 18606
-rect 65485 18490 67032 18498
-rect 65485 18426 66280 18490
-rect 66344 18426 66440 18490
-rect 66504 18426 66600 18490
-rect 66664 18426 66760 18490
-rect 66824 18426 66920 18490
-rect 66984 18426 67032 18490
-rect 65485 18418 67032 18426
-rect 65227 18310 71112 18318
-rect 65227 18246 71040 18310
-rect 71104 18246 71112 18310
-rect 65227 18238 71112 18246
-rect 53120 18130 69432 18138
-rect 53120 18066 69300 18130
-rect 69364 18066 69432 18130
-rect 53120 18058 69432 18066
-rect 38028 17950 68832 17958
-rect 38028 17886 68700 17950
-rect 68764 17886 68832 17950
-rect 38028 17878 68832 17886
-rect 55304 17770 70032 17778
-rect 55304 17706 69900 17770
-rect 69964 17706 70032 17770
-rect 55304 17698 70032 17706
-rect 50746 17590 71712 17598
-rect 50746 17526 71640 17590
-rect 71704 17526 71712 17590
-rect 50746 17518 71712 17526
-rect 24074 17410 72312 17418
-rect 24074 17346 72240 17410
-rect 72304 17346 72312 17410
-rect 24074 17338 72312 17346
-rect 60509 3372 68232 3380
-rect 60509 3308 67480 3372
-rect 67544 3308 67640 3372
-rect 67704 3308 67800 3372
-rect 67864 3308 67960 3372
-rect 68024 3308 68120 3372
-rect 68184 3308 68232 3372
-rect 60509 3300 68232 3308
-rect 65485 3192 67032 3200
-rect 65485 3128 66280 3192
-rect 66344 3128 66440 3192
-rect 66504 3128 66600 3192
-rect 66664 3128 66760 3192
-rect 66824 3128 66920 3192
-rect 66984 3128 67032 3192
-rect 65485 3120 67032 3128
-rect 65227 3012 71712 3020
-rect 65227 2948 71640 3012
-rect 71704 2948 71712 3012
-rect 65227 2940 71712 2948
-rect 53120 2832 69432 2840
-rect 53120 2768 69300 2832
-rect 69364 2768 69432 2832
-rect 53120 2760 69432 2768
-rect 38028 2652 68832 2660
-rect 38028 2588 68700 2652
-rect 68764 2588 68832 2652
-rect 38028 2580 68832 2588
-rect 55304 2472 70032 2480
-rect 55304 2408 69900 2472
-rect 69964 2408 70032 2472
-rect 55304 2400 70032 2408
-rect 50746 2292 70512 2300
-rect 50746 2228 70440 2292
-rect 70504 2228 70512 2292
-rect 50746 2220 70512 2228
-rect 24074 2112 71712 2120
-rect 24074 2048 71640 2112
-rect 71704 2048 71712 2112
-rect 24074 2040 71712 2048
+rect 86323 101280 100231 101288
+rect 86323 101216 100099 101280
+rect 100163 101216 100231 101280
+rect 86323 101208 100231 101216
+rect 96284 100380 97831 100388
+rect 96284 100316 97079 100380
+rect 97143 100316 97239 100380
+rect 97303 100316 97399 100380
+rect 97463 100316 97559 100380
+rect 97623 100316 97719 100380
+rect 97783 100316 97831 100380
+rect 96284 100308 97831 100316
+rect 95134 97140 103711 97148
+rect 95134 97076 103639 97140
+rect 103703 97076 103711 97140
+rect 95134 97068 103711 97076
+rect 81163 96960 100831 96968
+rect 81163 96896 100699 96960
+rect 100763 96896 100831 96960
+rect 81163 96888 100831 96896
+rect 45967 96780 103711 96788
+rect 45967 96716 103639 96780
+rect 103703 96716 103711 96780
+rect 45967 96708 103711 96716
+rect 84129 95340 100831 95348
+rect 84129 95276 100699 95340
+rect 100763 95276 100831 95340
+rect 84129 95268 100831 95276
+rect 93328 94080 99031 94088
+rect 93328 94016 98279 94080
+rect 98343 94016 98439 94080
+rect 98503 94016 98599 94080
+rect 98663 94016 98759 94080
+rect 98823 94016 98919 94080
+rect 98983 94016 99031 94080
+rect 93328 94008 99031 94016
+rect 63623 93900 99631 93908
+rect 63623 93836 99499 93900
+rect 99563 93836 99631 93900
+rect 63623 93828 99631 93836
+rect 86323 85982 100231 85990
+rect 86323 85918 100099 85982
+rect 100163 85918 100231 85982
+rect 86323 85910 100231 85918
+rect 96284 85082 97831 85090
+rect 96284 85018 97079 85082
+rect 97143 85018 97239 85082
+rect 97303 85018 97399 85082
+rect 97463 85018 97559 85082
+rect 97623 85018 97719 85082
+rect 97783 85018 97831 85082
+rect 96284 85010 97831 85018
+rect 95134 81842 103711 81850
+rect 95134 81778 103639 81842
+rect 103703 81778 103711 81842
+rect 95134 81770 103711 81778
+rect 81163 81662 104311 81670
+rect 81163 81598 104239 81662
+rect 104303 81598 104311 81662
+rect 81163 81590 104311 81598
+rect 45967 81482 100831 81490
+rect 45967 81418 100699 81482
+rect 100763 81418 100831 81482
+rect 45967 81410 100831 81418
+rect 84129 80042 100831 80050
+rect 84129 79978 100699 80042
+rect 100763 79978 100831 80042
+rect 84129 79970 100831 79978
+rect 93328 78782 99031 78790
+rect 93328 78718 98279 78782
+rect 98343 78718 98439 78782
+rect 98503 78718 98599 78782
+rect 98663 78718 98759 78782
+rect 98823 78718 98919 78782
+rect 98983 78718 99031 78782
+rect 93328 78710 99031 78718
+rect 63623 78602 99631 78610
+rect 63623 78538 99499 78602
+rect 99563 78538 99631 78602
+rect 63623 78530 99631 78538
+rect 86323 70684 100231 70692
+rect 86323 70620 100099 70684
+rect 100163 70620 100231 70684
+rect 86323 70612 100231 70620
+rect 96284 69784 97831 69792
+rect 96284 69720 97079 69784
+rect 97143 69720 97239 69784
+rect 97303 69720 97399 69784
+rect 97463 69720 97559 69784
+rect 97623 69720 97719 69784
+rect 97783 69720 97831 69784
+rect 96284 69712 97831 69720
+rect 95134 66544 104311 66552
+rect 95134 66480 104239 66544
+rect 104303 66480 104311 66544
+rect 95134 66472 104311 66480
+rect 81163 66364 103111 66372
+rect 81163 66300 103039 66364
+rect 103103 66300 103111 66364
+rect 81163 66292 103111 66300
+rect 45967 66184 103711 66192
+rect 45967 66120 103639 66184
+rect 103703 66120 103711 66184
+rect 45967 66112 103711 66120
+rect 84129 64744 100831 64752
+rect 84129 64680 100699 64744
+rect 100763 64680 100831 64744
+rect 84129 64672 100831 64680
+rect 93328 63484 99031 63492
+rect 93328 63420 98279 63484
+rect 98343 63420 98439 63484
+rect 98503 63420 98599 63484
+rect 98663 63420 98759 63484
+rect 98823 63420 98919 63484
+rect 98983 63420 99031 63484
+rect 93328 63412 99031 63420
+rect 63623 63304 99631 63312
+rect 63623 63240 99499 63304
+rect 99563 63240 99631 63304
+rect 63623 63232 99631 63240
+rect 86323 55386 100231 55394
+rect 86323 55322 100099 55386
+rect 100163 55322 100231 55386
+rect 86323 55314 100231 55322
+rect 96284 54486 97831 54494
+rect 96284 54422 97079 54486
+rect 97143 54422 97239 54486
+rect 97303 54422 97399 54486
+rect 97463 54422 97559 54486
+rect 97623 54422 97719 54486
+rect 97783 54422 97831 54486
+rect 96284 54414 97831 54422
+rect 95134 51246 103111 51254
+rect 95134 51182 103039 51246
+rect 103103 51182 103111 51246
+rect 95134 51174 103111 51182
+rect 81163 51066 101911 51074
+rect 81163 51002 101839 51066
+rect 101903 51002 101911 51066
+rect 81163 50994 101911 51002
+rect 45967 50886 104311 50894
+rect 45967 50822 104239 50886
+rect 104303 50822 104311 50886
+rect 45967 50814 104311 50822
+rect 84129 49446 100831 49454
+rect 84129 49382 100699 49446
+rect 100763 49382 100831 49446
+rect 84129 49374 100831 49382
+rect 93328 48186 99031 48194
+rect 93328 48122 98279 48186
+rect 98343 48122 98439 48186
+rect 98503 48122 98599 48186
+rect 98663 48122 98759 48186
+rect 98823 48122 98919 48186
+rect 98983 48122 99031 48186
+rect 93328 48114 99031 48122
+rect 63623 48006 99631 48014
+rect 63623 47942 99499 48006
+rect 99563 47942 99631 48006
+rect 63623 47934 99631 47942
+rect 86323 40088 100231 40096
+rect 86323 40024 100099 40088
+rect 100163 40024 100231 40088
+rect 86323 40016 100231 40024
+rect 96284 39188 97831 39196
+rect 96284 39124 97079 39188
+rect 97143 39124 97239 39188
+rect 97303 39124 97399 39188
+rect 97463 39124 97559 39188
+rect 97623 39124 97719 39188
+rect 97783 39124 97831 39188
+rect 96284 39116 97831 39124
+rect 95134 35948 102511 35956
+rect 95134 35884 102439 35948
+rect 102503 35884 102511 35948
+rect 95134 35876 102511 35884
+rect 81163 35768 100831 35776
+rect 81163 35704 100699 35768
+rect 100763 35704 100831 35768
+rect 81163 35696 100831 35704
+rect 45967 35588 101911 35596
+rect 45967 35524 101839 35588
+rect 101903 35524 101911 35588
+rect 45967 35516 101911 35524
+rect 84129 34148 100831 34156
+rect 84129 34084 100699 34148
+rect 100763 34084 100831 34148
+rect 84129 34076 100831 34084
+rect 93328 32888 99031 32896
+rect 93328 32824 98279 32888
+rect 98343 32824 98439 32888
+rect 98503 32824 98599 32888
+rect 98663 32824 98759 32888
+rect 98823 32824 98919 32888
+rect 98983 32824 99031 32888
+rect 93328 32816 99031 32824
+rect 63623 32708 99631 32716
+rect 63623 32644 99499 32708
+rect 99563 32644 99631 32708
+rect 63623 32636 99631 32644
+rect 86323 24790 100231 24798
+rect 86323 24726 100099 24790
+rect 100163 24726 100231 24790
+rect 86323 24718 100231 24726
+rect 96284 23890 97831 23898
+rect 96284 23826 97079 23890
+rect 97143 23826 97239 23890
+rect 97303 23826 97399 23890
+rect 97463 23826 97559 23890
+rect 97623 23826 97719 23890
+rect 97783 23826 97831 23890
+rect 96284 23818 97831 23826
+rect 95134 20650 101911 20658
+rect 95134 20586 101839 20650
+rect 101903 20586 101911 20650
+rect 95134 20578 101911 20586
+rect 81163 20470 102511 20478
+rect 81163 20406 102439 20470
+rect 102503 20406 102511 20470
+rect 81163 20398 102511 20406
+rect 45967 20290 103111 20298
+rect 45967 20226 103039 20290
+rect 103103 20226 103111 20290
+rect 45967 20218 103111 20226
+rect 84129 18850 100831 18858
+rect 84129 18786 100699 18850
+rect 100763 18786 100831 18850
+rect 84129 18778 100831 18786
+rect 93328 17590 99031 17598
+rect 93328 17526 98279 17590
+rect 98343 17526 98439 17590
+rect 98503 17526 98599 17590
+rect 98663 17526 98759 17590
+rect 98823 17526 98919 17590
+rect 98983 17526 99031 17590
+rect 93328 17518 99031 17526
+rect 63623 17410 99631 17418
+rect 63623 17346 99499 17410
+rect 99563 17346 99631 17410
+rect 63623 17338 99631 17346
+rect 86323 9492 100231 9500
+rect 86323 9428 100099 9492
+rect 100163 9428 100231 9492
+rect 86323 9420 100231 9428
+rect 96284 8592 97831 8600
+rect 96284 8528 97079 8592
+rect 97143 8528 97239 8592
+rect 97303 8528 97399 8592
+rect 97463 8528 97559 8592
+rect 97623 8528 97719 8592
+rect 97783 8528 97831 8592
+rect 96284 8520 97831 8528
+rect 95134 5352 102511 5360
+rect 95134 5288 102439 5352
+rect 102503 5288 102511 5352
+rect 95134 5280 102511 5288
+rect 81163 5172 101311 5180
+rect 81163 5108 101239 5172
+rect 101303 5108 101311 5172
+rect 81163 5100 101311 5108
+rect 45967 4992 102511 5000
+rect 45967 4928 102439 4992
+rect 102503 4928 102511 4992
+rect 45967 4920 102511 4928
+rect 84129 3552 100831 3560
+rect 84129 3488 100699 3552
+rect 100763 3488 100831 3552
+rect 84129 3480 100831 3488
+rect 93328 2292 99031 2300
+rect 93328 2228 98279 2292
+rect 98343 2228 98439 2292
+rect 98503 2228 98599 2292
+rect 98663 2228 98759 2292
+rect 98823 2228 98919 2292
+rect 98983 2228 99031 2292
+rect 93328 2220 99031 2228
+rect 63623 2112 99631 2120
+rect 63623 2048 99499 2112
+rect 99563 2048 99631 2112
+rect 63623 2040 99631 2048
 << via3 >>
-rect 67480 95096 67544 95160
-rect 67640 95096 67704 95160
-rect 67800 95096 67864 95160
-rect 67960 95096 68024 95160
-rect 68120 95096 68184 95160
-rect 66280 94916 66344 94980
-rect 66440 94916 66504 94980
-rect 66600 94916 66664 94980
-rect 66760 94916 66824 94980
-rect 66920 94916 66984 94980
-rect 72840 94736 72904 94800
-rect 69300 94556 69364 94620
-rect 68700 94376 68764 94440
-rect 69900 94196 69964 94260
-rect 69900 94016 69964 94080
-rect 72840 93836 72904 93900
-rect 67480 79798 67544 79862
-rect 67640 79798 67704 79862
-rect 67800 79798 67864 79862
-rect 67960 79798 68024 79862
-rect 68120 79798 68184 79862
-rect 66280 79618 66344 79682
-rect 66440 79618 66504 79682
-rect 66600 79618 66664 79682
-rect 66760 79618 66824 79682
-rect 66920 79618 66984 79682
-rect 72840 79438 72904 79502
-rect 69300 79258 69364 79322
-rect 68700 79078 68764 79142
-rect 69900 78898 69964 78962
-rect 73440 78718 73504 78782
-rect 69900 78538 69964 78602
-rect 67480 64500 67544 64564
-rect 67640 64500 67704 64564
-rect 67800 64500 67864 64564
-rect 67960 64500 68024 64564
-rect 68120 64500 68184 64564
-rect 66280 64320 66344 64384
-rect 66440 64320 66504 64384
-rect 66600 64320 66664 64384
-rect 66760 64320 66824 64384
-rect 66920 64320 66984 64384
-rect 73440 64140 73504 64204
-rect 69300 63960 69364 64024
-rect 68700 63780 68764 63844
-rect 69900 63600 69964 63664
-rect 72240 63420 72304 63484
-rect 72840 63240 72904 63304
-rect 67480 49202 67544 49266
-rect 67640 49202 67704 49266
-rect 67800 49202 67864 49266
-rect 67960 49202 68024 49266
-rect 68120 49202 68184 49266
-rect 66280 49022 66344 49086
-rect 66440 49022 66504 49086
-rect 66600 49022 66664 49086
-rect 66760 49022 66824 49086
-rect 66920 49022 66984 49086
-rect 72240 48842 72304 48906
-rect 69300 48662 69364 48726
-rect 68700 48482 68764 48546
-rect 69900 48302 69964 48366
-rect 71040 48122 71104 48186
-rect 73440 47942 73504 48006
-rect 67480 33904 67544 33968
-rect 67640 33904 67704 33968
-rect 67800 33904 67864 33968
-rect 67960 33904 68024 33968
-rect 68120 33904 68184 33968
-rect 66280 33724 66344 33788
-rect 66440 33724 66504 33788
-rect 66600 33724 66664 33788
-rect 66760 33724 66824 33788
-rect 66920 33724 66984 33788
-rect 71640 33544 71704 33608
-rect 69300 33364 69364 33428
-rect 68700 33184 68764 33248
-rect 69900 33004 69964 33068
-rect 69900 32824 69964 32888
-rect 71040 32644 71104 32708
-rect 67480 18606 67544 18670
-rect 67640 18606 67704 18670
-rect 67800 18606 67864 18670
-rect 67960 18606 68024 18670
-rect 68120 18606 68184 18670
-rect 66280 18426 66344 18490
-rect 66440 18426 66504 18490
-rect 66600 18426 66664 18490
-rect 66760 18426 66824 18490
-rect 66920 18426 66984 18490
-rect 71040 18246 71104 18310
-rect 69300 18066 69364 18130
-rect 68700 17886 68764 17950
-rect 69900 17706 69964 17770
-rect 71640 17526 71704 17590
-rect 72240 17346 72304 17410
-rect 67480 3308 67544 3372
-rect 67640 3308 67704 3372
-rect 67800 3308 67864 3372
-rect 67960 3308 68024 3372
-rect 68120 3308 68184 3372
-rect 66280 3128 66344 3192
-rect 66440 3128 66504 3192
-rect 66600 3128 66664 3192
-rect 66760 3128 66824 3192
-rect 66920 3128 66984 3192
-rect 71640 2948 71704 3012
-rect 69300 2768 69364 2832
-rect 68700 2588 68764 2652
-rect 69900 2408 69964 2472
-rect 70440 2228 70504 2292
-rect 71640 2048 71704 2112
+rect 100099 101216 100163 101280
+rect 97079 100316 97143 100380
+rect 97239 100316 97303 100380
+rect 97399 100316 97463 100380
+rect 97559 100316 97623 100380
+rect 97719 100316 97783 100380
+rect 103639 97076 103703 97140
+rect 100699 96896 100763 96960
+rect 103639 96716 103703 96780
+rect 100699 95276 100763 95340
+rect 98279 94016 98343 94080
+rect 98439 94016 98503 94080
+rect 98599 94016 98663 94080
+rect 98759 94016 98823 94080
+rect 98919 94016 98983 94080
+rect 99499 93836 99563 93900
+rect 100099 85918 100163 85982
+rect 97079 85018 97143 85082
+rect 97239 85018 97303 85082
+rect 97399 85018 97463 85082
+rect 97559 85018 97623 85082
+rect 97719 85018 97783 85082
+rect 103639 81778 103703 81842
+rect 104239 81598 104303 81662
+rect 100699 81418 100763 81482
+rect 100699 79978 100763 80042
+rect 98279 78718 98343 78782
+rect 98439 78718 98503 78782
+rect 98599 78718 98663 78782
+rect 98759 78718 98823 78782
+rect 98919 78718 98983 78782
+rect 99499 78538 99563 78602
+rect 100099 70620 100163 70684
+rect 97079 69720 97143 69784
+rect 97239 69720 97303 69784
+rect 97399 69720 97463 69784
+rect 97559 69720 97623 69784
+rect 97719 69720 97783 69784
+rect 104239 66480 104303 66544
+rect 103039 66300 103103 66364
+rect 103639 66120 103703 66184
+rect 100699 64680 100763 64744
+rect 98279 63420 98343 63484
+rect 98439 63420 98503 63484
+rect 98599 63420 98663 63484
+rect 98759 63420 98823 63484
+rect 98919 63420 98983 63484
+rect 99499 63240 99563 63304
+rect 100099 55322 100163 55386
+rect 97079 54422 97143 54486
+rect 97239 54422 97303 54486
+rect 97399 54422 97463 54486
+rect 97559 54422 97623 54486
+rect 97719 54422 97783 54486
+rect 103039 51182 103103 51246
+rect 101839 51002 101903 51066
+rect 104239 50822 104303 50886
+rect 100699 49382 100763 49446
+rect 98279 48122 98343 48186
+rect 98439 48122 98503 48186
+rect 98599 48122 98663 48186
+rect 98759 48122 98823 48186
+rect 98919 48122 98983 48186
+rect 99499 47942 99563 48006
+rect 100099 40024 100163 40088
+rect 97079 39124 97143 39188
+rect 97239 39124 97303 39188
+rect 97399 39124 97463 39188
+rect 97559 39124 97623 39188
+rect 97719 39124 97783 39188
+rect 102439 35884 102503 35948
+rect 100699 35704 100763 35768
+rect 101839 35524 101903 35588
+rect 100699 34084 100763 34148
+rect 98279 32824 98343 32888
+rect 98439 32824 98503 32888
+rect 98599 32824 98663 32888
+rect 98759 32824 98823 32888
+rect 98919 32824 98983 32888
+rect 99499 32644 99563 32708
+rect 100099 24726 100163 24790
+rect 97079 23826 97143 23890
+rect 97239 23826 97303 23890
+rect 97399 23826 97463 23890
+rect 97559 23826 97623 23890
+rect 97719 23826 97783 23890
+rect 101839 20586 101903 20650
+rect 102439 20406 102503 20470
+rect 103039 20226 103103 20290
+rect 100699 18786 100763 18850
+rect 98279 17526 98343 17590
+rect 98439 17526 98503 17590
+rect 98599 17526 98663 17590
+rect 98759 17526 98823 17590
+rect 98919 17526 98983 17590
+rect 99499 17346 99563 17410
+rect 100099 9428 100163 9492
+rect 97079 8528 97143 8592
+rect 97239 8528 97303 8592
+rect 97399 8528 97463 8592
+rect 97559 8528 97623 8592
+rect 97719 8528 97783 8592
+rect 102439 5288 102503 5352
+rect 101239 5108 101303 5172
+rect 102439 4928 102503 4992
+rect 100699 3488 100763 3552
+rect 98279 2228 98343 2292
+rect 98439 2228 98503 2292
+rect 98599 2228 98663 2292
+rect 98759 2228 98823 2292
+rect 98919 2228 98983 2292
+rect 99499 2048 99563 2112
 << metal4 >>
-rect 66232 94980 67032 105886
-rect 66232 94916 66280 94980
-rect 66344 94916 66440 94980
-rect 66504 94916 66600 94980
-rect 66664 94916 66760 94980
-rect 66824 94916 66920 94980
-rect 66984 94916 67032 94980
-rect 66232 79682 67032 94916
-rect 66232 79618 66280 79682
-rect 66344 79618 66440 79682
-rect 66504 79618 66600 79682
-rect 66664 79618 66760 79682
-rect 66824 79618 66920 79682
-rect 66984 79618 67032 79682
-rect 66232 64384 67032 79618
-rect 66232 64320 66280 64384
-rect 66344 64320 66440 64384
-rect 66504 64320 66600 64384
-rect 66664 64320 66760 64384
-rect 66824 64320 66920 64384
-rect 66984 64320 67032 64384
-rect 66232 49086 67032 64320
-rect 66232 49022 66280 49086
-rect 66344 49022 66440 49086
-rect 66504 49022 66600 49086
-rect 66664 49022 66760 49086
-rect 66824 49022 66920 49086
-rect 66984 49022 67032 49086
-rect 66232 33788 67032 49022
-rect 66232 33724 66280 33788
-rect 66344 33724 66440 33788
-rect 66504 33724 66600 33788
-rect 66664 33724 66760 33788
-rect 66824 33724 66920 33788
-rect 66984 33724 67032 33788
-rect 66232 18490 67032 33724
-rect 66232 18426 66280 18490
-rect 66344 18426 66440 18490
-rect 66504 18426 66600 18490
-rect 66664 18426 66760 18490
-rect 66824 18426 66920 18490
-rect 66984 18426 67032 18490
-rect 66232 3192 67032 18426
-rect 66232 3128 66280 3192
-rect 66344 3128 66440 3192
-rect 66504 3128 66600 3192
-rect 66664 3128 66760 3192
-rect 66824 3128 66920 3192
-rect 66984 3128 67032 3192
-rect 67432 95160 68232 105886
-rect 67432 95096 67480 95160
-rect 67544 95096 67640 95160
-rect 67704 95096 67800 95160
-rect 67864 95096 67960 95160
-rect 68024 95096 68120 95160
-rect 68184 95096 68232 95160
-rect 67432 79862 68232 95096
-rect 67432 79798 67480 79862
-rect 67544 79798 67640 79862
-rect 67704 79798 67800 79862
-rect 67864 79798 67960 79862
-rect 68024 79798 68120 79862
-rect 68184 79798 68232 79862
-rect 67432 64893 68232 79798
-rect 67432 64657 67714 64893
-rect 67950 64657 68232 64893
-rect 67432 64564 68232 64657
-rect 67432 64500 67480 64564
-rect 67544 64500 67640 64564
-rect 67704 64500 67800 64564
-rect 67864 64500 67960 64564
-rect 68024 64500 68120 64564
-rect 68184 64500 68232 64564
-rect 67432 49266 68232 64500
-rect 67432 49202 67480 49266
-rect 67544 49202 67640 49266
-rect 67704 49202 67800 49266
-rect 67864 49202 67960 49266
-rect 68024 49202 68120 49266
-rect 68184 49202 68232 49266
-rect 67432 33968 68232 49202
-rect 67432 33904 67480 33968
-rect 67544 33904 67640 33968
-rect 67704 33904 67800 33968
-rect 67864 33904 67960 33968
-rect 68024 33904 68120 33968
-rect 68184 33904 68232 33968
-rect 67432 18670 68232 33904
-rect 67432 18606 67480 18670
-rect 67544 18606 67640 18670
-rect 67704 18606 67800 18670
-rect 67864 18606 67960 18670
-rect 68024 18606 68120 18670
-rect 68184 18606 68232 18670
-rect 67432 3372 68232 18606
-rect 67432 3308 67480 3372
-rect 67544 3308 67640 3372
-rect 67704 3308 67800 3372
-rect 67864 3308 67960 3372
-rect 68024 3308 68120 3372
-rect 68184 3308 68232 3372
-rect 67432 3140 68232 3308
-rect 68632 94440 68832 105886
-rect 68632 94376 68700 94440
-rect 68764 94376 68832 94440
-rect 68632 79142 68832 94376
-rect 68632 79078 68700 79142
-rect 68764 79078 68832 79142
-rect 68632 63844 68832 79078
-rect 68632 63780 68700 63844
-rect 68764 63780 68832 63844
-rect 68632 48546 68832 63780
-rect 68632 48482 68700 48546
-rect 68764 48482 68832 48546
-rect 68632 33248 68832 48482
-rect 68632 33184 68700 33248
-rect 68764 33184 68832 33248
-rect 68632 17950 68832 33184
-rect 68632 17886 68700 17950
-rect 68764 17886 68832 17950
-rect 66232 2960 67032 3128
-rect 68632 2652 68832 17886
-rect 68632 2588 68700 2652
-rect 68764 2588 68832 2652
-rect 69232 94620 69432 105886
-rect 69232 94556 69300 94620
-rect 69364 94556 69432 94620
-rect 69232 79322 69432 94556
-rect 69232 79258 69300 79322
-rect 69364 79258 69432 79322
-rect 69232 64024 69432 79258
-rect 69232 63960 69300 64024
-rect 69364 63960 69432 64024
-rect 69232 48726 69432 63960
-rect 69232 48662 69300 48726
-rect 69364 48662 69432 48726
-rect 69232 33428 69432 48662
-rect 69232 33364 69300 33428
-rect 69364 33364 69432 33428
-rect 69232 18130 69432 33364
-rect 69232 18066 69300 18130
-rect 69364 18066 69432 18130
-rect 69232 2832 69432 18066
-rect 69232 2768 69300 2832
-rect 69364 2768 69432 2832
-rect 69232 2600 69432 2768
-rect 69832 94260 70032 105886
-rect 69832 94196 69900 94260
-rect 69964 94196 70032 94260
-rect 69832 94080 70032 94196
-rect 69832 94016 69900 94080
-rect 69964 94016 70032 94080
-rect 69832 78962 70032 94016
-rect 69832 78898 69900 78962
-rect 69964 78898 70032 78962
-rect 69832 78602 70032 78898
-rect 69832 78538 69900 78602
-rect 69964 78538 70032 78602
-rect 69832 63664 70032 78538
-rect 72832 94800 72912 94968
-rect 72832 94736 72840 94800
-rect 72904 94736 72912 94800
-rect 72832 93900 72912 94736
-rect 72832 93836 72840 93900
-rect 72904 93836 72912 93900
-rect 72832 79502 72912 93836
-rect 72832 79438 72840 79502
-rect 72904 79438 72912 79502
-rect 71032 68095 71112 68175
-rect 70952 68093 71192 68095
-rect 70952 67857 70954 68093
-rect 71190 67857 71192 68093
-rect 70952 67855 71192 67857
-rect 69832 63600 69900 63664
-rect 69964 63600 70032 63664
-rect 69832 48366 70032 63600
-rect 69832 48302 69900 48366
-rect 69964 48302 70032 48366
-rect 69832 33068 70032 48302
-rect 69832 33004 69900 33068
-rect 69964 33004 70032 33068
-rect 69832 32888 70032 33004
-rect 69832 32824 69900 32888
-rect 69964 32824 70032 32888
-rect 69832 17770 70032 32824
-rect 71032 48186 71112 67855
-rect 72832 66815 72912 79438
-rect 73432 78782 73512 78950
-rect 73432 78718 73440 78782
-rect 73504 78718 73512 78782
-rect 72752 66813 72992 66815
-rect 72752 66577 72754 66813
-rect 72990 66577 72992 66813
-rect 72752 66575 72992 66577
-rect 71632 65535 71712 65615
-rect 71552 65533 71792 65535
-rect 71552 65297 71554 65533
-rect 71790 65297 71792 65533
-rect 71552 65295 71792 65297
-rect 71032 48122 71040 48186
-rect 71104 48122 71112 48186
-rect 71032 32708 71112 48122
-rect 71032 32644 71040 32708
-rect 71104 32644 71112 32708
-rect 71032 18310 71112 32644
-rect 71032 18246 71040 18310
-rect 71104 18246 71112 18310
-rect 71032 18078 71112 18246
-rect 71632 33608 71712 65295
-rect 72232 63484 72312 63652
-rect 72232 63420 72240 63484
-rect 72304 63420 72312 63484
-rect 72232 48906 72312 63420
-rect 72832 63304 72912 66575
-rect 72832 63240 72840 63304
-rect 72904 63240 72912 63304
-rect 72832 63072 72912 63240
-rect 73432 64204 73512 78718
-rect 73432 64140 73440 64204
-rect 73504 64140 73512 64204
-rect 72232 48842 72240 48906
-rect 72304 48842 72312 48906
-rect 72232 38911 72312 48842
-rect 73432 48006 73512 64140
-rect 73432 47942 73440 48006
-rect 73504 47942 73512 48006
-rect 72152 38909 72392 38911
-rect 72152 38673 72154 38909
-rect 72390 38673 72392 38909
-rect 72152 38671 72392 38673
-rect 71632 33544 71640 33608
-rect 71704 33544 71712 33608
-rect 69832 17706 69900 17770
-rect 69964 17706 70032 17770
-rect 68632 2420 68832 2588
-rect 69832 2472 70032 17706
-rect 69832 2408 69900 2472
-rect 69964 2408 70032 2472
-rect 71632 17590 71712 33544
-rect 71632 17526 71640 17590
-rect 71704 17526 71712 17590
-rect 71632 3012 71712 17526
-rect 72232 17410 72312 38671
-rect 73432 37631 73512 47942
-rect 73352 37629 73592 37631
-rect 73352 37393 73354 37629
-rect 73590 37393 73592 37629
-rect 73352 37391 73592 37393
-rect 73432 37311 73512 37391
-rect 72232 17346 72240 17410
-rect 72304 17346 72312 17410
-rect 72232 17178 72312 17346
-rect 71632 2948 71640 3012
-rect 71704 2948 71712 3012
-rect 69832 2240 70032 2408
-rect 70432 2292 70512 2460
-rect 70432 2228 70440 2292
-rect 70504 2228 70512 2292
-rect 70432 2060 70512 2228
-rect 71632 2112 71712 2948
-rect 71632 2048 71640 2112
-rect 71704 2048 71712 2112
-rect 71632 1880 71712 2048
+rect 97031 100380 97831 105886
+rect 97031 100316 97079 100380
+rect 97143 100316 97239 100380
+rect 97303 100316 97399 100380
+rect 97463 100316 97559 100380
+rect 97623 100316 97719 100380
+rect 97783 100316 97831 100380
+rect 97031 85082 97831 100316
+rect 97031 85018 97079 85082
+rect 97143 85018 97239 85082
+rect 97303 85018 97399 85082
+rect 97463 85018 97559 85082
+rect 97623 85018 97719 85082
+rect 97783 85018 97831 85082
+rect 97031 69784 97831 85018
+rect 97031 69720 97079 69784
+rect 97143 69720 97239 69784
+rect 97303 69720 97399 69784
+rect 97463 69720 97559 69784
+rect 97623 69720 97719 69784
+rect 97783 69720 97831 69784
+rect 97031 54486 97831 69720
+rect 97031 54422 97079 54486
+rect 97143 54422 97239 54486
+rect 97303 54422 97399 54486
+rect 97463 54422 97559 54486
+rect 97623 54422 97719 54486
+rect 97783 54422 97831 54486
+rect 97031 39188 97831 54422
+rect 97031 39124 97079 39188
+rect 97143 39124 97239 39188
+rect 97303 39124 97399 39188
+rect 97463 39124 97559 39188
+rect 97623 39124 97719 39188
+rect 97783 39124 97831 39188
+rect 97031 23890 97831 39124
+rect 97031 23826 97079 23890
+rect 97143 23826 97239 23890
+rect 97303 23826 97399 23890
+rect 97463 23826 97559 23890
+rect 97623 23826 97719 23890
+rect 97783 23826 97831 23890
+rect 97031 8592 97831 23826
+rect 97031 8528 97079 8592
+rect 97143 8528 97239 8592
+rect 97303 8528 97399 8592
+rect 97463 8528 97559 8592
+rect 97623 8528 97719 8592
+rect 97783 8528 97831 8592
+rect 97031 8360 97831 8528
+rect 98231 94080 99031 105886
+rect 98231 94016 98279 94080
+rect 98343 94016 98439 94080
+rect 98503 94016 98599 94080
+rect 98663 94016 98759 94080
+rect 98823 94016 98919 94080
+rect 98983 94016 99031 94080
+rect 98231 78782 99031 94016
+rect 98231 78718 98279 78782
+rect 98343 78718 98439 78782
+rect 98503 78718 98599 78782
+rect 98663 78718 98759 78782
+rect 98823 78718 98919 78782
+rect 98983 78718 99031 78782
+rect 98231 64893 99031 78718
+rect 98231 64657 98513 64893
+rect 98749 64657 99031 64893
+rect 98231 63484 99031 64657
+rect 98231 63420 98279 63484
+rect 98343 63420 98439 63484
+rect 98503 63420 98599 63484
+rect 98663 63420 98759 63484
+rect 98823 63420 98919 63484
+rect 98983 63420 99031 63484
+rect 98231 48186 99031 63420
+rect 98231 48122 98279 48186
+rect 98343 48122 98439 48186
+rect 98503 48122 98599 48186
+rect 98663 48122 98759 48186
+rect 98823 48122 98919 48186
+rect 98983 48122 99031 48186
+rect 98231 32888 99031 48122
+rect 98231 32824 98279 32888
+rect 98343 32824 98439 32888
+rect 98503 32824 98599 32888
+rect 98663 32824 98759 32888
+rect 98823 32824 98919 32888
+rect 98983 32824 99031 32888
+rect 98231 17590 99031 32824
+rect 98231 17526 98279 17590
+rect 98343 17526 98439 17590
+rect 98503 17526 98599 17590
+rect 98663 17526 98759 17590
+rect 98823 17526 98919 17590
+rect 98983 17526 99031 17590
+rect 98231 2292 99031 17526
+rect 98231 2228 98279 2292
+rect 98343 2228 98439 2292
+rect 98503 2228 98599 2292
+rect 98663 2228 98759 2292
+rect 98823 2228 98919 2292
+rect 98983 2228 99031 2292
+rect 98231 2060 99031 2228
+rect 99431 93900 99631 105886
+rect 99431 93836 99499 93900
+rect 99563 93836 99631 93900
+rect 99431 78602 99631 93836
+rect 99431 78538 99499 78602
+rect 99563 78538 99631 78602
+rect 99431 63304 99631 78538
+rect 99431 63240 99499 63304
+rect 99563 63240 99631 63304
+rect 99431 48006 99631 63240
+rect 99431 47942 99499 48006
+rect 99563 47942 99631 48006
+rect 99431 32708 99631 47942
+rect 99431 32644 99499 32708
+rect 99563 32644 99631 32708
+rect 99431 17410 99631 32644
+rect 99431 17346 99499 17410
+rect 99563 17346 99631 17410
+rect 99431 2112 99631 17346
+rect 100031 101280 100231 105886
+rect 100031 101216 100099 101280
+rect 100163 101216 100231 101280
+rect 100031 85982 100231 101216
+rect 100031 85918 100099 85982
+rect 100163 85918 100231 85982
+rect 100031 70684 100231 85918
+rect 100031 70620 100099 70684
+rect 100163 70620 100231 70684
+rect 100031 55386 100231 70620
+rect 100031 55322 100099 55386
+rect 100163 55322 100231 55386
+rect 100031 40088 100231 55322
+rect 100031 40024 100099 40088
+rect 100163 40024 100231 40088
+rect 100031 24790 100231 40024
+rect 100031 24726 100099 24790
+rect 100163 24726 100231 24790
+rect 100031 9492 100231 24726
+rect 100031 9428 100099 9492
+rect 100163 9428 100231 9492
+rect 100031 9260 100231 9428
+rect 100631 96960 100831 105886
+rect 100631 96896 100699 96960
+rect 100763 96896 100831 96960
+rect 100631 95340 100831 96896
+rect 100631 95276 100699 95340
+rect 100763 95276 100831 95340
+rect 100631 81482 100831 95276
+rect 100631 81418 100699 81482
+rect 100763 81418 100831 81482
+rect 100631 80042 100831 81418
+rect 100631 79978 100699 80042
+rect 100763 79978 100831 80042
+rect 100631 64744 100831 79978
+rect 103631 97140 103711 97308
+rect 103631 97076 103639 97140
+rect 103703 97076 103711 97140
+rect 103631 96780 103711 97076
+rect 103631 96716 103639 96780
+rect 103703 96716 103711 96780
+rect 103631 81842 103711 96716
+rect 103631 81778 103639 81842
+rect 103703 81778 103711 81842
+rect 101831 68095 101911 68175
+rect 101751 68093 101991 68095
+rect 101751 67857 101753 68093
+rect 101989 67857 101991 68093
+rect 101751 67855 101991 67857
+rect 100631 64680 100699 64744
+rect 100763 64680 100831 64744
+rect 100631 49446 100831 64680
+rect 100631 49382 100699 49446
+rect 100763 49382 100831 49446
+rect 100631 35768 100831 49382
+rect 100631 35704 100699 35768
+rect 100763 35704 100831 35768
+rect 100631 34148 100831 35704
+rect 100631 34084 100699 34148
+rect 100763 34084 100831 34148
+rect 100631 18850 100831 34084
+rect 101831 51066 101911 67855
+rect 103631 66815 103711 81778
+rect 104231 81662 104311 81830
+rect 104231 81598 104239 81662
+rect 104303 81598 104311 81662
+rect 103551 66813 103791 66815
+rect 103551 66577 103553 66813
+rect 103789 66577 103791 66813
+rect 103551 66575 103791 66577
+rect 103031 66364 103111 66532
+rect 103031 66300 103039 66364
+rect 103103 66300 103111 66364
+rect 102431 65535 102511 65615
+rect 102351 65533 102591 65535
+rect 102351 65297 102353 65533
+rect 102589 65297 102591 65533
+rect 102351 65295 102591 65297
+rect 101831 51002 101839 51066
+rect 101903 51002 101911 51066
+rect 101831 35588 101911 51002
+rect 101831 35524 101839 35588
+rect 101903 35524 101911 35588
+rect 101831 20650 101911 35524
+rect 101831 20586 101839 20650
+rect 101903 20586 101911 20650
+rect 101831 20418 101911 20586
+rect 102431 35948 102511 65295
+rect 103031 51246 103111 66300
+rect 103631 66184 103711 66575
+rect 103631 66120 103639 66184
+rect 103703 66120 103711 66184
+rect 103631 65952 103711 66120
+rect 104231 66544 104311 81598
+rect 104231 66480 104239 66544
+rect 104303 66480 104311 66544
+rect 103031 51182 103039 51246
+rect 103103 51182 103111 51246
+rect 103031 38911 103111 51182
+rect 104231 50886 104311 66480
+rect 104231 50822 104239 50886
+rect 104303 50822 104311 50886
+rect 102951 38909 103191 38911
+rect 102951 38673 102953 38909
+rect 103189 38673 103191 38909
+rect 102951 38671 103191 38673
+rect 102431 35884 102439 35948
+rect 102503 35884 102511 35948
+rect 102431 20470 102511 35884
+rect 100631 18786 100699 18850
+rect 100763 18786 100831 18850
+rect 100631 3552 100831 18786
+rect 102431 20406 102439 20470
+rect 102503 20406 102511 20470
+rect 102431 5352 102511 20406
+rect 103031 20290 103111 38671
+rect 104231 37631 104311 50822
+rect 104151 37629 104391 37631
+rect 104151 37393 104153 37629
+rect 104389 37393 104391 37629
+rect 104151 37391 104391 37393
+rect 104231 37311 104311 37391
+rect 103031 20226 103039 20290
+rect 103103 20226 103111 20290
+rect 103031 20058 103111 20226
+rect 101231 5172 101311 5340
+rect 101231 5108 101239 5172
+rect 101303 5108 101311 5172
+rect 101231 4940 101311 5108
+rect 102431 5288 102439 5352
+rect 102503 5288 102511 5352
+rect 102431 4992 102511 5288
+rect 102431 4928 102439 4992
+rect 102503 4928 102511 4992
+rect 102431 4760 102511 4928
+rect 100631 3488 100699 3552
+rect 100763 3488 100831 3552
+rect 100631 3320 100831 3488
+rect 99431 2048 99499 2112
+rect 99563 2048 99631 2112
+rect 99431 1880 99631 2048
 << via4 >>
-rect 67714 64657 67950 64893
-rect 70954 67857 71190 68093
-rect 72754 66577 72990 66813
-rect 71554 65297 71790 65533
-rect 72154 38673 72390 38909
-rect 73354 37393 73590 37629
+rect 98513 64657 98749 64893
+rect 101753 67857 101989 68093
+rect 103553 66577 103789 66813
+rect 102353 65297 102589 65533
+rect 102953 38673 103189 38909
+rect 104153 37393 104389 37629
 << metal5 >>
-rect 70912 68093 75512 68135
-rect 70912 67857 70954 68093
-rect 71190 67857 75512 68093
-rect 70912 67815 75512 67857
-rect 72712 66813 82232 66855
-rect 72712 66577 72754 66813
-rect 72990 66577 82232 66813
-rect 72712 66535 82232 66577
-rect 71512 65533 83352 65575
-rect 71512 65297 71554 65533
-rect 71790 65297 83352 65533
-rect 71512 65255 83352 65297
-rect 67672 64893 74352 64935
-rect 67672 64657 67714 64893
-rect 67950 64657 74352 64893
-rect 67672 64615 74352 64657
-rect 72112 38909 79992 38951
-rect 72112 38673 72154 38909
-rect 72390 38673 79992 38909
-rect 72112 38631 79992 38673
-rect 73312 37629 77752 37671
-rect 73312 37393 73354 37629
-rect 73590 37393 77752 37629
-rect 73312 37351 77752 37393
+rect 101711 68093 106311 68135
+rect 101711 67857 101753 68093
+rect 101989 67857 106311 68093
+rect 101711 67815 106311 67857
+rect 103511 66813 113031 66855
+rect 103511 66577 103553 66813
+rect 103789 66577 113031 66813
+rect 103511 66535 113031 66577
+rect 102311 65533 114151 65575
+rect 102311 65297 102353 65533
+rect 102589 65297 114151 65533
+rect 102311 65255 114151 65297
+rect 98471 64893 105151 64935
+rect 98471 64657 98513 64893
+rect 98749 64657 105151 64893
+rect 98471 64615 105151 64657
+rect 102911 38909 110791 38951
+rect 102911 38673 102953 38909
+rect 103189 38673 110791 38909
+rect 102911 38631 110791 38673
+rect 104111 37629 108551 37671
+rect 104111 37393 104153 37629
+rect 104389 37393 108551 37629
+rect 104111 37351 108551 37393
 use caparray  caparray
 timestamp 1797396514
-transform 1 0 74812 0 1 38733
+transform 1 0 105611 0 1 38733
 box -500 -1382 21340 29402
 use ota  xota1 ../ota
-timestamp 1797407537
-transform 1 0 0 0 1 1840
-box 0 -1840 65632 11858
+timestamp 1797408469
+transform 1 0 7 0 1 1840
+box -7 -1840 96424 11858
 use ota  xota2
-timestamp 1797407537
-transform 1 0 0 0 1 17138
-box 0 -1840 65632 11858
+timestamp 1797408469
+transform 1 0 7 0 1 17138
+box -7 -1840 96424 11858
 use ota  xota3
-timestamp 1797407537
-transform 1 0 0 0 1 32436
-box 0 -1840 65632 11858
+timestamp 1797408469
+transform 1 0 7 0 1 32436
+box -7 -1840 96424 11858
 use ota  xota4
-timestamp 1797407537
-transform 1 0 0 0 1 47734
-box 0 -1840 65632 11858
+timestamp 1797408469
+transform 1 0 7 0 1 47734
+box -7 -1840 96424 11858
 use ota  xota5
-timestamp 1797407537
-transform 1 0 0 0 1 63032
-box 0 -1840 65632 11858
+timestamp 1797408469
+transform 1 0 7 0 1 63032
+box -7 -1840 96424 11858
 use ota  xota6
-timestamp 1797407537
-transform 1 0 0 0 1 78330
-box 0 -1840 65632 11858
+timestamp 1797408469
+transform 1 0 7 0 1 78330
+box -7 -1840 96424 11858
 use ota  xota7
-timestamp 1797407537
-transform 1 0 0 0 1 93628
-box 0 -1840 65632 11858
+timestamp 1797408469
+transform 1 0 7 0 1 93628
+box -7 -1840 96424 11858
 << labels >>
-flabel metal4 70432 2300 70512 2380 0 FreeSans 3 0 0 0 in
+flabel metal4 101231 5180 101311 5260 0 FreeSans 3 0 0 0 in
 port 1 nsew signal bidirectional
-flabel metal4 72832 94808 72912 94888 0 FreeSans 3 0 0 0 out
+flabel metal4 103631 97148 103711 97228 0 FreeSans 3 0 0 0 out
 port 2 nsew signal bidirectional
-flabel metal4 69892 105726 69972 105806 0 FreeSans 3 0 0 0 vref
+flabel metal4 100691 105726 100771 105806 0 FreeSans 3 0 0 0 vref
 port 3 nsew signal bidirectional
-flabel metal4 68692 105726 68772 105806 0 FreeSans 3 0 0 0 vcn
+flabel metal4 99491 105726 99571 105806 0 FreeSans 3 0 0 0 vcn
 port 4 nsew signal bidirectional
-flabel metal4 69292 105726 69372 105806 0 FreeSans 3 0 0 0 vcp
+flabel metal4 100091 105726 100171 105806 0 FreeSans 3 0 0 0 vcp
 port 5 nsew signal bidirectional
-flabel metal4 66592 105726 66672 105806 0 FreeSans 3 0 0 0 vdd
+flabel metal4 97391 105726 97471 105806 0 FreeSans 3 0 0 0 vdd
 port 6 nsew power bidirectional
-flabel metal4 67792 105726 67872 105806 0 FreeSans 3 0 0 0 vss
+flabel metal4 98591 105726 98671 105806 0 FreeSans 3 0 0 0 vss
 port 7 nsew ground bidirectional
-flabel metal4 71632 65455 71712 65535 0 FreeSans 3 0 0 0 n1
-flabel metal4 72232 63492 72312 63572 0 FreeSans 3 0 0 0 n3
-flabel metal4 71032 68015 71112 68095 0 FreeSans 3 0 0 0 nL2
-flabel metal4 73432 78790 73512 78870 0 FreeSans 3 0 0 0 nL4
+flabel metal4 102431 65455 102511 65535 0 FreeSans 3 0 0 0 n1
+flabel metal4 103031 66372 103111 66452 0 FreeSans 3 0 0 0 n3
+flabel metal4 101831 68015 101911 68095 0 FreeSans 3 0 0 0 nL2
+flabel metal4 104231 81670 104311 81750 0 FreeSans 3 0 0 0 nL4
 << end >>

@@ -1,6 +1,7 @@
 # Generic scripted layout of a transistor-level cell from its xschem LVS netlist.
 # Runs inside Magic (sky130A tech): source it and call
 #   layout::build CELL NETLIST OUTMAG ?-gds GDS? ?-sites FILE? ?-override {path {W w} ..}?
+#                 ?-groups {subckt {{dev dev ..} ..} ..}?
 # The reading half (layout::flat: flattened devices with their nets) is plain Tcl and also
 # works in tclsh.
 #
@@ -18,6 +19,11 @@
 #    cell's own level get a plain label there too (named in extracted netlists).
 # The finished cell is flattened (self-contained .mag, no child cells).
 # nf > 1: one stub per source/drain strip and per finger gate; m > 1: m separate devices.
+# Order in a row: netlist order, except matched groups (-groups: per subckt, lists of device
+# names as in the schematic, e.g. {MDUM1 M1 M4 MDUM2}): each instance of the subckt gets its
+# group's devices side by side in its row, in the listed order, where the group's first
+# device (in netlist order) would have gone. Group members of one size have the same
+# generator cell, so their terminals and stubs repeat at the same offsets.
 
 namespace eval layout {
     variable here [file dirname [file normalize [info script]]]
@@ -32,7 +38,8 @@ source [file join $layout::here xschem.tcl]
 
 # ------------------------------------------------------------------ netlist reading
 # Flattened devices with nets, below subckt top (default: first .subckt of an LVS netlist).
-# Returns dict: ports {..} devs {list of dicts path model W L nf d g s b}
+# Returns dict: ports {..} devs {list of dicts path model W L nf d g s b cell name}
+# (cell: the subckt the device is drawn in, name: its name there, lower case as netlisted)
 # (m > 1 expanded into copies path#k). Internal nets are named by instance path (xc.a).
 proc layout::flat {file {top ""}} {
     set sc [xschem::subckts $file]
@@ -67,14 +74,15 @@ proc layout::Flat {sc cell prefix map} {
             for {set k 1} {$k <= $m} {incr k} {
                 lappend out [dict create path $prefix$name[expr {$m > 1 ? "#$k" : ""}] \
                     model [string range $model 14 end] W [dict get $params w] L [dict get $params l] nf 1 \
-                    d [lindex $nets 0] g [lindex $nets 0] s [lindex $nets 1] b $b]
+                    d [lindex $nets 0] g [lindex $nets 0] s [lindex $nets 1] b $b cell $cell name $name]
             }
         } elseif {[string match sky130_fd_pr__* $model]} {
             set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
             for {set k 1} {$k <= $m} {incr k} {
                 lappend out [dict create path $prefix$name[expr {$m > 1 ? "#$k" : ""}] \
                     model [string range $model 14 end] W [dict get $params w] L [dict get $params l] nf $nf \
-                    d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b [lindex $nets 3]]
+                    d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b [lindex $nets 3] \
+                    cell $cell name $name]
             }
         } elseif {[dict exists $sc $model]} {
             set sub [dict create]
@@ -303,10 +311,42 @@ proc layout::CheckTerms {d terms} {
     return $terms
 }
 
+# Devices in placement order: netlist order, each matched group (GROUPS: subckt -> list of
+# name lists) gathered at its first member, members in the listed order. A group is one
+# instance of its subckt (devices sharing the path prefix); m > 1 copies stay together.
+proc layout::Grouped {devs groups} {
+    set key [dict create]; set members [dict create]
+    foreach d $devs {
+        set c [dict get $d cell]
+        if {![dict exists $groups $c]} continue
+        set pre [string range [dict get $d path] 0 [string last . [dict get $d path]]]
+        set gi 0
+        foreach grp [dict get $groups $c] {
+            set pos [lsearch -exact [lmap n $grp {string tolower x$n}] [string tolower [dict get $d name]]]
+            if {$pos >= 0} {
+                set k [list $pre $c $gi]
+                dict set key [dict get $d path] $k
+                dict lappend members $k [list $pos [dict set d grp $k]]
+            }
+            incr gi
+        }
+    }
+    set out {}; set done {}
+    foreach d $devs {
+        set p [dict get $d path]
+        if {![dict exists $key $p]} { lappend out [dict set d grp ""]; continue }
+        set k [dict get $key $p]
+        if {$k in $done} continue
+        lappend done $k
+        foreach pd [lsort -integer -index 0 [dict get $members $k]] { lappend out [lindex $pd 1] }
+    }
+    return $out
+}
+
 # ------------------------------------------------------------------ the build
 proc layout::build {cell netlist outmag args} {
     variable P
-    set opt [dict merge {-gds "" -sites "" -override {} -gnd vss -sup vdd} $args]
+    set opt [dict merge {-gds "" -sites "" -override {} -groups {} -gnd vss -sup vdd} $args]
     set tmp [file join $env::run tmp gen_$cell]
     if {[dict get $opt -gds] ne ""} { set tmp [file join [file dirname [dict get $opt -gds]] gen_$cell] }
     file mkdir $tmp
@@ -338,11 +378,12 @@ proc layout::build {cell netlist outmag args} {
         dict set d outer [list $x0 $y0 $x1 $y1]
         lappend devs $d
     }
-    # rows: NMOS-like (nfet) below the channel, PMOS above
+    # rows: NMOS-like (nfet) below the channel, PMOS above; matched groups side by side
     set rows {{} {}}
-    foreach d $devs { lset rows [dict get $d geo pmos] [concat [lindex $rows [dict get $d geo pmos]] [list $d]] }
+    foreach d [Grouped $devs [dict get $opt -groups]] { lset rows [dict get $d geo pmos] [concat [lindex $rows [dict get $d geo pmos]] [list $d]] }
 
-    # nets and tracks: ports first in port order, then internal nets
+    # nets and tracks: ports first in port order, then internal nets (cells with matched
+    # groups: see below)
     set nlist {}
     foreach d $devs { foreach t {d g s b} { set n [dict get $d $t]; if {$n ni $nlist} { lappend nlist $n } } }
     set anyiso 0; foreach d $devs { if {[dict get $d iso]} { set anyiso 1 } }
@@ -350,6 +391,23 @@ proc layout::build {cell netlist outmag args} {
     set order {}
     foreach p $ports { if {$p in $nlist} { lappend order $p } }
     foreach n $nlist { if {$n ni $order} { lappend order $n } }
+    # a cell with matched groups (which slide as one) orders its tracks by row instead: nets
+    # of bottom-row terminals low in the channel, of top-row ones high (by the top-row share of
+    # each net's terminals; ties keep the order above), so fewer stubs cross
+    set grouped 0
+    foreach d [concat {*}$rows] { if {[dict get $d grp] ne ""} { set grouped 1 } }
+    if {$grouped} {
+        foreach n $order { set nt($n) 0; set nb($n) 0 }
+        foreach d $devs {
+            foreach t {d g s b} {
+                if {[dict get $d geo pmos]} { incr nt([dict get $d $t]) } else { incr nb([dict get $d $t]) }
+            }
+            if {[dict get $d iso] && $hassup} { incr nb($sup) }
+        }
+        set order [lmap e [lsort -real -index 1 [lmap n $order {
+            list $n [expr {$nt($n) + $nb($n) ? double($nt($n)) / ($nt($n) + $nb($n)) : 0.5}]
+        }]] { lindex $e 0 }]
+    }
     set ntr [llength $order]
     set chanh [expr {2*$P(chanm) + ($ntr - 1) * $P(pitch) + $P(track)}]
     # rows must be far enough apart for deep n-well to n-well spacing
@@ -362,8 +420,11 @@ proc layout::build {cell netlist outmag args} {
         dict set tracky $n [g [expr {$P(chanm) + $P(track)/2.0 + $i * $P(pitch)}]]
         incr i
     }
-    # placement: bottom row left to right; top row left to right, each device slid right
-    # until none of its stubs meets a bottom-row stub whose track lies above its own track
+    # placement: bottom row left to right; top row left to right, each device (a matched
+    # group: all its devices at once) slid right until none of its stubs meets a bottom-row
+    # stub whose track lies above its own track (a group that finds no place within 40 um,
+    # with its plain gaps or gaps widened alike by up to 5 um, is split: its devices slide one
+    # by one, order kept)
     set placed {}
     set bot {}
     # row widths without sliding: the narrower row starts centred under/over the wider one
@@ -379,36 +440,75 @@ proc layout::build {cell netlist outmag args} {
     set wmax [expr {max($w(0), $w(1))}]
     foreach r {0 1} {
         set x [g [expr {($wmax - $w($r)) / 2.0}]]; set prev ""
-        foreach d [lindex $rows $r] {
-            lassign [dict get $d outer] ox0 oy0 ox1 oy1
+        set list [lindex $rows $r]
+        set i 0
+        # groups that found no place within a short slide: their devices slide one by one
+        set solo {}
+        while {$i < [llength $list]} {
+            # a run: one device, or a matched group's consecutive devices, which slide as one
+            # (their spacing stays the plain gap)
+            set gk [dict get [lindex $list $i] grp]
+            set j [expr {$i + 1}]
+            if {$gk ne "" && $gk ni $solo} { while {$j < [llength $list] && [dict get [lindex $list $j] grp] eq $gk} { incr j } }
+            set run [lrange $list $i [expr {$j - 1}]]
+            set kmax [expr {[llength $run] > 1 ? 800 : 20000}]
+            set first [lindex $run 0]
+            lassign [dict get $first outer] ox0 oy0 ox1 oy1
             if {$prev ne ""} {
-                set x [expr {$x + (([dict get $prev iso] || [dict get $d iso]) ? $P(gapdnw) : $P(gap))}]
+                set x [expr {$x + (([dict get $prev iso] || [dict get $first iso]) ? $P(gapdnw) : $P(gap))}]
             }
-            dict set d row $r
-            dict set d cy [g [expr {$r == 0 ? -$oy1 : $chanh - $oy0}]]
-            set rel [relterms $d $hassup $sup]
-            set cx [g [expr {$x - $ox0}]]
-            if {$r == 1} {
-                for {set k 0} {$k < 4000} {incr k} {
-                    set clash 0
-                    foreach t $rel {
-                        set X [expr {$cx + [lindex $t 1]}]; set ty [dict get $tracky [lindex $t 0]]
-                        foreach b $bot {
-                            if {abs($X - [lindex $b 0]) < 0.72 && [lindex $b 1] > $ty - 0.7} { set clash 1; break }
+            set cxs [g [expr {$x - $ox0}]]
+            # a group tries its plain spacing first, then wider ones (the same for all its gaps)
+            foreach extra [expr {[llength $run] > 1 ? {0 0.5 1.0 1.5 2.0 2.5 3.0 4.0 5.0} : 0}] {
+            set cx0 $cxs
+            for {set k 0} {$k < $kmax} {incr k} {
+                set clash 0; set out {}; set p $prev; set cx $cx0
+                foreach d $run {
+                    lassign [dict get $d outer] ox0 oy0 ox1 oy1
+                    if {$d ne $first} {
+                        set cx [g [expr {$xe + (([dict get $p iso] || [dict get $d iso]) ? $P(gapdnw) : $P(gap)) + $extra - $ox0}]]
+                    }
+                    dict set d row $r
+                    dict set d cy [g [expr {$r == 0 ? -$oy1 : $chanh - $oy0}]]
+                    set rel [relterms $d $hassup $sup]
+                    if {$r == 1} {
+                        foreach t $rel {
+                            set X [expr {$cx + [lindex $t 1]}]; set ty [dict get $tracky [lindex $t 0]]
+                            foreach b $bot {
+                                if {abs($X - [lindex $b 0]) < 0.72 && [lindex $b 1] > $ty - 0.7} { set clash 1; break }
+                            }
+                            if {$clash} break
                         }
                         if {$clash} break
                     }
-                    if {!$clash} break
-                    set cx [g [expr {$cx + 0.05}]]
+                    dict set d cx $cx
+                    dict set d rel $rel
+                    set xe [expr {$cx + $ox1}]
+                    set p $d
+                    lappend out $d
                 }
-            } else {
-                foreach t $rel { lappend bot [list [expr {$cx + [lindex $t 1]}] [dict get $tracky [lindex $t 0]]] }
+                if {!$clash} break
+                set cx0 [g [expr {$cx0 + 0.05}]]
             }
-            dict set d cx $cx
-            dict set d rel $rel
-            set x [expr {$cx + $ox1}]
-            set prev $d
-            lappend placed $d
+            if {!$clash} break
+            }
+            if {$clash && [llength $run] > 1} {
+                lappend solo $gk
+                if {$prev ne ""} {
+                    set x [expr {$x - (([dict get $prev iso] || [dict get $first iso]) ? $P(gapdnw) : $P(gap))}]
+                }
+                continue
+            }
+            if {$clash} { error "layout::build: [dict get $first path]: no place in the top row clear of the bottom row's stubs" }
+            set i $j
+            foreach d $out {
+                if {$r == 0} {
+                    foreach t [dict get $d rel] { lappend bot [list [expr {[dict get $d cx] + [lindex $t 1]}] [dict get $tracky [lindex $t 0]]] }
+                }
+                lappend placed $d
+            }
+            set x $xe
+            set prev $p
         }
     }
     set sites {}

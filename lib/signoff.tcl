@@ -1,6 +1,7 @@
 # Layout build and sign-off procs (tclsh side; each runs the tool in batch and parses it).
 #   signoff::magic SCRIPT ?log?            run a Magic Tcl script (sky130A rcfile), return output
 #   signoff::build CELL SCH MAG ?opts?     xschem LVS netlist + lib/layout.tcl -> MAG (+ GDS)
+#   signoff::groups                        matched groups of all blocks (BLOCK/match.tcl)
 #   signoff::drc_magic MAG                 -> dict count N why {..}     (drc(full))
 #   signoff::drc_klayout GDS TOP REPORT    -> dict count N why {..}     (kit sky130A_mr.drc)
 #   signoff::lvs MAG SCHSPICE CELL OUTDIR  -> dict ok 0|1 why {..} report FILE
@@ -38,17 +39,32 @@ proc env::tmp {} {
     set d [file join $env::run tmp]; file mkdir $d; return $d
 }
 
+# Matched device groups declared by the blocks: every BLOCK/match.tcl under the project root
+# sets match::groups (dict subckt -> list of ordered device-name lists, see ota/match.tcl);
+# merged here, keyed by subckt, so a subckt's groups apply wherever it is drawn flat.
+proc signoff::groups {} {
+    set all [dict create]
+    foreach f [lsort [glob -nocomplain [file join $env::root * match.tcl]]] {
+        namespace eval ::match { variable groups {} }
+        namespace eval :: [list source $f]
+        set all [dict merge $all $::match::groups]
+    }
+    return $all
+}
+
 # Build MAG (a flat Magic cell) from schematic SCH; opts: -gds F -sites F -override {..}
+# -groups {..} (default: signoff::groups)
 proc signoff::build {cell sch mag args} {
     variable lib
     set opt [dict merge [list -gds "" -sites "" -override {} -netdir [file join $env::run netlist lvs_$cell]] $args]
+    if {![dict exists $opt -groups]} { dict set opt -groups [groups] }
     set spice [xschem::netlist $sch [dict get $opt -netdir] 1]
     set mag [file normalize $mag]
     file mkdir [file dirname $mag]
     foreach k {-gds -sites} { if {[dict get $opt $k] ne ""} { file mkdir [file dirname [dict get $opt $k]]; dict set opt $k [file normalize [dict get $opt $k]] } }
     set log [file join [file dirname [expr {[dict get $opt -gds] ne "" ? [dict get $opt -gds] : [file join [env::tmp] x]}]] build_$cell.log]
     set s "source [list [file join $lib layout.tcl]]\n"
-    append s "puts \"LAYOUT-RESULT: \[layout::build [list $cell] [list $spice] [list $mag] -gds [list [dict get $opt -gds]] -sites [list [dict get $opt -sites]] -override [list [dict get $opt -override]]\]\"\n"
+    append s "puts \"LAYOUT-RESULT: \[layout::build [list $cell] [list $spice] [list $mag] -gds [list [dict get $opt -gds]] -sites [list [dict get $opt -sites]] -override [list [dict get $opt -override]] -groups [list [dict get $opt -groups]]\]\"\n"
     set out [magic $s $log]
     if {![regexp -line {^LAYOUT-RESULT: (.*)$} $out -> res]} { error "signoff::build: $cell: no result (see $log)" }
     return [dict create spice $spice result $res log $log]

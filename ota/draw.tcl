@@ -5,16 +5,45 @@
 # Style: kit devices placed in rows/columns, every pin on a short wire stub ending in a
 # lab_pin net label; ipin/opin/iopin for the ports; a title text per sheet. The drawing
 # primitives (fet, inst, ports, boxsym, write ...) are lib/xdraw.tcl's.
+# Dummy devices: each matched group of ota/match.tcl gets its MDUM* devices (same model, W
+# and L as the group's first real device, d = g = s = b on a rail) in a row at the sheet's
+# foot (draw::dummies), so that the layout's dummies are in the LVS netlist too.
 # The project symbols are referenced as ota/<cell>.sym: xschem finds them when the project
 # root is on XSCHEM_LIBRARY_PATH (lib/xschem.tcl adds it; in the GUI:
 #   xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
 #          --tcl "append XSCHEM_LIBRARY_PATH :[pwd]" ota/ota.sch   from the project root).
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib xdraw.tcl]
+source [file join [file dirname [file normalize [info script]]] match.tcl]
 
 namespace eval draw {
     variable dir [file dirname [file normalize [info script]]]
     namespace import ::xdraw::*
+    namespace forget ::xdraw::fet
+    # name -> {model W L} of the fets drawn on the current sheet
+    variable sizes [dict create]
+}
+proc draw::fet {name args} {
+    variable sizes
+    dict set sizes $name [list [lindex $args 0] [lindex $args 3] [lindex $args 4]]
+    ::xdraw::fet $name {*}$args
+}
+# the dummies of CELL's matched groups (ota/match.tcl), in a row at y = Y; NMOS on vss, PMOS
+# on vdd (the other rail when the cell has only one: RAILS lists the cell's rails)
+proc draw::dummies {cell y rails} {
+    variable sizes
+    set x 300
+    foreach grp [dict get $match::groups $cell] {
+        set real [lsearch -inline -not -glob $grp MDUM*]
+        lassign [dict get $sizes $real] model W L
+        set rail [expr {[string match p* $model] ? "vdd" : "vss"}]
+        if {$rail ni $rails} { set rail [lindex $rails 0] }
+        foreach d [lsearch -all -inline -glob $grp MDUM*] {
+            fet $d $model $x $y $W $L [list $rail $rail $rail $rail]
+            incr x 200
+        }
+    }
+    set sizes [dict create]
 }
 xdraw::folder $draw::dir
 
@@ -69,6 +98,7 @@ proc draw::ncell {} {
     fet M52 $PL 860   80 17.8 1 {vss x1 s5 s5} 1
     fet M4  $NL 1120 -120 0.42 4 {b ref x2 x2} 1
     fet M4d $NL 1120   80 0.92 1 {x2 x2 vss vss} 1
+    dummies ncell 340 vss
     write ncell.sch
 }
 
@@ -85,6 +115,7 @@ proc draw::pcell {} {
     fet M51 $PL 860   80 17.8 1 {b vcp s5 s5} 1
     fet M4d $PL 1120 -120 4.45 1 {x2 x2 vdd vdd} 1
     fet M4  $PL 1120   80 0.97 2 {b ref x2 x2} 1
+    dummies pcell 340 vdd
     write pcell.sch
 }
 
@@ -103,6 +134,7 @@ proc draw::nota {} {
     fet MD2  $N 1040 140 $::WMN $::LM {c d vss vss} 1
     fet MD   $N 1280 140 $::WMN $::LM {d d vss vss} 1
     fet MT   $N 1520 140 $::WT $::LT {c ref vss vss} 1
+    dummies nota 400 {vdd vss}
     write nota.sch
 }
 
@@ -121,6 +153,7 @@ proc draw::pota {} {
     fet MA2 $NL 800  140 2 1 {c a vss vss}
     fet MB2 $NL 1040 140 2 1 {d b vss vss} 1
     fet MB  $NL 1280 140 2 1 {b b vss vss} 1
+    dummies pota 400 {vdd vss}
     write pota.sch
 }
 
@@ -137,6 +170,7 @@ proc draw::ota {} {
     fet ME2 $P 1220 -160 $::WMP $::LM {out e vdd vdd}
     fet MF  $N 1000  160 $::WMN $::LM {f f vss vss}
     fet MF2 $N 1220  160 $::WMN $::LM {out f vss vss}
+    dummies ota 420 {vdd vss}
     write ota.sch
 }
 

@@ -198,7 +198,192 @@ C {lab_pin.sym} 1160 80 0 1 {name=l30 sig_type=std_logic lab=x2}
 N 1100 80 1093 80 {lab=vss}
 N 1093 80 1093 130 {lab=vss}
 N 1093 130 1100 130 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 340 0 0 {name=MDUM1
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 320 310 320 290 {lab=vss}
+C {lab_pin.sym} 320 290 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 320 370 320 390 {lab=vss}
+C {lab_pin.sym} 320 390 0 1 {name=l32 sig_type=std_logic lab=vss}
+N 280 340 260 340 {lab=vss}
+C {lab_pin.sym} 260 340 0 0 {name=l33 sig_type=std_logic lab=vss}
+N 320 340 327 340 {lab=vss}
+N 327 340 327 390 {lab=vss}
+N 327 390 320 390 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 340 0 0 {name=MDUM2
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 520 310 520 290 {lab=vss}
+C {lab_pin.sym} 520 290 0 1 {name=l34 sig_type=std_logic lab=vss}
+N 520 370 520 390 {lab=vss}
+C {lab_pin.sym} 520 390 0 1 {name=l35 sig_type=std_logic lab=vss}
+N 480 340 460 340 {lab=vss}
+C {lab_pin.sym} 460 340 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 520 340 527 340 {lab=vss}
+N 527 340 527 390 {lab=vss}
+N 527 390 520 390 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 340 0 0 {name=MDUM3
+L=1
+W=0.92
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 720 310 720 290 {lab=vss}
+C {lab_pin.sym} 720 290 0 1 {name=l37 sig_type=std_logic lab=vss}
+N 720 370 720 390 {lab=vss}
+C {lab_pin.sym} 720 390 0 1 {name=l38 sig_type=std_logic lab=vss}
+N 680 340 660 340 {lab=vss}
+C {lab_pin.sym} 660 340 0 0 {name=l39 sig_type=std_logic lab=vss}
+N 720 340 727 340 {lab=vss}
+N 727 340 727 390 {lab=vss}
+N 727 390 720 390 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 340 0 0 {name=MDUM4
+L=1
+W=0.92
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 920 310 920 290 {lab=vss}
+C {lab_pin.sym} 920 290 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 920 370 920 390 {lab=vss}
+C {lab_pin.sym} 920 390 0 1 {name=l41 sig_type=std_logic lab=vss}
+N 880 340 860 340 {lab=vss}
+C {lab_pin.sym} 860 340 0 0 {name=l42 sig_type=std_logic lab=vss}
+N 920 340 927 340 {lab=vss}
+N 927 340 927 390 {lab=vss}
+N 927 390 920 390 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 340 0 0 {name=MDUM5
+L=1
+W=3.7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1120 310 1120 290 {lab=vss}
+C {lab_pin.sym} 1120 290 0 1 {name=l43 sig_type=std_logic lab=vss}
+N 1120 370 1120 390 {lab=vss}
+C {lab_pin.sym} 1120 390 0 1 {name=l44 sig_type=std_logic lab=vss}
+N 1080 340 1060 340 {lab=vss}
+C {lab_pin.sym} 1060 340 0 0 {name=l45 sig_type=std_logic lab=vss}
+N 1120 340 1127 340 {lab=vss}
+N 1127 340 1127 390 {lab=vss}
+N 1127 390 1120 390 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 340 0 0 {name=MDUM6
+L=1
+W=3.7
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1320 310 1320 290 {lab=vss}
+C {lab_pin.sym} 1320 290 0 1 {name=l46 sig_type=std_logic lab=vss}
+N 1320 370 1320 390 {lab=vss}
+C {lab_pin.sym} 1320 390 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 1280 340 1260 340 {lab=vss}
+C {lab_pin.sym} 1260 340 0 0 {name=l48 sig_type=std_logic lab=vss}
+N 1320 340 1327 340 {lab=vss}
+N 1327 340 1327 390 {lab=vss}
+N 1327 390 1320 390 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 340 0 0 {name=MDUM7
+L=1
+W=17.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1520 310 1520 290 {lab=vss}
+C {lab_pin.sym} 1520 290 0 1 {name=l49 sig_type=std_logic lab=vss}
+N 1520 370 1520 390 {lab=vss}
+C {lab_pin.sym} 1520 390 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 1480 340 1460 340 {lab=vss}
+C {lab_pin.sym} 1460 340 0 0 {name=l51 sig_type=std_logic lab=vss}
+N 1520 340 1527 340 {lab=vss}
+N 1527 340 1527 290 {lab=vss}
+N 1527 290 1520 290 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 340 0 0 {name=MDUM8
+L=1
+W=17.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1720 310 1720 290 {lab=vss}
+C {lab_pin.sym} 1720 290 0 1 {name=l52 sig_type=std_logic lab=vss}
+N 1720 370 1720 390 {lab=vss}
+C {lab_pin.sym} 1720 390 0 1 {name=l53 sig_type=std_logic lab=vss}
+N 1680 340 1660 340 {lab=vss}
+C {lab_pin.sym} 1660 340 0 0 {name=l54 sig_type=std_logic lab=vss}
+N 1720 340 1727 340 {lab=vss}
+N 1727 340 1727 290 {lab=vss}
+N 1727 290 1720 290 {lab=vss}
 N 320 -70 320 30 {lab=x1}
+N 320 130 320 290 {lab=vss}
 N 580 -70 580 30 {lab=s2}
 N 840 -70 840 30 {lab=s5}
 N 1100 -70 1100 30 {lab=x2}

@@ -234,4 +234,96 @@ C {lab_pin.sym} 1560 140 0 1 {name=l39 sig_type=std_logic lab=ref}
 N 1500 140 1493 140 {lab=vss}
 N 1493 140 1493 190 {lab=vss}
 N 1493 190 1500 190 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=MDUM1
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 320 370 320 350 {lab=vdd}
+C {lab_pin.sym} 320 350 0 1 {name=l40 sig_type=std_logic lab=vdd}
+N 320 430 320 450 {lab=vdd}
+C {lab_pin.sym} 320 450 0 1 {name=l41 sig_type=std_logic lab=vdd}
+N 280 400 260 400 {lab=vdd}
+C {lab_pin.sym} 260 400 0 0 {name=l42 sig_type=std_logic lab=vdd}
+N 320 400 327 400 {lab=vdd}
+N 327 400 327 350 {lab=vdd}
+N 327 350 320 350 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MDUM2
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 520 370 520 350 {lab=vdd}
+C {lab_pin.sym} 520 350 0 1 {name=l43 sig_type=std_logic lab=vdd}
+N 520 430 520 450 {lab=vdd}
+C {lab_pin.sym} 520 450 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 480 400 460 400 {lab=vdd}
+C {lab_pin.sym} 460 400 0 0 {name=l45 sig_type=std_logic lab=vdd}
+N 520 400 527 400 {lab=vdd}
+N 527 400 527 350 {lab=vdd}
+N 527 350 520 350 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MDUM3
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 720 370 720 350 {lab=vss}
+C {lab_pin.sym} 720 350 0 1 {name=l46 sig_type=std_logic lab=vss}
+N 720 430 720 450 {lab=vss}
+C {lab_pin.sym} 720 450 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 680 400 660 400 {lab=vss}
+C {lab_pin.sym} 660 400 0 0 {name=l48 sig_type=std_logic lab=vss}
+N 720 400 727 400 {lab=vss}
+N 727 400 727 450 {lab=vss}
+N 727 450 720 450 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MDUM4
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 920 370 920 350 {lab=vss}
+C {lab_pin.sym} 920 350 0 1 {name=l49 sig_type=std_logic lab=vss}
+N 920 430 920 450 {lab=vss}
+C {lab_pin.sym} 920 450 0 1 {name=l50 sig_type=std_logic lab=vss}
+N 880 400 860 400 {lab=vss}
+C {lab_pin.sym} 860 400 0 0 {name=l51 sig_type=std_logic lab=vss}
+N 920 400 927 400 {lab=vss}
+N 927 400 927 450 {lab=vss}
+N 927 450 920 450 {lab=vss}
 N 820 -70 820 90 {lab=c}

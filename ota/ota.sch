@@ -160,4 +160,96 @@ C {lab_pin.sym} 1180 160 0 0 {name=l44 sig_type=std_logic lab=f}
 N 1240 160 1247 160 {lab=vss}
 N 1247 160 1247 210 {lab=vss}
 N 1247 210 1240 210 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 420 0 0 {name=MDUM1
+L=1
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 320 390 320 370 {lab=vdd}
+C {lab_pin.sym} 320 370 0 1 {name=l45 sig_type=std_logic lab=vdd}
+N 320 450 320 470 {lab=vdd}
+C {lab_pin.sym} 320 470 0 1 {name=l46 sig_type=std_logic lab=vdd}
+N 280 420 260 420 {lab=vdd}
+C {lab_pin.sym} 260 420 0 0 {name=l47 sig_type=std_logic lab=vdd}
+N 320 420 327 420 {lab=vdd}
+N 327 420 327 370 {lab=vdd}
+N 327 370 320 370 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=MDUM2
+L=1
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 520 390 520 370 {lab=vdd}
+C {lab_pin.sym} 520 370 0 1 {name=l48 sig_type=std_logic lab=vdd}
+N 520 450 520 470 {lab=vdd}
+C {lab_pin.sym} 520 470 0 1 {name=l49 sig_type=std_logic lab=vdd}
+N 480 420 460 420 {lab=vdd}
+C {lab_pin.sym} 460 420 0 0 {name=l50 sig_type=std_logic lab=vdd}
+N 520 420 527 420 {lab=vdd}
+N 527 420 527 370 {lab=vdd}
+N 527 370 520 370 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 420 0 0 {name=MDUM3
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 720 390 720 370 {lab=vss}
+C {lab_pin.sym} 720 370 0 1 {name=l51 sig_type=std_logic lab=vss}
+N 720 450 720 470 {lab=vss}
+C {lab_pin.sym} 720 470 0 1 {name=l52 sig_type=std_logic lab=vss}
+N 680 420 660 420 {lab=vss}
+C {lab_pin.sym} 660 420 0 0 {name=l53 sig_type=std_logic lab=vss}
+N 720 420 727 420 {lab=vss}
+N 727 420 727 470 {lab=vss}
+N 727 470 720 470 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 420 0 0 {name=MDUM4
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 920 390 920 370 {lab=vss}
+C {lab_pin.sym} 920 370 0 1 {name=l54 sig_type=std_logic lab=vss}
+N 920 450 920 470 {lab=vss}
+C {lab_pin.sym} 920 470 0 1 {name=l55 sig_type=std_logic lab=vss}
+N 880 420 860 420 {lab=vss}
+C {lab_pin.sym} 860 420 0 0 {name=l56 sig_type=std_logic lab=vss}
+N 920 420 927 420 {lab=vss}
+N 927 420 927 470 {lab=vss}
+N 927 470 920 470 {lab=vss}
 N 1240 -110 1240 110 {lab=out}

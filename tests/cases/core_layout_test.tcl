@@ -31,7 +31,7 @@ set pex [dict get $so pex]
 set fh [open [dict get $pex file]]; set ptxt [read $fh]; close $fh
 test::ok "PEX: .subckt core in out clk vref vbn vbp ibias vcn vcp vdd vss, devices, parasitic C" \
     [expr {[dict get $pex ok] && [regexp -line {^\.subckt core in out clk vref vbn vbp ibias vcn vcp vdd vss$} $ptxt] \
-        && [dict get $pex devices] > 941 && [dict get $pex caps] > 0}] $pex
+        && [dict get $pex devices] > 1305 && [dict get $pex caps] > 0}] $pex
 
 proc fault {name edit} { test::magfault $::out core $::out $name $edit [core::paths] }
 set ref [dict get $so ref]

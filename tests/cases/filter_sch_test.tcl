@@ -1,5 +1,5 @@
 # Filter schematic: filter/filter.sch netlists in both modes (simulation as a .subckt, and
-# LVS), the flattened device counts (7 OTAs x 72 MOSFETs + the MIM unit cells, each cap with
+# LVS), the flattened device counts (7 OTAs x 124 MOSFETs, dummies included + the MIM unit cells, each cap with
 # the hand analysis's unit count), no ideal element inside the filter, and the AC bench at
 # typical reports every figure the spec table reads (values may fail the spec: the OTA is
 # known to be far from it). Planted fault: a netlist copy with OTA4's inputs swapped must
@@ -29,7 +29,7 @@ set fh [open [file join $root filter caparray.sch]]; set ctxt [read $fh]; close 
 test::ok "caparray.sch has its dummy capacitor CD" [regexp {name=CD [^\n]*MF=(\d+)} $ctxt -> ndummy]
 dict set units xcd $ndummy
 
-set want [dict create nfet_01v8_lvt [expr {7*24}] pfet_01v8_lvt [expr {7*24}] nfet_01v8 98 pfet_01v8 70]
+set want [dict create nfet_01v8_lvt [expr {7*44}] pfet_01v8_lvt [expr {7*44}] nfet_01v8 [expr {7*20}] pfet_01v8 [expr {7*16}]]
 set nets {}
 foreach {mode lvs} {sim sub lvs 1} {
     set ok [expr {![catch {xschem::netlist [file join $root filter filter.sch] [file join $out $mode] $lvs} net]}]
@@ -46,7 +46,7 @@ foreach {mode lvs} {sim sub lvs 1} {
         if {$m eq "cap_mim_m3_1"} { dict set caps [dict get $d path] [dict get $d m]; continue }
         dict incr mos $m [dict get $d m]; incr nmos
     }
-    test::ok "$mode: $nmos MOSFETs = 7 x 72" [expr {$nmos == 504}]
+    test::ok "$mode: $nmos MOSFETs = 7 x 124" [expr {$nmos == 868}]
     test::ok "$mode: MOSFETs per model [lsort -stride 2 $mos]" \
         [expr {[lsort -stride 2 $mos] eq [lsort -stride 2 $want]}] "want [lsort -stride 2 $want]"
     set nu 0; dict for {k v} $caps { incr nu $v }

@@ -20,8 +20,8 @@ foreach c $cells {
     set spice($c) [dict get $r spice]; set mag [dict get $r mag]; set d [dict get $r dir]
     if {$c eq "ncell"} {
         set q [signoff::pex $mag $spice($c) $c [file join $d pex ${c}_rc.spice] rc]
-        test::ok "$c: RC extraction (extresist) writes resistors and all 8 devices" \
-            [expr {[dict get $q ok] && [dict get $q res] > 0 && [dict get $q devices] == 8}] $q
+        test::ok "$c: RC extraction (extresist) writes resistors and all 16 devices (8 + 8 dummies)" \
+            [expr {[dict get $q ok] && [dict get $q res] > 0 && [dict get $q devices] == 16}] $q
     }
 }
 

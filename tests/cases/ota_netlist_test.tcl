@@ -12,8 +12,10 @@ file mkdir $out
 
 # expected flattened counts: 2 nota (ncell + 4 plvt + 4 nfet + trickle nfet) + 2 pota (pcell +
 # 4 nlvt + 4 pfet + trickle nfet) + PMOS mirror (2 pfet) + NMOS mirror (2 nfet);
-# ncell 6 nlvt + 2 plvt, pcell 6 plvt + 2 nlvt
-set want [dict create nfet_01v8_lvt 24 pfet_01v8_lvt 24 nfet_01v8 14 pfet_01v8 10]
+# ncell 6 nlvt + 2 plvt, pcell 6 plvt + 2 nlvt; plus the dummies MDUM* of ota/match.tcl's
+# groups (2 per group): ncell 6 nlvt + 2 plvt, pcell 6 plvt + 2 nlvt, nota 2 plvt + 2 nfet,
+# pota 2 pfet + 2 nlvt, ota 2 pfet + 2 nfet: 72 + 52 = 124
+set want [dict create nfet_01v8_lvt 44 pfet_01v8_lvt 44 nfet_01v8 20 pfet_01v8 16]
 
 proc counts {devs} {
     set c [dict create]
@@ -50,7 +52,7 @@ foreach {mode lvs} {sim 0 lvs 1} {
     set c [counts $devs]
     test::ok "$mode: device counts per model [lsort -stride 2 $c]" \
         [expr {[lsort -stride 2 $c] eq [lsort -stride 2 $want]}] "want [lsort -stride 2 $want]"
-    test::ok "$mode: 72 devices in all" [expr {[llength $devs] == 72}] [llength $devs]
+    test::ok "$mode: 124 devices in all (72 + 52 dummies)" [expr {[llength $devs] == 124}] [llength $devs]
     set subs [lsort [lsearch -all -inline -not [dict keys [xschem::subckts $net]] ""]]
     test::ok "$mode: subckts [join $subs ,]" [expr {$subs eq [lsort [expr {$lvs ? {ota nota pota ncell pcell} : {nota pota ncell pcell}}]]}]
     set bad [xschem::ideal $net]

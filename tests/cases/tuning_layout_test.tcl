@@ -1,5 +1,5 @@
 # Layout sign-off of the tuning loops' cells (tuning/layout.tcl, lib/layout.tcl): builds tgate,
-# clkgen, opamp (res_high_po + cap_mim_m3_1), nbias (the bias diode), ntune and ptune (flat, 127 devices each) from
+# clkgen, opamp (res_high_po + cap_mim_m3_1), nbias (the bias diode), ntune and ptune (flat, 179 devices each, OTA dummies included) from
 # their schematics into run/test/tuning_layout; both DRC decks 0 errors, LVS unique match with
 # pins and properties, PEX ports in schematic order, the committed tuning/<cell>.mag equal to
 # the fresh build; planted faults on copies of tgate: (a) met1 below minimum spacing -> both
