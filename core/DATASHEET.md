@@ -11,8 +11,8 @@ Pins on met4 at the top edge: in out clk vref vbn vbp ibias vcn vcp vdd vss.
 ## Area
 
 ```
-core 1689.76 x 554.43 um = 0.9369 mm2 (thesis: filter + tuning 1.16 x 0.93 mm2 = 1.0788 mm2)
-filter 480.76 x 529.43 um = 0.2545 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
+core 1963.42 x 554.43 um = 1.0886 mm2 (thesis: filter + tuning 1.16 x 0.93 mm2 = 1.0788 mm2)
+filter 634.75 x 529.43 um = 0.3361 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
 ```
 
 ## Sign-off of the whole core
@@ -21,8 +21,8 @@ filter 480.76 x 529.43 um = 0.2545 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
   DRC magic drc(full): 0 errors 
   DRC KLayout sky130A_mr.drc (feol beol offgrid): 0 errors 
   LVS netgen (flat copy vs the xschem LVS netlist): circuits match uniquely (layout/lvs_core/lvs/core.lvs.txt)
-  PEX (C + coupling): run/core/pex/core.spice (1230 devices, 4226 capacitors) 
-  sign-off time 69.5 s
+  PEX (C + coupling): run/core/pex/core.spice (1698 devices, 4385 capacitors) 
+  sign-off time 87.1 s
 ```
 
 ## Sign-off of the filter block
@@ -31,8 +31,8 @@ filter 480.76 x 529.43 um = 0.2545 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
   DRC magic drc(full): 0 errors 
   DRC KLayout sky130A_mr.drc (feol beol offgrid): 0 errors 
   LVS netgen (flat copy vs the xschem LVS netlist): circuits match uniquely (layout/lvs_filter/lvs/filter.lvs.txt)
-  PEX (C + coupling): run/filter/pex/filter.spice (941 devices, 2595 capacitors) 
-  sign-off time 36.2 s
+  PEX (C + coupling): run/filter/pex/filter.spice (1305 devices, 2613 capacitors) 
+  sign-off time 52.2 s
 ```
 
 ## Layout
