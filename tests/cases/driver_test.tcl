@@ -6,14 +6,14 @@ source [file join $here .. .. lib ngspice.tcl]
 source [file join $here .. .. devices sqlaw.tcl]
 
 set fig kp_nfet_01v8_L1_b0
-set a [ngspice::run -block tests -name seedA -circuit [sqlaw::circuit] -control [sqlaw::control] -seeds {1 2}]
-set b [ngspice::run -block tests -name seedB -circuit [sqlaw::circuit] -control [sqlaw::control] -seeds {1 2}]
+set a [ngspice::run -block tests -name seedA -circuit [sqlaw::circuit [sqlaw::group 0]] -control [sqlaw::control [sqlaw::group 0]] -seeds {1 2}]
+set b [ngspice::run -block tests -name seedB -circuit [sqlaw::circuit [sqlaw::group 0]] -control [sqlaw::control [sqlaw::group 0]] -seeds {1 2}]
 set a1 [dict get $a tt_27_1.80#s1 $fig]; set b1 [dict get $b tt_27_1.80#s1 $fig]
 set a2 [dict get $a tt_27_1.80#s2 $fig]
 test::ok "same seed gives the same figure twice ($a1 = $b1)" [expr {$a1 == $b1}]
 test::ok "two seeds differ ($a1 vs $a2)" [expr {$a1 != $a2}]
 
-set pvt [ngspice::run -block tests -name pvt -circuit [sqlaw::circuit] -control [sqlaw::control] \
+set pvt [ngspice::run -block tests -name pvt -circuit [sqlaw::circuit [sqlaw::group 0]] -control [sqlaw::control [sqlaw::group 0]] \
     -points [corners::set_of ci]]
 set vt_ss [dict get $pvt ss_125_1.71 vt_nfet_01v8_L1_b0]; set vt_ff [dict get $pvt ff_-40_1.89 vt_nfet_01v8_L1_b0]
 test::ok "corners reach the deck (Vt ss/125 $vt_ss != ff/-40 $vt_ff)" [expr {$vt_ss != $vt_ff}]
