@@ -20,6 +20,34 @@ append md "Pins on met4 at the top edge: in out clk vref vbn vbp ibias vcn vcp v
 append md "## Area\n\n```\n[readtxt [file join $L area.txt]][readtxt [file join $F area.txt]]```\n\n"
 append md "## Sign-off of the whole core\n\n```\n[readtxt [file join $L signoff.txt]]```\n\n"
 append md "## Sign-off of the filter block\n\n```\n[readtxt [file join $F signoff.txt]]```\n\n"
+# post-layout: the core bench at 10 MHz on both views (make core-sch / make core-pex, or
+# tclsh core/bench.tcl -view sch|pex -only {tune power} -fclks 10), where run
+source [file join $env::root lib ngspice.tcl]
+set rows ""
+foreach v {sch pex} {
+    set f [file join $env::run core $v settle_f10.res]
+    if {![file exists $f]} continue
+    dict for {pt r} [ngspice::load $f] {
+        set get {}
+        foreach k {vcn vcp f3db gain_pb p_total settled retried} { lappend get [expr {[dict exists $r $k] ? [dict get $r $k] : "-"}] }
+        lassign $get vcn vcp f3 g p st rt
+        # the settling transient's length, from the deck that ran
+        set T -
+        catch {
+            set fh [open [file join $env::run core $v settle_f10 job0.cir]]; set deck [read $fh]; close $fh
+            regexp -line {^tran \S+ (\S+)} $deck -> T
+            set T [format %.0f [expr {$T * 1e6}]]
+        }
+        append rows [format "%-4s %-12s %7.4f %7.4f %9.4f %8.3f %8.4f %4s %5s %5s\n" $v $pt $vcn $vcp [expr {$f3 / 1e6}] $g [expr {$p * 1e3}] $st $rt $T]
+    }
+}
+if {$rows ne ""} {
+    append md "## Schematic vs extracted core, loops running (fclk 10 MHz)\n\n"
+    append md "The loops settle on each view's own netlist (C + coupling for pex); the filter's AC response is then taken\n"
+    append md "at the settled vcn/vcp (core/bench.tcl tune, the extracted filter for pex). Brief: cutoff 1.6-2.4 MHz by fclk,\n"
+    append md "power <= 1.0 mW (thesis 0.75 mW). T: the settling transient (retry: a second one from where it ended).\n\n"
+    append md "```\nview point          vcn V   vcp V  f3db MHz  gain dB     P mW  set retry  T us\n$rows```\n\n"
+}
 set png [file join $L core.png]
 if {[file exists $png]} {
     file mkdir [file join $env::root core plots]

@@ -35,6 +35,18 @@ filter 634.75 x 529.43 um = 0.3361 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
   sign-off time 52.2 s
 ```
 
+## Schematic vs extracted core, loops running (fclk 10 MHz)
+
+The loops settle on each view's own netlist (C + coupling for pex); the filter's AC response is then taken
+at the settled vcn/vcp (core/bench.tcl tune, the extracted filter for pex). Brief: cutoff 1.6-2.4 MHz by fclk,
+power <= 1.0 mW (thesis 0.75 mW). T: the settling transient (retry: a second one from where it ended).
+
+```
+view point          vcn V   vcp V  f3db MHz  gain dB     P mW  set retry  T us
+sch  tt_27_1.80    1.4921  0.3178    2.7295   -6.484   1.4424    1     -     8
+pex  tt_27_1.80    1.5073  0.2911    2.1459   -6.453   1.6849    1     1     8
+```
+
 ## Layout
 
 ![core layout](plots/layout.png)
