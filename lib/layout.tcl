@@ -104,6 +104,16 @@ proc layout::paint {layer x0 y0 x1 y1} { box $x0 $y0 $x1 $y1; magic::paint $laye
 proc layout::sq {layer x y s} { paint $layer [expr {$x - $s/2.0}] [expr {$y - $s/2.0}] [expr {$x + $s/2.0}] [expr {$y + $s/2.0}] }
 
 # Rectangles of a saved .mag file: dict layer -> list of {x0 y0 x1 y1} in um.
+# The rectangles of the generated cell NAME (saved into TMPDIR, the current cell kept)
+proc layout::Genrects {name tmpdir} {
+    set f [file join $tmpdir $name.mag]
+    set cur [magic::cellname list self]
+    magic::load $name
+    magic::save $f
+    magic::load $cur
+    return [magrects $f]
+}
+
 proc layout::magrects {file} {
     set fh [open $file]; set txt [read $fh]; close $fh
     set scale 0.01
@@ -142,12 +152,7 @@ proc layout::gendev {model W L nf tmpdir} {
     set wf [format %.3f [expr {double($W) / $nf}]]
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model w $wf l $L nf $nf m 1 \
         guard 1 topc 1 botc 1 full_metal 1]
-    set f [file join $tmpdir $name.mag]
-    set cur [magic::cellname list self]
-    magic::load $name
-    magic::save $f
-    magic::load $cur
-    set r [magrects $f]
+    set r [Genrects $name $tmpdir]
     set pmos [string match p* $model]
     set dc [expr {$pmos ? "pdiffc" : "ndiffc"}]
     set tc [expr {$pmos ? "nsubdiffcont" : "psubdiffcont"}]
@@ -206,12 +211,7 @@ proc layout::genpassive {model W L tmpdir} {
         set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $W l $L nx 1 ny 1]
         set row 1
     } else { error "layout: device $model not handled" }
-    set f [file join $tmpdir $name.mag]
-    set cur [magic::cellname list self]
-    magic::load $name
-    magic::save $f
-    magic::load $cur
-    set r [magrects $f]
+    set r [Genrects $name $tmpdir]
     set paint {}
     if {$row == 0} {
         # end contacts (xpolycontact), top = channel side
