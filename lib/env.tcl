@@ -27,7 +27,12 @@ proc env::require {args} {
     }
 }
 
+# parallel ngspice jobs: nproc, or $HL_JOBS when set (a background full run beside other work)
 proc env::ncores {} {
+    global env
+    if {[info exists env(HL_JOBS)] && [string is integer -strict $env(HL_JOBS)] && $env(HL_JOBS) > 0} {
+        return $env(HL_JOBS)
+    }
     if {[catch {exec nproc} n]} { set n 2 }
     return $n
 }
