@@ -4,6 +4,9 @@
 #   (make's stages, also callable alone: layout drc lvs pex caparray, see README)
 TCLSH ?= tclsh
 SET   ?= full
+SEEDS  = $(if $(filter full,$(SET)),30,5)
+# post-layout points: tt/ss/ff at 27 C and tt at -40/125 C in the full run, else typical
+PEXSET = $(if $(filter full,$(SET)),layout,typ)
 # run a hand-analysis script $(1)/$(2).tcl with arguments $(3), keep its output as
 # run/$(1)/hand/$(2).log, show it, keep its exit status
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
@@ -21,7 +24,7 @@ plotdeps:
 		apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 
 devices: preflight
-	@mkdir -p run/devices && $(TCLSH) devices/sqlaw.tcl -set $(SET) -seeds $(if $(filter full,$(SET)),30,5) \
+	@mkdir -p run/devices && $(TCLSH) devices/sqlaw.tcl -set $(SET) -seeds $(SEEDS) \
 		| tee run/devices/sqlaw.log | grep -v '^\[.*\] *[0-9]*/'; test -s run/devices/sch/sqlaw.res
 
 ota-hand: devices
@@ -44,12 +47,12 @@ check: hand
 # OTA schematic benches over the run's corner set and Monte Carlo, then its spec check
 # (reported, not fatal here: the OTA issue is open; make test checks the pipeline)
 ota-sch: ota-hand tuning-hand plotdeps
-	$(TCLSH) ota/bench.tcl -set $(SET) -seeds $(if $(filter full,$(SET)),30,5)
+	$(TCLSH) ota/bench.tcl -set $(SET) -seeds $(SEEDS)
 	-$(TCLSH) lib/check.tcl -block ota -views sch -set $(SET)
 	$(TCLSH) ota/datasheet.tcl -set $(SET)
 
 filter-sch: ota-sch filter-hand
-	$(TCLSH) filter/bench.tcl -set $(SET)
+	$(TCLSH) filter/bench.tcl -set $(SET) -seeds $(SEEDS)
 	-$(TCLSH) lib/check.tcl -block filter -views sch -set $(SET)
 	$(TCLSH) filter/datasheet.tcl -set $(SET)
 
@@ -113,12 +116,16 @@ core-layout: filter-layout
 
 signoff: layout drc lvs pex caparray filter-layout core-layout
 
-# the extracted core (loops, replicas and filter, C + coupling) with the clock running: cutoff
-# vs fclk and power at typical (about 8x the schematic's run time: ~50 min per transient)
-core-pex: core-layout
-	$(TCLSH) core/bench.tcl -set typ -view pex -only "tune power" -fclks "6 10 15"
-	-$(TCLSH) lib/check.tcl -block filter -compare "sch pex" -set typ
-	-$(TCLSH) lib/check.tcl -block tuning -compare "sch pex" -set typ
+# post-layout at $(PEXSET): the extracted filter's AC response at the extracted OTA's tuning,
+# and the extracted core (loops, replicas and filter, C + coupling) with the clock running:
+# cutoff vs fclk, power, THD and stability of the extracted filter (a 16 us transient of the
+# extracted core takes ~30 min on one core); then schematic vs extracted side by side
+core-pex: core-layout ota-pex
+	$(TCLSH) filter/bench.tcl -set $(PEXSET) -view pex -netlist run/filter/pex/filter.spice
+	$(TCLSH) core/bench.tcl -set $(PEXSET) -view pex -only "tune power thd" -nospur 1 -fclks "6 10 15"
+	-$(TCLSH) lib/check.tcl -block filter -compare "sch pex" -set $(PEXSET)
+	-$(TCLSH) lib/check.tcl -block tuning -compare "sch pex" -set $(PEXSET)
+	$(TCLSH) core/datasheet.tcl -set $(PEXSET)
 
 test: preflight
 	$(TCLSH) tests/run.tcl

@@ -7,6 +7,9 @@ namespace eval corners {
     variable typical  tt_27_1.80
     # The two CI extremes: slow/hot/low supply and fast/cold/high supply.
     variable extremes {ss_125_1.71 ff_-40_1.89}
+    # The post-layout set of the full run (issue 5): tt, ss, ff at 27 C and tt at the two
+    # temperature extremes, nominal supply.
+    variable layout {tt_27_1.80 ss_27_1.80 ff_27_1.80 tt_-40_1.80 tt_125_1.80}
     # Monte Carlo: the _mm sections, one fixed seed per run.
     variable seeds_full 30
     variable seeds_ci   5
@@ -22,12 +25,14 @@ proc corners::parse {name} {
     return [list $p $t $v]
 }
 
-# Named sets: typ, ci (typical + the two extremes), full (all 45 PVT points).
+# Named sets: typ, ci (typical + the two extremes), layout (the post-layout set), full (all
+# 45 PVT points); any other word is taken as a list of point names.
 proc corners::set_of {which} {
-    variable process; variable temps; variable vdds; variable typical; variable extremes
+    variable process; variable temps; variable vdds; variable typical; variable extremes; variable layout
     switch -- $which {
         typ  { return [list $typical] }
         ci   { return [concat [list $typical] $extremes] }
+        layout { return $layout }
         full {
             set out {}
             foreach p $process { foreach t $temps { foreach v $vdds {
