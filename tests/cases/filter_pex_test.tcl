@@ -1,8 +1,9 @@
 # Post-layout filter: filter/filter.mag (seven OTA instances + the MIM array) extracted with
 # C + coupling (lib/signoff.tcl) into .subckt filter with the schematic's ports; the extracted
-# OTA through the OTA bench at typical gives the tuned Vcn/Vcp, and the extracted filter runs
-# unchanged through the AC bench (view pextest). The cutoff row (filter/spec.tcl, f3db_nom)
-# must pass there, and fail on the planted fault of the issue: the composite transistors
+# OTA through the OTA bench at typical and the two CI extremes gives the tuned Vcn/Vcp, and the
+# extracted filter runs unchanged through the AC bench (view pextest) there; the rows of
+# filter/spec.tcl read from the AC bench are printed per point. The cutoff row (f3db_nom)
+# must pass at typical, and fail on the planted fault of the issue: the composite transistors
 # (M52 + M51) of OTA1's v2 P-gm cell at half width in a copy of the extracted netlist; the
 # faulted filter's cutoff or passband-gain row must fail.
 set here [file dirname [info script]]
@@ -11,6 +12,7 @@ source [file join $root lib testing.tcl]
 test::need_filter_hand
 source [file join $root lib signoff.tcl]
 source [file join $root lib spec.tcl]
+source [file join $root lib ngspice.tcl]
 
 set out [file join $root run test filter_pex]
 file delete -force $out [file join $root run ota pextest] [file join $root run filter pextest]
@@ -27,14 +29,14 @@ set ota [pex ota ota]
 set flt [pex filter filter]
 puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
 
-lassign [test::run [file join $root ota bench.tcl] -set typ -view pextest -netlist $ota] code log
+lassign [test::run [file join $root ota bench.tcl] -set ci -view pextest -netlist $ota] code log
 test::ok "OTA bench on the extracted OTA (tuned Vcn/Vcp)" [expr {$code == 0}] [string range $log end-400 end]
 
 # the cutoff and gain rows of the spec table, applied to one AC run of the extracted filter
 set rows [spec::load [file join $root filter spec.tcl]]
-proc ac {net} {
-    lassign [test::run [file join $::root filter bench.tcl] -set typ -view pextest -netlist $net] code log
-    set r [test::readres [file join $::root run filter pextest ac.res]]
+proc ac {net {set typ}} {
+    lassign [test::run [file join $::root filter bench.tcl] -set $set -view pextest -netlist $net] code log
+    set r [ngspice::load [file join $::root run filter pextest ac.res]]
     file delete [file join $::root run filter pextest ac.res]
     return $r
 }
@@ -44,7 +46,18 @@ proc row {r name fig} {
     set v [expr {[dict get $r $fig] * [dict get $row -scale]}]
     return [list [expr {[spec::margin $row $v] >= 0 ? "PASS" : "FAIL"}] [format %.4g $v]]
 }
-set good [ac $flt]
+set all [ac $flt ci]
+puts [format "   %-16s %-12s %10s %16s %s" row point measured limit result]
+foreach pt [corners::set_of ci] {
+    foreach {name fig} {filter.gain_pb gain_pb filter.ripple ripple filter.stopband stop filter.f3db_nom f3db} {
+        set r [expr {[dict exists $all $pt] ? [dict get $all $pt] : {}}]
+        lassign [row $r $name $fig] ok v
+        puts [format "   %-16s %-12s %10s %16s %s" $name $pt $v [spec::limit_text [dict get $rows $name]] $ok]
+    }
+}
+test::ok "extracted filter: AC figures at typical and both CI extremes" \
+    [expr {[llength [lmap pt [corners::set_of ci] {expr {[dict exists $all $pt f3db] ? 1 : [continue]}}]] == 3}]
+set good [dict get $all $corners::typical]
 lassign [row $good filter.f3db_nom f3db] ok v
 test::ok "extracted filter: cutoff row passes at typical ($v MHz, [spec::limit_text [dict get $rows filter.f3db_nom]])" [expr {$ok eq "PASS"}]
 lassign [row $good filter.gain_pb gain_pb] okg vg
@@ -77,7 +90,7 @@ foreach l $lines {
 set bad [file join $out filter_fault.spice]
 set fh [open $bad w]; puts -nonewline $fh [join $mod \n]; close $fh
 test::ok "fault planted: OTA1's v2 P-cell composite (M52, M51) at half width ($x1)" [expr {$n == 2}]
-set f [ac $bad]
+set f [dict get [ac $bad] $corners::typical]
 lassign [row $f filter.f3db_nom f3db] okc vc
 lassign [row $f filter.gain_pb gain_pb] okg vg
 test::ok "fault caught: cutoff $vc MHz ($okc) or passband gain $vg dB ($okg) fails" [expr {$okc eq "FAIL" || $okg eq "FAIL"}]
