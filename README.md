@@ -31,9 +31,12 @@ lib/assemble.tcl; both DRCs, LVS, PEX in run/filter/pex/filter.spice, area and f
 run/filter/layout/) and core-layout (core/core.mag: the filter block and the tuning cells
 ptune, ntune, nbias, clkgen (both loops with their replica OTAs) in one cell, routed by
 core/layout.tcl; both DRCs, LVS, PEX in run/core/pex/core.spice; core/DATASHEET.md with the
-area, the sign-off summary and the layout picture), then core-pex (the extracted core through
-core/bench.tcl -view pex with the clock running: cutoff and power at typical, side by side with
-the schematic).
+area, the sign-off summary and the layout picture), then core-pex (the extracted OTA and filter through
+their benches, the extracted core through core/bench.tcl -view pex with the clock running:
+cutoff vs fclk, power, THD and stability, at the post-layout set `layout` of the full run
+(tt, ss, ff at 27 C; tt at -40 and 125 C) or at typical with SET=ci/typ, side by side with the
+schematic in core/DATASHEET.md).
+`HL_JOBS=N make ...` caps the parallel ngspice jobs (default: nproc).
 After a schematic change the layout stage rewrites the `.mag` files, which are committed
 (`make test` checks that they equal a fresh build).
 
@@ -56,4 +59,5 @@ Run folders (`run/`), GDS, raw files and extraction output are never committed.
 
 `lib/corners.tcl`: tt ss ff sf fs x -40/27/125 C x 1.71/1.80/1.89 V (45 points), typical
 tt/27/1.80, CI extremes ss/125/1.71 and ff/-40/1.89; Monte Carlo with the `_mm` sections,
-seeds 1..30 (full) and 1..5 (CI), one `setseed` per seed inside one ngspice session.
+seeds 1..30 (full) and 1..5 (CI), one `setseed` per seed inside one ngspice session;
+post-layout set `layout`: tt_27_1.80, ss_27_1.80, ff_27_1.80, tt_-40_1.80, tt_125_1.80.
