@@ -118,11 +118,14 @@ signoff: layout drc lvs pex caparray filter-layout core-layout
 
 # post-layout at $(PEXSET): the extracted filter's AC response at the extracted OTA's tuning,
 # and the extracted core (loops, replicas and filter, C + coupling) with the clock running:
-# cutoff vs fclk, power, THD and stability of the extracted filter (a 16 us transient of the
-# extracted core takes ~30 min on one core); then schematic vs extracted side by side
+# cutoff vs fclk and power from 8 us settling transients (-short 1: the extracted core runs ~8x
+# slower than the schematic, ~17 min per 8 us on one core; a point whose vcn/vcp still drift
+# > 2 mV gets one more transient), then THD and stability of the extracted filter at the
+# settled 10 MHz values (-reuse 1); then schematic vs extracted side by side
 core-pex: core-layout ota-pex
 	$(TCLSH) filter/bench.tcl -set $(PEXSET) -view pex -netlist run/filter/pex/filter.spice
-	$(TCLSH) core/bench.tcl -set $(PEXSET) -view pex -only "tune power thd" -nospur 1 -fclks "6 10 15"
+	$(TCLSH) core/bench.tcl -set $(PEXSET) -view pex -only "tune power" -short 1 -fclks "6 10 15"
+	$(TCLSH) core/bench.tcl -set $(PEXSET) -view pex -only thd -nospur 1 -reuse 1
 	-$(TCLSH) lib/check.tcl -block filter -compare "sch pex" -set $(PEXSET)
 	-$(TCLSH) lib/check.tcl -block tuning -compare "sch pex" -set $(PEXSET)
 	$(TCLSH) core/datasheet.tcl -set $(PEXSET)

@@ -18,6 +18,8 @@
 #            (thd, cm, noise; for tests only: results then do not describe the tuned filter)
 #   -only settle -fclk F  (internal) one settling transient per point at F MHz, run/core/<view>/settle_f<F>.res
 #   -nospur 1  skip the thd bench's core run with the loops running (spur, thd_loop)
+#   -reuse 1   take a fclk's settled values from an earlier run's run/core/<view>/settle_f<F>.res
+#            when it holds every point (e.g. thd after a separate tune run on the extracted core)
 #   -start   guess (default): the loop transient starts with vcn/vcp (and the integrator
 #            outputs) at a guess: run/tuning/<view>/loop.res (10 MHz, tuning/bench.tcl) moved
 #            by +17.8 mV/MHz (vcn) and -19.6 mV/MHz (vcp) for other fclk (slopes measured on
@@ -333,6 +335,17 @@ proc core_bench::settlerun {fclk pts guess name} {
 # shared out; results cached for this invocation. Returns dict fclk -> point -> figures.
 proc core_bench::settle {fclks pts} {
     variable o; variable settle_cache
+    if {$o(-reuse)} {
+        foreach f $fclks {
+            set rf [file join $env::run core $o(-view) settle_f[ftag $f].res]
+            if {[dict exists $settle_cache $f] || ![file exists $rf]} continue
+            set r [ngspice::load $rf]
+            if {[llength [lmap pt $pts {expr {[dict exists $r $pt] ? [continue] : $pt}}]] == 0} {
+                puts "fclk $f MHz: settled values from $rf (-reuse 1)"
+                dict set settle_cache $f $r
+            }
+        }
+    }
     set todo [lmap f $fclks {expr {[dict exists $settle_cache $f] ? [continue] : $f}}]
     acdecks $o(-netlist) $pts [file join $env::run core $o(-view) acdeck]
     if {[llength $todo] == 1} {
@@ -690,7 +703,7 @@ proc core_bench::power {pts} {
 proc core_bench::main {argv} {
     variable o
     array set o [list -set typ -view sch -only {tune thd cm noise power} -fclks {6 8 10 12 15} -short 0 \
-        -vc {} -nospur 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10]
+        -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "core/bench.tcl: unknown option $k"; exit 2 }
         set o($k) $v
