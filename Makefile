@@ -23,8 +23,10 @@ plotdeps:
 	@command -v gnuplot >/dev/null 2>&1 || { echo "installing gnuplot-nox (plots)"; \
 		apt-get update -qq >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 
+# the device table always covers all 45 PVT points (17 s on 8 cores): ota/hand.tcl takes its
+# worst cases over every point whatever the run set
 devices: preflight
-	@mkdir -p run/devices && $(TCLSH) devices/sqlaw.tcl -set $(SET) -seeds $(SEEDS) \
+	@mkdir -p run/devices && $(TCLSH) devices/sqlaw.tcl -set full -seeds $(SEEDS) \
 		| tee run/devices/sqlaw.log | grep -v '^\[.*\] *[0-9]*/'; test -s run/devices/sch/sqlaw.res
 
 ota-hand: devices

@@ -6,7 +6,8 @@
 #          ?-fclks {6 8 10 12 15}? ?-short 0|1? ?-vc {vcn vcp}? ?-start guess|rails? ?-jobs N?
 #          ?-netlist FILE (default: sch, the xschem netlist of core/core.sch, top as a .subckt;
 #          pex, the extracted core/core.mag beside the extracted filter, make core-layout;
-#          its transients run about 8x slower than the schematic's, timeouts scale by 8)?
+#          its transients run about 8x slower than the schematic's, timeouts scale by 8;
+#          every timeout has x3 slack for a shared machine, proc tmo)?
 #   -fclks   clock frequencies (MHz) of the tune bench. Five by default for every set; one
 #            transient per point and fclk (typical: ~2-3 min on 8 cores; ci: ~6 min; full:
 #            225 transients, about 1 h on 8 cores). To cut the ci/full run use -fclks {8 12}:
@@ -107,6 +108,14 @@ proc core_bench::save {res args} {
     set f [file join $env::run {*}$args]
     file mkdir [file dirname $f]
     ngspice::save $res $f
+}
+
+# Timeout (s) of a run whose transient takes about BASE s on a free core: x3 slack (shared
+# machines run it 2-3x slower; a timeout is there to end a hung deck, not to time the run),
+# x8 more for the extracted view.
+proc core_bench::tmo {base} {
+    variable o
+    return [expr {int($base * 3 * ($o(-view) eq "pex" ? 8 : 1))}]
 }
 
 proc core_bench::ftag {f} { return [string map {. p} [expr {$f == int($f) ? int($f) : $f}]] }
@@ -311,7 +320,7 @@ proc core_bench::settlerun {fclk pts guess name} {
     set W [expr {$o(-short) ? 2e-6 : 4e-6}]
     set acdir [file join $env::run core $o(-view) acdeck]
     set res [ngspice::run -block core -view $o(-view) -name $name -points $pts -jobs $o(-jobs) \
-        -timeout [expr {($T / 1e-6 * 40 + 120) * ($o(-view) eq "pex" ? 8 : 1)}] -circuit [corecircuit $o(-netlist) $fclk "dc 0"] \
+        -timeout [tmo [expr {$T / 1e-6 * 40 + 120}]] -circuit [corecircuit $o(-netlist) $fclk "dc 0"] \
         -control [settlectl $fclk $T $W $acdir $guess]]
     dict for {pt f} $res {
         if {[dict exists $f __error__]} continue
@@ -517,7 +526,7 @@ proc core_bench::thd {pts} {
     # stability: no input, a 100 nA x 100 ns current kick into out at 1 us; p-p of out over 15..20 us
     append c "alter @vin\[sin\] = \[ 0 0 $fin \]\nalter @ik\[pulse\] = \[ 0 1e-7 1e-6 1e-8 1e-8 1e-7 1 \]\n"
     append c "tran 10n 20u 0 10n\nmeas tran opp pp v(out) from=15u to=20u\necho @@R osc_pp \$&opp\n"
-    set res [ngspice::run -block filter -view $o(-view) -name thd -points [dict keys $vc] -jobs $o(-jobs) -timeout 600 \
+    set res [ngspice::run -block filter -view $o(-view) -name thd -points [dict keys $vc] -jobs $o(-jobs) -timeout [tmo 600] \
         -circuit "[filtcircuit $o(-netlist) "sin(0 $amp $fin)"]Ik 0 out pulse(0 0 1e-6 1e-8 1e-8 1e-7 1)\n" -control $c]
     set res [missing $pts $vc $res]
     # figure names: thd_a<mVpp> from a<mV>_thd
@@ -582,7 +591,7 @@ proc core_bench::spur {pt vc} {
     append extra "let sw = fm\[[expr {$bclk - $bw}],[expr {$bclk + $bw}]\]\nlet spm = db(vecmax(sw)/h1)\necho @@R spur_max_dbc \$&spm\n"
     append extra "wrdata %DIR%/%POINT%_spec.txt fm\n"
     append c [fftctl v(out) $fin $trec $npts loop_ $extra]
-    set res [ngspice::run -block tuning -view $o(-view) -name spur -points [list $pt] -jobs 1 -timeout 1200 \
+    set res [ngspice::run -block tuning -view $o(-view) -name spur -points [list $pt] -jobs 1 -timeout [tmo 1200] \
         -circuit [corecircuit $o(-netlist) $fclk "sin(0 $amp $fin)"] -control $c]
     set f [dict get $res $pt]
     set out [dict create]
@@ -607,7 +616,7 @@ proc core_bench::cm {pts} {
     }
     append c "alter vin dc = 0\nac dec 50 1e3 2e7\nlet hdb = db(v(out))\nmeas ac gpb find hdb at=1e5\n"
     append c "let g3 = gpb - 3\nmeas ac f3 when hdb=\$&g3 fall=1\necho @@R gain_vref \$&gpb\necho @@R f3db_vref \$&f3\n"
-    set res [ngspice::run -block filter -view $o(-view) -name cm -points [dict keys $vc] -jobs $o(-jobs) -timeout 120 \
+    set res [ngspice::run -block filter -view $o(-view) -name cm -points [dict keys $vc] -jobs $o(-jobs) -timeout [tmo 120] \
         -circuit [filtcircuit $o(-netlist) "dc 0 ac 1"] -control $c]
     set res [missing $pts $vc $res]
     dict for {pt f} $res {
@@ -649,7 +658,7 @@ proc core_bench::noise {pts} {
     append c "let g3 = gpb - 3\nmeas ac f3 when hdb=\$&g3 fall=1\necho @@R gain_pb \$&gpb\necho @@R f3db \$&f3\n"
     append c "set f3s = \"\$&f3\"\nnoise v(out) vin dec $ppd 1e3 \$f3s\n"
     append c "let vn = onoise_total\necho @@R noise_vrms \$&vn\n"
-    set res [ngspice::run -block filter -view $o(-view) -name noise -points [dict keys $vc] -jobs $o(-jobs) -timeout 120 \
+    set res [ngspice::run -block filter -view $o(-view) -name noise -points [dict keys $vc] -jobs $o(-jobs) -timeout [tmo 120] \
         -circuit [filtcircuit $o(-netlist) "dc 0 ac 1"] -control $c]
     set res [missing $pts $vc $res]
     set hf [file join $env::run filter hand noise.res]

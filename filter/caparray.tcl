@@ -5,7 +5,8 @@
 #     -dir      generated output: GDS, sign-off reports, caparray.txt (default run/filter/layout)
 #     -signoff  1 (default): Magic drc(full), KLayout sky130A_mr.drc, netgen LVS, PEX netlist
 #               (run/filter/pex/caparray.spice); exit 1 if any of them fails
-# Writes filter/caparray.sch (xschem, lib/xdraw.tcl primitives) and <dir>/caparray.txt.
+# Writes caparray.sch (xschem, lib/xdraw.tcl primitives) beside the .mag (filter/caparray.sch
+# for the committed cell) and <dir>/caparray.txt.
 #
 # Unit counts: run/filter/hand/hand.res (gmc.<C>_units, written by `make hand`); the
 # capacitor list (name, top-plate net, bottom-plate net) is filter/filter.sch's.
@@ -511,10 +512,12 @@ proc cap::magic {geo mag gds} {
     return $s
 }
 
-# xschem sheet of the cell for LVS: the 7 capacitors and the dummies (both plates on vss).
-proc cap::schematic {units ndummy} {
+# xschem sheet of the cell for LVS: the 7 capacitors and the dummies (both plates on vss),
+# written as caparray.sch into DIR (the .mag's folder: filter/ for the committed cell, the
+# test's run folder for a test build, so a test never rewrites the committed sheet).
+proc cap::schematic {units ndummy dir} {
     variable caps; variable W
-    xdraw::folder [file join $cap::root filter]
+    xdraw::folder $dir
     xdraw::sheet -560 "Filter capacitor array (caparray): cap_mim_m3_1 units, common-centroid, dummy ring" \
         "unit W=L=$W um (16.0 fF); MF = unit count (run/filter/hand/hand.res); c0 = top plate, c1 = bottom plate (m3)
 dummies: $ndummy units, both plates on vss (ring and spare sites); layout filter/caparray.mag from filter/caparray.tcl" \
@@ -526,7 +529,7 @@ dummies: $ndummy units, both plates on vss (ring and spare sites); layout filter
     }
     xdraw::mim CD $x 0 $W $ndummy vss vss
     xdraw::write caparray.sch
-    return [file join $cap::root filter caparray.sch]
+    return [file join $dir caparray.sch]
 }
 
 # Build the cell; returns dict mag gds sch plan geo cent area
@@ -536,8 +539,8 @@ proc cap::build {mag dir} {
     set plan [plan $units]
     set geo [geometry $plan]
     set ndum [expr {[llength [lsearch -all -inline -index 0 [dict get $geo units] R]] + [llength [lsearch -all -inline -index 0 [dict get $geo units] D]]}]
-    set sch [schematic $units $ndum]
     file mkdir $dir [file dirname $mag]
+    set sch [schematic $units $ndum [file dirname [file normalize $mag]]]
     set mag [file normalize $mag]; set dir [file normalize $dir]
     set gds [file join $dir [file rootname [file tail $mag]].gds]
     file delete -force $mag $gds

@@ -137,7 +137,7 @@ N 2700 -180 2700 -220 {lab=vdd}
 C {lab_pin.sym} 2700 -220 0 1 {name=l62 sig_type=std_logic lab=vdd}
 N 2700 -20 2700 0 {lab=vss}
 C {lab_pin.sym} 2700 0 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C1 model=cap_mim_m3_1 W=2.68 L=2.68 MF=46 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 300 0 0 {name=C1 model=cap_mim_m3_1 W=2.68 L=2.68 MF=28 spiceprefix=X}
 N 300 270 300 250 {lab=n1}
 C {lab_pin.sym} 300 250 0 1 {name=l64 sig_type=std_logic lab=n1}
 N 300 330 300 350 {lab=vss}
@@ -147,7 +147,7 @@ N 600 270 600 250 {lab=n1}
 C {lab_pin.sym} 600 250 0 1 {name=l66 sig_type=std_logic lab=n1}
 N 600 330 600 350 {lab=n3}
 C {lab_pin.sym} 600 350 0 1 {name=l67 sig_type=std_logic lab=n3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3 model=cap_mim_m3_1 W=2.68 L=2.68 MF=90 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C3 model=cap_mim_m3_1 W=2.68 L=2.68 MF=78 spiceprefix=X}
 N 900 270 900 250 {lab=n3}
 C {lab_pin.sym} 900 250 0 1 {name=l68 sig_type=std_logic lab=n3}
 N 900 330 900 350 {lab=vss}
@@ -157,22 +157,22 @@ N 1200 270 1200 250 {lab=out}
 C {lab_pin.sym} 1200 250 0 1 {name=l70 sig_type=std_logic lab=out}
 N 1200 330 1200 350 {lab=n3}
 C {lab_pin.sym} 1200 350 0 1 {name=l71 sig_type=std_logic lab=n3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C5 model=cap_mim_m3_1 W=2.68 L=2.68 MF=56 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 300 0 0 {name=C5 model=cap_mim_m3_1 W=2.68 L=2.68 MF=40 spiceprefix=X}
 N 1500 270 1500 250 {lab=out}
 C {lab_pin.sym} 1500 250 0 1 {name=l72 sig_type=std_logic lab=out}
 N 1500 330 1500 350 {lab=vss}
 C {lab_pin.sym} 1500 350 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CL2 model=cap_mim_m3_1 W=2.68 L=2.68 MF=52 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=CL2 model=cap_mim_m3_1 W=2.68 L=2.68 MF=40 spiceprefix=X}
 N 1800 270 1800 250 {lab=nL2}
 C {lab_pin.sym} 1800 250 0 1 {name=l74 sig_type=std_logic lab=nL2}
 N 1800 330 1800 350 {lab=vss}
 C {lab_pin.sym} 1800 350 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CL4 model=cap_mim_m3_1 W=2.68 L=2.68 MF=67 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CL4 model=cap_mim_m3_1 W=2.68 L=2.68 MF=54 spiceprefix=X}
 N 2100 270 2100 250 {lab=nL4}
 C {lab_pin.sym} 2100 250 0 1 {name=l76 sig_type=std_logic lab=nL4}
 N 2100 330 2100 350 {lab=vss}
 C {lab_pin.sym} 2100 350 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=CD model=cap_mim_m3_1 W=2.68 L=2.68 MF=96 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=CD model=cap_mim_m3_1 W=2.68 L=2.68 MF=72 spiceprefix=X}
 N 2400 270 2400 250 {lab=vss}
 C {lab_pin.sym} 2400 250 0 1 {name=l78 sig_type=std_logic lab=vss}
 N 2400 330 2400 350 {lab=vss}

@@ -23,6 +23,10 @@
 #   -plant CAP     fault injection for the tests: scale gm-C capacitor CAP (C1..C5, CL2,
 #                  CL4) by (1 + plantfrac) before the ladder-vs-gm-C check
 #   -plantfrac X   default 0.05
+#   -cin F -cout F OTA input / output pin capacitance (F) absorbed into the grounded node
+#                  capacitors: defaults 68e-15 / 69e-15, the extracted OTA at tt_27_1.80
+#                  (tclsh ota/bench.tcl -view pex -netlist run/ota/pex/ota.spice: figures
+#                  cin, cout; 67..71 fF over the CI points); 0 0 draws the ideal values
 # Exit status: 0 all checks pass, 1 a check failed, 2 bad usage.
 
 set here [file dirname [info script]]
@@ -355,7 +359,7 @@ proc hand::table_note {} {
 # ------------------------------------------------------------------ main
 proc hand::main {argv} {
     variable pi; variable n; variable Ap; variable As_target; variable nfail; variable res
-    array set o {-gm 10e-6 -out "" -fc 2e6 -unit 16e-15 -plant "" -plantfrac 0.05 -point ""}
+    array set o {-gm 10e-6 -out "" -fc 2e6 -unit 16e-15 -plant "" -plantfrac 0.05 -point "" -cin 68e-15 -cout 69e-15}
     if {[llength $argv] % 2} { puts stderr "usage: tclsh filter/hand.tcl ?-gm G? ?-out FILE? ..."; exit 2 }
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "hand.tcl: unknown option $k"; exit 2 }
@@ -493,19 +497,40 @@ proc hand::main {argv} {
     set side [expr {sqrt($Cu/2e-15)}]
     say ""
     say [format "   Unit cell: cap_mim_m3_1 square %.2f um x %.2f um at 2 fF/um^2 = %.1f fF" $side $side [expr {$Cu*1e15}]]
-    say "   cap    type       value (pF)  units  rounded (pF)  error"
+    # OTA pin capacitances on each node (to ground: the OTA's inputs and outputs), absorbed
+    # into that node's grounded capacitor: drawn = value - parasitic, rounded to units; the
+    # rounded value below is drawn + parasitic, what the node integrates on
+    set par [dict create]
+    foreach {k node} {C1 n1 C3 n3 C5 n5 CL2 nL2 CL4 nL4} {
+        set nin 0; set nout 0
+        foreach ot [otas] {
+            lassign $ot name out p m
+            if {$out eq $node} { incr nout }
+            foreach x [list $p $m] { if {$x eq $node} { incr nin } }
+        }
+        dict set par $k [expr {$nin * double($o(-cin)) + $nout * double($o(-cout))}]
+        dict set parn $k "${nin}in+${nout}out"
+    }
+    say [format "   OTA pin capacitances absorbed: cin %.1f fF, cout %.1f fF per pin (extracted OTA, tt)" \
+        [expr {$o(-cin)*1e15}] [expr {$o(-cout)*1e15}]]
+    say "   cap    type       value (pF)  OTA pins (pF)  units  drawn (pF)  drawn+pins (pF)  error"
     set rcaps [dict create]; set nunits 0
     foreach k {C1 C2 C3 C4 C5 CL2 CL4} {
         set c [dict get $caps $k]
-        set nu [expr {max(1, int(round($c/$Cu)))}]
-        set cr [expr {$nu*$Cu}]; dict set rcaps $k $cr; incr nunits $nu
+        set p [expr {[dict exists $par $k] ? [dict get $par $k] : 0.0}]
+        # an even count: the common-centroid array (filter/caparray.tcl) places units in
+        # point-symmetric pairs (one odd count at most could take the centre site)
+        set nu [expr {max(2, 2 * int(round(($c - $p)/$Cu/2.0)))}]
+        set cr [expr {$nu*$Cu + $p}]; dict set rcaps $k $cr; incr nunits $nu
         set type [expr {$k in {C2 C4} ? "floating" : "grounded"}]
-        say [format "   %-5s  %-9s  %10.4f  %5d  %12.4f  %+6.2f %%" $k $type [expr {$c*1e12}] $nu [expr {$cr*1e12}] [expr {100*($cr/$c-1)}]]
+        say [format "   %-5s  %-9s  %10.4f  %13s  %5d  %10.4f  %15.4f  %+6.2f %%" $k $type [expr {$c*1e12}] \
+            [expr {$p > 0 ? [format "%.4f %s" [expr {$p*1e12}] [dict get $parn $k]] : "-"}] $nu [expr {$nu*$Cu*1e12}] [expr {$cr*1e12}] [expr {100*($cr/$c-1)}]]
+        put gmc.${k}_pins_pF [format %.5f [expr {$p*1e12}]]
         put gmc.${k}_pF [format %.5f [expr {$c*1e12}]]
         put gmc.${k}_units $nu
     }
     set rtot [expr {$nunits*$Cu}]
-    say [format "   total %.4f pF ideal, %d units = %.4f pF rounded; MIM area %.0f um^2 (units only)" \
+    say [format "   total %.4f pF ideal, %d units = %.4f pF drawn; MIM area %.0f um^2 (units only)" \
         [expr {$ctot*1e12}] $nunits [expr {$rtot*1e12}] [expr {$rtot/2e-15}]]
     put gmc.unit_fF [format %.3f [expr {$Cu*1e15}]]
     put gmc.n_ota 7; put gmc.n_cap 7; put gmc.n_cap_floating 2

@@ -6,7 +6,8 @@
 #     over 0.02 V <= |Vin| <= min(0.7 V, 2 CM, 2 (1.71 V - CM)): 0.7 V is the largest
 #     differential input the filter's input OTA sees (1.4 Vpp), and no input leaves the
 #     rails at the lowest supply
-#  3. supply current at the signal ground, output admittance (Gm*Rout), phase at 2.4 MHz
+#  3. supply current at the signal ground, output admittance (Gm*Rout), phase at 2.4 MHz,
+#     output and input pin capacitances cout, cin at 1 MHz
 # Usage: tclsh ota/bench.tcl ?-set typ|ci|full? ?-seeds N? ?-view sch? ?-netlist FILE (default: xschem netlist of ota/ota.sch)?
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
 source [file join [file dirname [info script]] .. lib xschem.tcl]
@@ -106,6 +107,12 @@ proc ota_bench::control {{diag 0}} {
     }
     append c "alter vout ac = 1\nac dec 10 1e3 1e8\nlet yo = mag(i(vout))\nmeas ac yout find yo at=1e3\n"
     append c "echo @@R yout \$&yout\n"
+    # pin capacitances at 1 MHz (the loads an OTA puts on a filter node; filter/hand.tcl absorbs
+    # them into the node capacitors): output, with vout driven; input v1, with v1 and v2 both
+    # driven through vcm (no differential signal, so no output current term)
+    append c "let co = abs(imag(i(vout)))/(2*pi*frequency)\nmeas ac cout find co at=1e6\necho @@R cout \$&cout\n"
+    append c "alter vout ac = 0\nalter vcm ac = 1\nac dec 10 1e5 1e7\n"
+    append c "let ci = abs(imag(b1#branch))/(2*pi*frequency)\nmeas ac cin find ci at=1e6\necho @@R cin \$&cin\nalter vcm ac = 0\n"
     append c "alter vout ac = 0\nalter vd ac = 1\nac dec 20 1e3 1e8\nlet ph = 180/pi*cph(-i(vout))\n"
     append c "meas ac ph0 find ph at=1e3\nmeas ac ph24 find ph at=2.4e6\nlet exph = ph0 - ph24\n"
     append c "echo @@R phase_24 \$&exph\nalter vd ac = 0\n"

@@ -82,6 +82,17 @@ set NL nfet_01v8_lvt; set PL pfet_01v8_lvt; set N nfet_01v8; set P pfet_01v8
 # capacitance at sub-uA idle currents gave ~46 deg of excess phase at 2.4 MHz and the filter
 # oscillated); trickle sink MT: nfet_01v8 0.42/2.5 with its gate on ref, ~2 uA (see ota/hand.tcl)
 set LM 1; set WMN 0.5; set WMP 1.5; set WT 0.42; set LT 2.5
+# feed-forward capacitors of the P cell's dividers (CF1: in -> x1, CF4: ref -> x2; MIM, top
+# plate on the divider node): x1 is the conductance divider gm1/(gm1 + gm1d) (~0.4) of the
+# follower M1 over the diode M1d, with ~35 fF (devices; ~60 fF with the layout's wiring) to
+# the rails: a pole at ~21 MHz at 27 C that falls to ~2.5 MHz at -40 C with the divider's
+# subthreshold current. Cff sets the capacitive ratio equal to the conductive one (a
+# compensated attenuator): the pole and the zero cancel at every temperature, because both
+# conductances follow the same current. Sized on the extracted cell, whose x1 carries ~25 fF
+# of wiring the schematic does not have: W 4.6 / 4.85 / 5.0 um gave phase_24 +0.98 / -0.01 /
+# -0.61 deg at tt (ota/bench.tcl -view pex; 11.15 deg without CF); the schematic view reads
+# ~-7 deg (over-compensated: it lacks that wiring).
+set WCF 4.85
 
 proc draw::ncell {} {
     global NL PL
@@ -115,6 +126,8 @@ proc draw::pcell {} {
     fet M51 $PL 860   80 17.8 1 {b vcp s5 s5} 1
     fet M4d $PL 1120 -120 4.45 1 {x2 x2 vdd vdd} 1
     fet M4  $PL 1120   80 0.97 2 {b ref x2 x2} 1
+    mim CF1 1380 -120 $::WCF 1 x1 in
+    mim CF4 1380   80 $::WCF 1 x2 ref
     dummies pcell 340 vdd
     write pcell.sch
 }

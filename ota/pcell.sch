@@ -198,6 +198,16 @@ C {lab_pin.sym} 1160 80 0 1 {name=l30 sig_type=std_logic lab=ref}
 N 1100 80 1093 80 {lab=x2}
 N 1093 80 1093 30 {lab=x2}
 N 1093 30 1100 30 {lab=x2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -120 0 0 {name=CF1 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+N 1380 -150 1380 -170 {lab=x1}
+C {lab_pin.sym} 1380 -170 0 1 {name=l31 sig_type=std_logic lab=x1}
+N 1380 -90 1380 -70 {lab=in}
+C {lab_pin.sym} 1380 -70 0 1 {name=l32 sig_type=std_logic lab=in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 80 0 0 {name=CF4 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
+N 1380 50 1380 30 {lab=x2}
+C {lab_pin.sym} 1380 30 0 1 {name=l33 sig_type=std_logic lab=x2}
+N 1380 110 1380 130 {lab=ref}
+C {lab_pin.sym} 1380 130 0 1 {name=l34 sig_type=std_logic lab=ref}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 340 0 0 {name=MDUM1
 L=2
 W=0.97
@@ -213,11 +223,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 320 310 320 290 {lab=vdd}
-C {lab_pin.sym} 320 290 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 290 0 1 {name=l35 sig_type=std_logic lab=vdd}
 N 320 370 320 390 {lab=vdd}
-C {lab_pin.sym} 320 390 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 390 0 1 {name=l36 sig_type=std_logic lab=vdd}
 N 280 340 260 340 {lab=vdd}
-C {lab_pin.sym} 260 340 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 340 0 0 {name=l37 sig_type=std_logic lab=vdd}
 N 320 340 327 340 {lab=vdd}
 N 327 340 327 290 {lab=vdd}
 N 327 290 320 290 {lab=vdd}
@@ -236,11 +246,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 520 310 520 290 {lab=vdd}
-C {lab_pin.sym} 520 290 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 290 0 1 {name=l38 sig_type=std_logic lab=vdd}
 N 520 370 520 390 {lab=vdd}
-C {lab_pin.sym} 520 390 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 390 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 480 340 460 340 {lab=vdd}
-C {lab_pin.sym} 460 340 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 340 0 0 {name=l40 sig_type=std_logic lab=vdd}
 N 520 340 527 340 {lab=vdd}
 N 527 340 527 290 {lab=vdd}
 N 527 290 520 290 {lab=vdd}
@@ -259,11 +269,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 720 310 720 290 {lab=vdd}
-C {lab_pin.sym} 720 290 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 290 0 1 {name=l41 sig_type=std_logic lab=vdd}
 N 720 370 720 390 {lab=vdd}
-C {lab_pin.sym} 720 390 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 390 0 1 {name=l42 sig_type=std_logic lab=vdd}
 N 680 340 660 340 {lab=vdd}
-C {lab_pin.sym} 660 340 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 340 0 0 {name=l43 sig_type=std_logic lab=vdd}
 N 720 340 727 340 {lab=vdd}
 N 727 340 727 290 {lab=vdd}
 N 727 290 720 290 {lab=vdd}
@@ -282,11 +292,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 920 310 920 290 {lab=vdd}
-C {lab_pin.sym} 920 290 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 290 0 1 {name=l44 sig_type=std_logic lab=vdd}
 N 920 370 920 390 {lab=vdd}
-C {lab_pin.sym} 920 390 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 390 0 1 {name=l45 sig_type=std_logic lab=vdd}
 N 880 340 860 340 {lab=vdd}
-C {lab_pin.sym} 860 340 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 340 0 0 {name=l46 sig_type=std_logic lab=vdd}
 N 920 340 927 340 {lab=vdd}
 N 927 340 927 290 {lab=vdd}
 N 927 290 920 290 {lab=vdd}
@@ -305,11 +315,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 1120 310 1120 290 {lab=vdd}
-C {lab_pin.sym} 1120 290 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 290 0 1 {name=l47 sig_type=std_logic lab=vdd}
 N 1120 370 1120 390 {lab=vdd}
-C {lab_pin.sym} 1120 390 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 390 0 1 {name=l48 sig_type=std_logic lab=vdd}
 N 1080 340 1060 340 {lab=vdd}
-C {lab_pin.sym} 1060 340 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 340 0 0 {name=l49 sig_type=std_logic lab=vdd}
 N 1120 340 1127 340 {lab=vdd}
 N 1127 340 1127 290 {lab=vdd}
 N 1127 290 1120 290 {lab=vdd}
@@ -328,11 +338,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 1320 310 1320 290 {lab=vdd}
-C {lab_pin.sym} 1320 290 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 290 0 1 {name=l50 sig_type=std_logic lab=vdd}
 N 1320 370 1320 390 {lab=vdd}
-C {lab_pin.sym} 1320 390 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 390 0 1 {name=l51 sig_type=std_logic lab=vdd}
 N 1280 340 1260 340 {lab=vdd}
-C {lab_pin.sym} 1260 340 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 340 0 0 {name=l52 sig_type=std_logic lab=vdd}
 N 1320 340 1327 340 {lab=vdd}
 N 1327 340 1327 290 {lab=vdd}
 N 1327 290 1320 290 {lab=vdd}
@@ -351,11 +361,11 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 1520 310 1520 290 {lab=vdd}
-C {lab_pin.sym} 1520 290 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 290 0 1 {name=l53 sig_type=std_logic lab=vdd}
 N 1520 370 1520 390 {lab=vdd}
-C {lab_pin.sym} 1520 390 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 390 0 1 {name=l54 sig_type=std_logic lab=vdd}
 N 1480 340 1460 340 {lab=vdd}
-C {lab_pin.sym} 1460 340 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 340 0 0 {name=l55 sig_type=std_logic lab=vdd}
 N 1520 340 1527 340 {lab=vdd}
 N 1527 340 1527 390 {lab=vdd}
 N 1527 390 1520 390 {lab=vdd}
@@ -374,11 +384,11 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 N 1720 310 1720 290 {lab=vdd}
-C {lab_pin.sym} 1720 290 0 1 {name=l52 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 290 0 1 {name=l56 sig_type=std_logic lab=vdd}
 N 1720 370 1720 390 {lab=vdd}
-C {lab_pin.sym} 1720 390 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 390 0 1 {name=l57 sig_type=std_logic lab=vdd}
 N 1680 340 1660 340 {lab=vdd}
-C {lab_pin.sym} 1660 340 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 340 0 0 {name=l58 sig_type=std_logic lab=vdd}
 N 1720 340 1727 340 {lab=vdd}
 N 1727 340 1727 390 {lab=vdd}
 N 1727 390 1720 390 {lab=vdd}

@@ -27,6 +27,6 @@ spec::row ota.iq -unit uA -max 45 -scale 1e6 -brief "0.75 mW/7 OTAs (thesis)" \
 spec::row ota.gm_rout -unit V/V -min 357 -brief "(none)" \
     -revised "new row: filter/hand sens.min_gmrout = 357 keeps ripple <= Ap + 0.1 dB and gain within 0.1 dB" \
     -at {sch:pvt pex:pvt} -meas {sch ota.gm_rout pex ota.gm_rout}
-spec::row ota.phase_24 -unit deg -max 0.47 -brief "(none)" \
-    -revised "new row: filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the cutoff; checked at the top cutoff" \
+spec::row ota.phase_24 -unit deg -min -0.47 -max 0.47 -brief "(none)" \
+    -revised "new row: filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the cutoff; checked at the top cutoff. Two-sided since the divider feed-forward capacitors (ota/draw.tcl CF1/CF4) can overshoot into a lead: a lead lowers each integrator's Q as a lag raises it (Q_int = -1/tan(phase)), so the same tolerance holds on |phase|" \
     -at {sch:pvt pex:pvt} -meas {sch ota.phase_24 pex ota.phase_24}

@@ -26,8 +26,11 @@ set so [flt::signoff $b $out [file join $out pex filter.spice]]
 test::block_checks $b $so [file join $root filter filter.mag] {tclsh filter/layout.tcl}
 set pex [dict get $so pex]
 set fh [open [dict get $pex file]]; set ptxt [read $fh]; close $fh
-test::ok "PEX: .subckt filter in out vref vcn vcp vdd vss, 868 transistors (7 x 124, dummies included) + 437 MIM units, parasitic C" \
-    [expr {[dict get $pex ok] && [regexp -line {^\.subckt filter in out vref vcn vcp vdd vss$} $ptxt] && [dict get $pex devices] == 1305 && [dict get $pex caps] > 0}] $pex
+# devices the extraction must hold: the schematic's, each MIM unit and multiplier counted
+set ndev 0
+foreach d [xschem::devices [xschem::netlist [file join $root filter filter.sch] [file join $out sch] 1] filter] { incr ndev [dict get $d m] }
+test::ok "PEX: .subckt filter in out vref vcn vcp vdd vss, $ndev devices as in the schematic (7 x 124 transistors with dummies, MIM units), parasitic C" \
+    [expr {[dict get $pex ok] && [regexp -line {^\.subckt filter in out vref vcn vcp vdd vss$} $ptxt] && [dict get $pex devices] == $ndev && [dict get $pex caps] > 0}] $pex
 set cc 0
 foreach {- a c} [regexp -all -inline -line {^C\S*\s+(\S+)\s+(\S+)\s} $ptxt] { if {[lsort [list $a $c]] eq {n1 n3}} { incr cc } }
 test::ok "PEX: coupling capacitors between the named nets n1 and n3 ($cc)" [expr {$cc > 0}]

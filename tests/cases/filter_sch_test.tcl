@@ -40,10 +40,15 @@ foreach {mode lvs} {sim sub lvs 1} {
     test::ok "$mode: .subckt filter with pins in out vref vcn vcp vdd vss" \
         [regexp -line {^\.subckt filter in out vref vcn vcp vdd vss$} $txt]
     set devs [xschem::devices $net filter]
-    set mos [dict create]; set caps [dict create]; set nmos 0
+    set mos [dict create]; set caps [dict create]; set otacaps [dict create]; set nmos 0
     foreach d $devs {
         set m [dict get $d model]
-        if {$m eq "cap_mim_m3_1"} { dict set caps [dict get $d path] [dict get $d m]; continue }
+        if {$m eq "cap_mim_m3_1"} {
+            # the OTAs' own MIMs (the P cells' divider feed-forward caps CF1/CF4) apart
+            if {[string match xota* [dict get $d path]]} { dict set otacaps [dict get $d path] [dict get $d m] } else {
+                dict set caps [dict get $d path] [dict get $d m] }
+            continue
+        }
         dict incr mos $m [dict get $d m]; incr nmos
     }
     test::ok "$mode: $nmos MOSFETs = 7 x 124" [expr {$nmos == 868}]
@@ -52,6 +57,9 @@ foreach {mode lvs} {sim sub lvs 1} {
     set nu 0; dict for {k v} $caps { incr nu $v }
     test::ok "$mode: 7 MIM caps + the dummies, $nu unit cells, each with its hand (or array) unit count" \
         [expr {[lsort -stride 2 $caps] eq [lsort -stride 2 $units]}] "got $caps want $units"
+    set ncf [llength [lsearch -all -regexp [dict keys $otacaps] {^xota[1-7]\.xp[12]\.xc\.xcf[14]$}]]
+    test::ok "$mode: 7 OTAs x 2 P cells x 2 feed-forward MIMs (CF1, CF4), one unit each" \
+        [expr {$ncf == 28 && [dict size $otacaps] == 28 && [lsort -unique [dict values $otacaps]] eq {1}}] $otacaps
     set bad [xschem::ideal $net]
     test::ok "$mode: no ideal element (V I E G F H B C R) inside the filter" [expr {![llength $bad]}] $bad
 }

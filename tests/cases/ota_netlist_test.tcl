@@ -14,8 +14,9 @@ file mkdir $out
 # 4 nlvt + 4 pfet + trickle nfet) + PMOS mirror (2 pfet) + NMOS mirror (2 nfet);
 # ncell 6 nlvt + 2 plvt, pcell 6 plvt + 2 nlvt; plus the dummies MDUM* of ota/match.tcl's
 # groups (2 per group): ncell 6 nlvt + 2 plvt, pcell 6 plvt + 2 nlvt, nota 2 plvt + 2 nfet,
-# pota 2 pfet + 2 nlvt, ota 2 pfet + 2 nfet: 72 + 52 = 124
-set want [dict create nfet_01v8_lvt 44 pfet_01v8_lvt 44 nfet_01v8 20 pfet_01v8 16]
+# pota 2 pfet + 2 nlvt, ota 2 pfet + 2 nfet: 72 + 52 = 124 transistors; and the P cells'
+# divider feed-forward MIMs CF1, CF4: 2 pcells x 2 = 4; 128 devices
+set want [dict create nfet_01v8_lvt 44 pfet_01v8_lvt 44 nfet_01v8 20 pfet_01v8 16 cap_mim_m3_1 4]
 
 proc counts {devs} {
     set c [dict create]
@@ -52,7 +53,7 @@ foreach {mode lvs} {sim 0 lvs 1} {
     set c [counts $devs]
     test::ok "$mode: device counts per model [lsort -stride 2 $c]" \
         [expr {[lsort -stride 2 $c] eq [lsort -stride 2 $want]}] "want [lsort -stride 2 $want]"
-    test::ok "$mode: 124 devices in all (72 + 52 dummies)" [expr {[llength $devs] == 124}] [llength $devs]
+    test::ok "$mode: 128 devices in all (72 + 52 dummy transistors, 4 MIMs)" [expr {[llength $devs] == 128}] [llength $devs]
     set subs [lsort [lsearch -all -inline -not [dict keys [xschem::subckts $net]] ""]]
     test::ok "$mode: subckts [join $subs ,]" [expr {$subs eq [lsort [expr {$lvs ? {ota nota pota ncell pcell} : {nota pota ncell pcell}}]]}]
     set bad [xschem::ideal $net]

@@ -19,7 +19,7 @@ set lvsnet [xschem::netlist [file join $root ota ota.sch] [file join $out lvs] 1
 set p [signoff::pex [file join $root ota ota.mag] $lvsnet ota [file join $out ota.spice]]
 test::ok "extraction of ota.mag: ports in schematic order ([dict get $p caps] C, [dict get $p devices] devices)" \
     [dict get $p ok] [dict get $p why]
-test::ok "extracted devices = schematic devices (124, 52 of them dummies)" [expr {[dict get $p devices] == 124}] [dict get $p devices]
+test::ok "extracted devices = schematic devices (128: 124 transistors, 52 of them dummies, and 4 MIMs)" [expr {[dict get $p devices] == 128}] [dict get $p devices]
 puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
 
 proc typ {name net} {
