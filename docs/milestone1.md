@@ -31,9 +31,11 @@ Driver run (all 45 PVT points, then 30 seeds, one ngspice session per job, `npro
 
 ```
 [devices/sch/sqlaw] 45 points in 10 ngspice jobs on 8 cores
-devices/sqlaw: 45 PVT points in 20.7 s
+[devices/sch/sqlaw_bins] 45 points in 10 ngspice jobs on 8 cores
+devices/sqlaw: 45 PVT points in 70.4 s
 [devices/sch/sqlaw_mc] 30 points in 8 ngspice jobs on 8 cores
-devices/sqlaw: 30 Monte Carlo seeds in 11.7 s
+[devices/sch/sqlaw_bins_mc] 30 points in 8 ngspice jobs on 8 cores
+devices/sqlaw: 30 Monte Carlo seeds in 44.6 s
 ```
 
 
@@ -56,51 +58,51 @@ physical reason above, and needs the design reviewer's consent.
    N cell: diode W/L = 0.924 (Kd = 216.6 uA/V2), follower W/L = 0.101; composite M21 W/L = 3.696, M22 W/L = 17.787
    P cell: diode W/L = 4.447 (Kd = 216.6 uA/V2), follower W/L = 0.484; composite M21' W/L = 17.787, M22' W/L = 3.696
 corner           VtN  |VtP|  floor    Vcn    Vcp   N on   P on   dead CM_lo..hi  Iq_uA
-tt_-40_1.71    0.510  0.566  1.587  1.718 -0.067  1.021  0.578  0.443 0.03..1.55   64.5
-tt_-40_1.80    0.510  0.566  1.587  1.718  0.023  1.021  0.668  0.353 0.12..1.55   57.1
-tt_-40_1.89    0.510  0.566  1.587  1.718  0.113  1.021  0.758  0.263 0.21..1.55   50.2
-tt_27_1.71     0.457  0.435  1.348  1.534  0.198  0.913  0.840  0.073 0.09..1.66   49.5
-tt_27_1.80     0.457  0.435  1.348  1.534  0.288  0.913  0.930 -0.017 0.18..1.66   44.0
-tt_27_1.89     0.457  0.435  1.348  1.534  0.378  0.913  1.020 -0.107 0.27..1.66   39.1
-tt_125_1.71    0.389  0.252  1.029  1.300  0.559  0.777  1.206 -0.429 0.16..1.71   45.8
-tt_125_1.80    0.389  0.252  1.029  1.300  0.649  0.777  1.296 -0.519 0.25..1.80   42.9
-tt_125_1.89    0.389  0.252  1.029  1.300  0.739  0.777  1.386 -0.609 0.34..1.87   40.3
-ss_-40_1.71    0.532  0.653  1.716  1.850 -0.253  1.063  0.405  0.659 0.00..1.60   85.3
-ss_-40_1.80    0.532  0.653  1.716  1.850 -0.163  1.063  0.495  0.569 0.00..1.60   76.7
-ss_-40_1.89    0.532  0.653  1.716  1.850 -0.073  1.063  0.585  0.479 0.08..1.60   68.6
-ss_27_1.71     0.478  0.521  1.476  1.667  0.015  0.956  0.669  0.287 0.00..1.71   63.4
-ss_27_1.80     0.478  0.521  1.476  1.667  0.105  0.956  0.759  0.197 0.05..1.72   57.1
-ss_27_1.89     0.478  0.521  1.476  1.667  0.195  0.956  0.849  0.107 0.14..1.72   51.1
-ss_125_1.71    0.410  0.337  1.156  1.435  0.380  0.819  1.036 -0.216 0.04..1.71   52.5
-ss_125_1.80    0.410  0.337  1.156  1.435  0.470  0.819  1.126 -0.306 0.13..1.80   48.5
-ss_125_1.89    0.410  0.337  1.156  1.435  0.560  0.819  1.216 -0.396 0.22..1.89   44.9
-ff_-40_1.71    0.489  0.479  1.458  1.586  0.116  0.978  0.751  0.227 0.16..1.50   48.3
-ff_-40_1.80    0.489  0.479  1.458  1.586  0.206  0.978  0.841  0.137 0.25..1.50   42.0
-ff_-40_1.89    0.489  0.479  1.458  1.586  0.296  0.978  0.931  0.047 0.34..1.50   36.2
-ff_27_1.71     0.436  0.349  1.220  1.402  0.378  0.871  1.013 -0.142 0.21..1.60   39.5
-ff_27_1.80     0.436  0.349  1.220  1.402  0.468  0.871  1.103 -0.232 0.30..1.60   35.4
-ff_27_1.89     0.436  0.349  1.220  1.402  0.558  0.871  1.193 -0.322 0.39..1.60   31.9
-ff_125_1.71    0.368  0.167  0.902  1.167  0.733  0.735  1.376 -0.641 0.27..1.71   42.3
-ff_125_1.80    0.368  0.167  0.902  1.167  0.823  0.735  1.466 -0.731 0.36..1.80   40.3
-ff_125_1.89    0.368  0.167  0.902  1.167  0.913  0.735  1.556 -0.821 0.45..1.80   38.7
-sf_-40_1.71    0.480  0.708  1.668  1.799 -0.305  0.960  0.293  0.667 0.00..1.49   90.6
-sf_-40_1.80    0.480  0.708  1.668  1.799 -0.215  0.960  0.383  0.577 0.00..1.49   81.7
-sf_-40_1.89    0.480  0.708  1.668  1.799 -0.125  0.960  0.473  0.487 0.00..1.49   73.3
-sf_27_1.71     0.426  0.576  1.429  1.614 -0.035  0.853  0.557  0.295 0.00..1.60   64.1
-sf_27_1.80     0.426  0.576  1.429  1.614  0.055  0.853  0.647  0.205 0.00..1.60   57.8
-sf_27_1.89     0.426  0.576  1.429  1.614  0.145  0.853  0.737  0.115 0.07..1.60   52.0
-sf_125_1.71    0.358  0.393  1.109  1.380  0.334  0.716  0.924 -0.207 0.00..1.71   49.6
-sf_125_1.80    0.358  0.393  1.109  1.380  0.424  0.716  1.014 -0.297 0.08..1.80   45.5
-sf_125_1.89    0.358  0.393  1.109  1.380  0.514  0.716  1.104 -0.387 0.17..1.80   41.9
-fs_-40_1.71    0.541  0.418  1.499  1.631  0.171  1.081  0.875  0.207 0.22..1.61   50.9
-fs_-40_1.80    0.541  0.418  1.499  1.631  0.261  1.081  0.965  0.117 0.31..1.61   44.8
-fs_-40_1.89    0.541  0.418  1.499  1.631  0.351  1.081  1.055  0.027 0.40..1.61   39.3
-fs_27_1.71     0.487  0.287  1.261  1.448  0.430  0.974  1.135 -0.161 0.25..1.71   45.3
-fs_27_1.80     0.487  0.287  1.261  1.448  0.520  0.974  1.225 -0.251 0.34..1.73   41.4
-fs_27_1.89     0.487  0.287  1.261  1.448  0.610  0.974  1.315 -0.341 0.43..1.73   37.9
-fs_125_1.71    0.419  0.108  0.946  1.219  0.778  0.838  1.494 -0.656 0.30..1.71   50.1
-fs_125_1.80    0.419  0.108  0.946  1.219  0.868  0.838  1.584 -0.746 0.39..1.80   47.8
-fs_125_1.89    0.419  0.108  0.946  1.219  0.958  0.838  1.674 -0.836 0.48..1.89   46.0
+tt_-40_1.71    0.510  0.566  1.587  1.718 -0.067  1.021  0.578  0.443 0.03..1.55   71.7
+tt_-40_1.80    0.510  0.566  1.587  1.718  0.023  1.021  0.668  0.353 0.12..1.55   67.0
+tt_-40_1.89    0.510  0.566  1.587  1.718  0.113  1.021  0.758  0.263 0.21..1.55   63.3
+tt_27_1.71     0.457  0.435  1.348  1.534  0.198  0.913  0.840  0.073 0.09..1.66   57.1
+tt_27_1.80     0.457  0.435  1.348  1.534  0.288  0.913  0.930 -0.017 0.18..1.66   54.1
+tt_27_1.89     0.457  0.435  1.348  1.534  0.378  0.913  1.020 -0.107 0.27..1.66   51.9
+tt_125_1.71    0.389  0.252  1.029  1.300  0.559  0.777  1.206 -0.429 0.16..1.71   53.8
+tt_125_1.80    0.389  0.252  1.029  1.300  0.649  0.777  1.296 -0.519 0.25..1.80   52.9
+tt_125_1.89    0.389  0.252  1.029  1.300  0.739  0.777  1.386 -0.609 0.34..1.87   52.6
+ss_-40_1.71    0.532  0.653  1.716  1.850 -0.253  1.063  0.405  0.659 0.00..1.60   91.5
+ss_-40_1.80    0.532  0.653  1.716  1.850 -0.163  1.063  0.495  0.569 0.00..1.60   85.5
+ss_-40_1.89    0.532  0.653  1.716  1.850 -0.073  1.063  0.585  0.479 0.08..1.60   80.4
+ss_27_1.71     0.478  0.521  1.476  1.667  0.015  0.956  0.669  0.287 0.00..1.71   70.1
+ss_27_1.80     0.478  0.521  1.476  1.667  0.105  0.956  0.759  0.197 0.05..1.72   66.1
+ss_27_1.89     0.478  0.521  1.476  1.667  0.195  0.956  0.849  0.107 0.14..1.72   62.7
+ss_125_1.71    0.410  0.337  1.156  1.435  0.380  0.819  1.036 -0.216 0.04..1.71   59.7
+ss_125_1.80    0.410  0.337  1.156  1.435  0.470  0.819  1.126 -0.306 0.13..1.80   57.6
+ss_125_1.89    0.410  0.337  1.156  1.435  0.560  0.819  1.216 -0.396 0.22..1.89   56.2
+ff_-40_1.71    0.489  0.479  1.458  1.586  0.116  0.978  0.751  0.227 0.16..1.50   56.5
+ff_-40_1.80    0.489  0.479  1.458  1.586  0.206  0.978  0.841  0.137 0.25..1.50   53.2
+ff_-40_1.89    0.489  0.479  1.458  1.586  0.296  0.978  0.931  0.047 0.34..1.50   50.8
+ff_27_1.71     0.436  0.349  1.220  1.402  0.378  0.871  1.013 -0.142 0.21..1.60   48.1
+ff_27_1.80     0.436  0.349  1.220  1.402  0.468  0.871  1.103 -0.232 0.30..1.60   46.5
+ff_27_1.89     0.436  0.349  1.220  1.402  0.558  0.871  1.193 -0.322 0.39..1.60   45.9
+ff_125_1.71    0.368  0.167  0.902  1.167  0.733  0.735  1.376 -0.641 0.27..1.71   51.1
+ff_125_1.80    0.368  0.167  0.902  1.167  0.823  0.735  1.466 -0.731 0.36..1.80   51.2
+ff_125_1.89    0.368  0.167  0.902  1.167  0.913  0.735  1.556 -0.821 0.45..1.80   52.0
+sf_-40_1.71    0.480  0.708  1.668  1.799 -0.305  0.960  0.293  0.667 0.00..1.49   99.4
+sf_-40_1.80    0.480  0.708  1.668  1.799 -0.215  0.960  0.383  0.577 0.00..1.49   93.6
+sf_-40_1.89    0.480  0.708  1.668  1.799 -0.125  0.960  0.473  0.487 0.00..1.49   88.8
+sf_27_1.71     0.426  0.576  1.429  1.614 -0.035  0.853  0.557  0.295 0.00..1.60   73.3
+sf_27_1.80     0.426  0.576  1.429  1.614  0.055  0.853  0.647  0.205 0.00..1.60   69.6
+sf_27_1.89     0.426  0.576  1.429  1.614  0.145  0.853  0.737  0.115 0.07..1.60   66.7
+sf_125_1.71    0.358  0.393  1.109  1.380  0.334  0.716  0.924 -0.207 0.00..1.71   58.8
+sf_125_1.80    0.358  0.393  1.109  1.380  0.424  0.716  1.014 -0.297 0.08..1.80   56.9
+sf_125_1.89    0.358  0.393  1.109  1.380  0.514  0.716  1.104 -0.387 0.17..1.80   55.7
+fs_-40_1.71    0.541  0.418  1.499  1.631  0.171  1.081  0.875  0.207 0.22..1.61   56.5
+fs_-40_1.80    0.541  0.418  1.499  1.631  0.261  1.081  0.965  0.117 0.31..1.61   52.9
+fs_-40_1.89    0.541  0.418  1.499  1.631  0.351  1.081  1.055  0.027 0.40..1.61   50.4
+fs_27_1.71     0.487  0.287  1.261  1.448  0.430  0.974  1.135 -0.161 0.25..1.71   51.6
+fs_27_1.80     0.487  0.287  1.261  1.448  0.520  0.974  1.225 -0.251 0.34..1.73   49.9
+fs_27_1.89     0.487  0.287  1.261  1.448  0.610  0.974  1.315 -0.341 0.43..1.73   48.9
+fs_125_1.71    0.419  0.108  0.946  1.219  0.778  0.838  1.494 -0.656 0.30..1.71   56.9
+fs_125_1.80    0.419  0.108  0.946  1.219  0.868  0.838  1.584 -0.746 0.39..1.80   56.5
+fs_125_1.89    0.419  0.108  0.946  1.219  0.958  0.838  1.674 -0.836 0.48..1.89   56.8
    typical: Vcn = 1.534 V, Vcp = 0.288 V; GmN = 10.00 uA/V, GmP = 10.00 uA/V (2.26 error 1.7e-16)
    tuning range over 45 PVT points and Gm 0.8..1.2 x nominal: Vcn 1.114..1.877 V, Vcp -0.329..1.018 V
    Vcn above VDD-0.15 V at 42 of 135 (corner, Gm) points; at nominal Gm: tt_-40_1.71 tt_-40_1.80 ss_-40_1.71 ss_-40_1.80 ss_-40_1.89 ss_27_1.71 ss_27_1.80 ff_-40_1.71 sf_-40_1.71 sf_-40_1.80 sf_-40_1.89 sf_27_1.71 fs_-40_1.71
@@ -111,8 +113,9 @@ fs_125_1.89    0.419  0.108  0.946  1.219  0.958  0.838  1.674 -0.836 0.48..1.89
    (u_q <= 0: the quiescent point sits at the edge of both cells' windows, 2VtN + 2|VtP| >= VDD; the divider
     nodes then carry only subthreshold current and the OTA is class-B at the signal ground)
    input range covered by the linear windows, worst corner: 0.48..1.49 V (brief 0.2..1.6 V)
-   quiescent current per OTA: 44.0 uA typical, 90.6 uA worst (sf_-40_1.71)
-   Gm*Rout at the signal ground (mirrors nfet_01v8/pfet_01v8, L = 4 um): 25.1 typical, 14.6 worst (ss_-40_1.71)
+   rectifier trickle T (MT 0.42/2.5, gate on VDD/2): 2.51 uA typical; the N rectifiers turn on at T/Gm = 0.251 V
+   quiescent current per OTA: 54.1 uA typical, 99.4 uA worst (sf_-40_1.71)
+   Gm*Rout at the signal ground (mirrors nfet_01v8/pfet_01v8, L = 1 um): 37.4 typical, 21.8 worst (sf_-40_1.89)
 ```
 
 
@@ -122,7 +125,7 @@ Design decisions at milestone one:
   idles at Gm*w/2 whatever its sizing (w = the linear input window of one cell, 0.75 V for
   the brief's 0.2-1.6 V common mode); four cells, each with two composites and a mirror
   copy, make 6*Gm*w per OTA. Nine OTAs (seven in the filter, two replicas) inside 1.0 mW
-  allow Gm of about 10 uA/V; the estimate is 44.0 uA per OTA at typical.
+  allow Gm of about 10 uA/V; the estimate is 54.1 uA per OTA at typical.
 - **Divider ratio s = sqrt(K1/Kd) = 0.33** (the thesis has equal devices, s = 1). The
   cancellation of (2.16)-(2.19) holds for any ratio, because X stays affine in V; a smaller
   ratio lowers the Vcn the cell needs by w*(1/2 - s/(1+s)) = 0.19 V at s = 0.33, at no cost in power.
@@ -137,7 +140,7 @@ Findings that the OTA issue must answer in simulation (limits are **not** relaxe
 2. **Dead zone.** The N cell turns on above 2*VtN, the P cell below VDD - 2*|VtP|. At cold
    corners these do not meet (worst gap 0.667 V): near the signal ground only
    the composites conduct, and the linearity error of (2.33) is expected to exceed 4 % there.
-3. **Output resistance.** With mirrors at L = 4 um, Gm*Rout is 25.1 (typical), 14.6
+3. **Output resistance.** With mirrors at L = 4 um, Gm*Rout is 37.4 (typical), 21.8
    (worst); the ladder needs 357 (section 3, sensitivity iii). Options for the OTA issue:
    cascoded output mirrors (headroom about 0.65 V at the output against a 0.55 V minimum
    swing), longer mirrors, or pre-distorting the ladder for a known finite Rout.
@@ -234,15 +237,16 @@ Findings that the OTA issue must answer in simulation (limits are **not** relaxe
      OTA7  out n5   Vp 0    Vm n5   RL: Gm(0-V5) into node 5
 
    Unit cell: cap_mim_m3_1 square 2.83 um x 2.83 um at 2 fF/um^2 = 16.0 fF
-   cap    type       value (pF)  units  rounded (pF)  error
-   C1     grounded       0.7303     46        0.7360   +0.78 %
-   C2     floating       0.3529     22        0.3520   -0.25 %
-   C3     grounded       1.4417     90        1.4400   -0.12 %
-   C4     floating       0.1223      8        0.1280   +4.65 %
-   C5     grounded       0.9037     56        0.8960   -0.85 %
-   CL2    grounded       0.8397     52        0.8320   -0.91 %
-   CL4    grounded       1.0693     67        1.0720   +0.26 %
-   total 5.4598 pF ideal, 341 units = 5.4560 pF rounded; MIM area 2728 um^2 (units only)
+   OTA pin capacitances absorbed: cin 68.0 fF, cout 69.0 fF per pin (extracted OTA, tt)
+   cap    type       value (pF)  OTA pins (pF)  units  drawn (pF)  drawn+pins (pF)  error
+   C1     grounded       0.7303  0.2740 2in+2out     28      0.4480           0.7220   -1.14 %
+   C2     floating       0.3529              -     22      0.3520           0.3520   -0.25 %
+   C3     grounded       1.4417  0.2050 2in+1out     78      1.2480           1.4530   +0.78 %
+   C4     floating       0.1223              -      8      0.1280           0.1280   +4.65 %
+   C5     grounded       0.9037  0.2740 2in+2out     40      0.6400           0.9140   +1.14 %
+   CL2    grounded       0.8397  0.2050 2in+1out     40      0.6400           0.8450   +0.64 %
+   CL4    grounded       1.0693  0.2050 2in+1out     54      0.8640           1.0690   -0.02 %
+   total 5.4598 pF ideal, 270 units = 4.3200 pF drawn; MIM area 2160 um^2 (units only)
 
 == e. gm-C response (ideal VCCS OTAs, ideal caps) vs the LC ladder
    max |gm-C - LC| over 0.01..10 fc (301 log points): 9.24e-14 dB (at 2.891 MHz)
@@ -251,9 +255,9 @@ Findings that the OTA issue must answer in simulation (limits are **not** relaxe
    CHECK ok   all-grounded realisation (ii) matches the LC ladder within 0.01 dB (7.11e-13 dB)
    metric                      ideal caps    unit-rounded   change
    passband gain (dB)            -6.0206       -6.0206     -0.0000
-   passband ripple (dB)           0.1000        0.1049     +0.0049
-   -3 dB cutoff (MHz)            2.00000       2.00149      +0.074 %
-   stopband rejection (dB)        45.023        44.104      -0.920   (f >= 2.8138 MHz)
+   passband ripple (dB)           0.1000        0.1500     +0.0500
+   -3 dB cutoff (MHz)            2.00000       1.98850      -0.575 %
+   stopband rejection (dB)        45.023        44.618      -0.405   (f >= 2.8138 MHz)
    note: the prototype meets As with almost no margin at ws, and the attenuation at
    the stopband edge moves with the notch frequencies (C2/CL2, C4/CL4 products), so
    sub-percent capacitor errors cost tenths of a dB there (see also step g (ii)).
@@ -262,9 +266,9 @@ Findings that the OTA issue must answer in simulation (limits are **not** relaxe
    fc = 0.17444 * Gm/C0  (C0 = Gm/w0 = 0.8722 pF, the 1-F prototype unit)
    fc = 0.14606 * Gm/C1  (C1 = 0.7303 pF)
    all caps fixed (unit-rounded), fc proportional to Gm:
-     fc = 1.6 MHz  needs Gm = 7.994 uS
-     fc = 2.0 MHz  needs Gm = 9.993 uS
-     fc = 2.4 MHz  needs Gm = 11.991 uS
+     fc = 1.6 MHz  needs Gm = 8.046 uS
+     fc = 2.0 MHz  needs Gm = 10.058 uS
+     fc = 2.4 MHz  needs Gm = 12.069 uS
 
 == g. Sensitivities (ideal caps, metrics relative to the nominal gm-C response)
    (i)  all Gm +1 %:  fc +1.000 %, gain +0.0000 dB, ripple +0.0000 dB
@@ -285,8 +289,8 @@ Findings that the OTA issue must answer in simulation (limits are **not** relaxe
         equivalently an OTA non-dominant pole above 241.7 MHz (tau ~ 1/(2 pi fnd))
 
 == h. Results
-   wrote /work/main/run/filter/hand/hand.res (89 figures)
-   run time 5.1 s
+   wrote /work/main/run/filter/hand/hand.res (96 figures)
+   run time 6.8 s
 hand.tcl: PASS
 ```
 
@@ -330,10 +334,10 @@ parasitic matters least; the layout issue accounts for their parasitics.
    output noise density at 100 kHz   : 352.69 nV/rtHz
    signal: 1.40 Vpp diff in x 0.5000 = 0.7000 Vpp out = 0.2475 Vrms
    dynamic range (passband noise)    : 52.77 dB
-   P/(N fc) = 0.0008979 W / (5 x 2e+06 Hz) = 8.9790e-11 J per pole
-   P/(N fc DR) with DR as a power ratio 10^(DR/10) = 1.8915e+05: 4.7470e-16 J
+   P/(N fc) = 0.001061 W / (5 x 2e+06 Hz) = 1.0606e-10 J per pole
+   P/(N fc DR) with DR as a power ratio 10^(DR/10) = 1.8915e+05: 5.6071e-16 J
    wrote /work/main/run/filter/hand/noise.res
-   run time 1.8 s
+   run time 2.4 s
 noise.tcl: PASS
 ```
 
@@ -345,9 +349,9 @@ noise.tcl: PASS
    Gm 10.0 uA/V at fclk 10.0 MHz -> C_sc = 1.000 pF
    filter -3 dB 2.000 MHz at that Gm; fclk for 1.6 / 2.4 MHz: 8.00 / 12.00 MHz (spur lands at 5.0..5.0 x fc, in the stopband)
    switch Ron <= 5952 ohm (C_sc settles 7 tau in a half period at 12.00 MHz)
-   loop: Vb = 0.20 V, C_int = 20.0 pF, dGm/dVc = 53.7 uA/V2 -> tau = 1.86 us; hold pole tau2 = 0.48 us; phase margin 76 deg; settle ~ 16.4 us
-   ripple on Vc: 10.00 mV after the integrator, 0.333 mV after the RC hold at fclk/30; Gm ripple 0.179 % -> spur -61.0 dBc at fclk
-   power: 9 OTAs x 44.0 uA = 0.714 mW, integrators 0.029 mW, clock 0.156 mW; total 0.898 mW (brief <= 1.0 mW, thesis 0.75 mW)
+   loop: Vb = 0.40 V, C_int = 20.0 pF, dGm/dVc = 53.7 uA/V2 -> tau = 0.93 us; hold pole tau2 = 0.48 us; phase margin 65 deg; settle ~ 9.9 us
+   ripple on Vc: 20.00 mV after the integrator, 0.666 mV after the RC hold at fclk/30; Gm ripple 0.358 % -> spur -54.9 dBc at fclk
+   power: 9 OTAs x 54.1 uA = 0.876 mW, integrators 0.029 mW, clock 0.156 mW; total 1.061 mW (brief <= 1.0 mW, thesis 0.75 mW)
 ```
 
 
@@ -360,7 +364,7 @@ noise.tcl: PASS
 | passband gain | -6 dB | confirmed, tolerance +/-0.3 dB added (filter.gain_pb) |
 | Gm linearity | +/-4 % over CM 0.2-1.6 V | kept unchanged; hand analysis predicts failure at the cold corners (section 2, findings 1-2) |
 | THD | < -40 dB at 1.4 Vpp diff, 100 kHz | kept unchanged |
-| power, filter + tuning | <= 1.0 mW (thesis 0.75 mW) | kept; hand estimate 0.898 mW (section 5) |
+| power, filter + tuning | <= 1.0 mW (thesis 0.75 mW) | kept; hand estimate 1.061 mW (section 5) |
 | ripple, stopband | (prototype) | new rows: ripple <= 0.3 dB, stopband >= 40 dB (prototype 0.1 dB / 45 dB) |
 | dynamic range | (publish) | new row: >= 50 dB over the passband at 1.4 Vpp; hand estimate 52.8 dB (section 4) |
 
@@ -383,7 +387,7 @@ changes it; the brief's figure stays beside every row.
 | ota.cm_hi | >= 1.6 V | CM 1.6 V (brief) | no (brief's limit) | hand:one |
 | ota.iq | <= 45 uA | 0.75 mW/7 OTAs (thesis) | yes: from the 1.0 mW budget: (1.0 mW - 0.2 mW tuning) / 1.8 V / 10 OTAs | hand:one, sch:pvt |
 | ota.gm_rout | >= 357 V/V | (none) | yes: new row: filter/hand sens.min_gmrout = 357 keeps ripple <= Ap + 0.1 dB and gain within 0.1 dB | sch:pvt, pex:pvt |
-| ota.phase_24 | <= 0.47 deg | (none) | yes: new row: filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the cutoff; checked at the top cutoff | sch:pvt, pex:pvt |
+| ota.phase_24 | -0.47..0.47 deg | (none) | yes: new row: filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the cutoff; checked at the top cutoff. Two-sided since the divider feed-forward capacitors (ota/draw.tcl CF1/CF4) can overshoot into a lead: a lead lowers each integrator's Q as a lag raises it (Q_int = -1/tan(phase)), so the same tolerance holds on |phase| | sch:pvt, pex:pvt |
 
 
 ### Filter (filter/spec.tcl)
@@ -399,7 +403,7 @@ changes it; the brief's figure stays beside every row.
 | filter.thd | <= -40 dB | < -40 dB at 1.4 Vpp diff, 100 kHz | no (brief's limit) | sch:pvt, pex:pvt |
 | filter.cm_dgain | <= 0.5 dB | gain flat over CM (thesis fig. 4.15) | yes: new row: passband gain change over input CM 0.2-1.6 V | sch:pvt |
 | filter.dr | >= 50 dB | 1.4 Vpp input range (publish DR) | yes: new row: DR at 1.4 Vpp over the passband noise; limit from filter/noise.tcl less margin | hand:one, sch:pvt |
-| filter.osc_pp | <= 1 mV | (none: a filter must be stable) | yes: new row: with no input, a 10 mV kick must decay; peak-to-peak output after settling (core/bench.tcl thd) | sch:pvt, pex:pvt |
+| filter.osc_pp | <= 1 mV | (none: a filter must be stable) | yes: new row: no input, a 100 nA x 100 ns current kick into out at 1 us must decay: p-p of out over 15..20 us (core/bench.tcl thd), 1 mV = well under the smallest test signal | sch:pvt, pex:pvt |
 
 
 ### Tuning and power (tuning/spec.tcl)
@@ -422,17 +426,17 @@ ota.vcp_headroom         hand  hand                    -0.3289      >= 0.15 V Vc
 ota.dead_zone            hand  hand                     0.6666         <= 0 V N and P cells overlap      -0.667 FAIL
 ota.cm_lo                hand  hand                     0.4781       <= 0.2 V CM 0.2 V (brief)           -0.278 FAIL
 ota.cm_hi                hand  hand                      1.487       >= 1.6 V CM 1.6 V (brief)           -0.113 FAIL
-ota.iq                   hand  hand                      44.05       <= 45 uA 0.75 mW/7 OTAs (thesis      0.952 PASS
-spec check: 2 PASS, 5 FAIL, 0 MISSING
+ota.iq                   hand  hand                      54.09       <= 45 uA 0.75 mW/7 OTAs (thesis      -9.09 FAIL
+spec check: 1 PASS, 6 FAIL, 0 MISSING
 ```
 
 
 ```
 row                      view  point                  measured          limit brief                      margin result
 filter.gain_pb           hand  hand                     -6.021 -6.32..-5.72 dB -6 dB (equal terminati      0.299 PASS
-filter.ripple            hand  hand                     0.1049      <= 0.3 dB (none; prototype Ap =       0.195 PASS
-filter.stopband          hand  hand                       44.1       >= 40 dB (none; prototype As =         4.1 PASS
-filter.f3db_nom          hand  hand                      2.001   1.9..2.1 MHz 2 MHz (thesis), tunabl     0.0985 PASS
+filter.ripple            hand  hand                       0.15      <= 0.3 dB (none; prototype Ap =        0.15 PASS
+filter.stopband          hand  hand                      44.62       >= 40 dB (none; prototype As =        4.62 PASS
+filter.f3db_nom          hand  hand                      1.989   1.9..2.1 MHz 2 MHz (thesis), tunabl     0.0885 PASS
 filter.dr                hand  hand                      52.77       >= 50 dB 1.4 Vpp input range (p       2.77 PASS
 spec check: 5 PASS, 0 FAIL, 0 MISSING
 ```
@@ -440,10 +444,10 @@ spec check: 5 PASS, 0 FAIL, 0 MISSING
 
 ```
 row                      view  point                  measured          limit brief                      margin result
-tuning.spur              hand  hand                     -60.96     <= -60 dBc (none)                      0.962 PASS
-tuning.settle            hand  hand                      16.37      <= 100 us (thesis fig. 3.10: set       83.6 PASS
+tuning.spur              hand  hand                     -54.94     <= -60 dBc (none)                      -5.06 FAIL
+tuning.settle            hand  hand                      9.855      <= 100 us (thesis fig. 3.10: set       90.1 PASS
 tuning.fclk_24           hand  hand                         12      <= 20 MHz fc 2.4 MHz by fclk              8 PASS
-tuning.power             hand  hand                     0.8979      <= 1.0 mW <= 1.0 mW (thesis 0.75      0.102 PASS
-spec check: 4 PASS, 0 FAIL, 0 MISSING
+tuning.power             hand  hand                      1.061      <= 1.0 mW <= 1.0 mW (thesis 0.75    -0.0606 FAIL
+spec check: 2 PASS, 2 FAIL, 0 MISSING
 ```
 
