@@ -56,7 +56,7 @@ if {$rows ne ""} {
 set cmp ""
 foreach blk {filter tuning} {
     set ch [file tempfile tmp]
-    lassign [spec::compare [file join $env::root $blk spec.tcl] $env::run sch pex $o(-set) $ch] np nf nm
+    lassign [spec::compare [file join $env::root $blk spec.tcl] [file join $env::run $blk] sch pex $o(-set) $ch] np nf nm
     close $ch
     set fh [open $tmp]; append cmp [read $fh]; close $fh; file delete $tmp
 }
