@@ -32,6 +32,22 @@ puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
 lassign [test::run [file join $root ota bench.tcl] -set ci -view pextest -netlist $ota] code log
 test::ok "OTA bench on the extracted OTA (tuned Vcn/Vcp)" [expr {$code == 0}] [string range $log end-400 end]
 
+# the OTA pin capacitances filter/hand.tcl absorbs into the node capacitors (its -cin/-cout
+# defaults) must stay those of the extracted OTA (within 10 % at every CI point): a layout
+# change that moves them leaves the filter's capacitors stale
+set fh [open [file join $root filter hand.tcl]]; set htxt [read $fh]; close $fh
+regexp {\-cin (\S+) -cout ([0-9.e+-]+)} $htxt -> hcin hcout
+set ores [ngspice::load [file join $root run ota pextest ota.res]]
+set okc 1; set got {}
+foreach pt [corners::set_of ci] {
+    foreach {fig h} [list cin $hcin cout $hcout] {
+        set v [expr {[dict exists $ores $pt $fig] ? [dict get $ores $pt $fig] : 0}]
+        lappend got "$pt $fig [format %.1f [expr {$v*1e15}]] fF"
+        if {abs($v / $h - 1) > 0.1} { set okc 0 }
+    }
+}
+test::ok "extracted OTA pin capacitances within 10 % of filter/hand.tcl's (cin [expr {$hcin*1e15}] fF, cout [expr {$hcout*1e15}] fF)" $okc [join $got {; }]
+
 # the cutoff and gain rows of the spec table, applied to one AC run of the extracted filter
 set rows [spec::load [file join $root filter spec.tcl]]
 proc ac {net {set typ}} {
