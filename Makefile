@@ -97,7 +97,7 @@ pex: preflight
 # the OTA's extracted netlist (C + coupling) through the same bench, side by side with the
 # schematic (reported, not fatal here; make test checks the pipeline), then the datasheet
 ota-pex: pex ota-hand tuning-hand
-	$(TCLSH) ota/bench.tcl -set $(SET) -view pex -netlist run/ota/pex/ota.spice
+	$(TCLSH) ota/bench.tcl -set $(SET) -seeds $(SEEDS) -view pex -netlist run/ota/pex/ota.spice
 	-$(TCLSH) lib/check.tcl -block ota -compare "sch pex" -set $(SET)
 	$(TCLSH) ota/datasheet.tcl -set $(SET)
 
@@ -125,7 +125,7 @@ signoff: layout drc lvs pex caparray filter-layout core-layout
 # > 2 mV gets one more transient), then THD and stability of the extracted filter at the
 # settled 10 MHz values (-reuse 1); then schematic vs extracted side by side
 core-pex: core-layout ota-pex
-	$(TCLSH) filter/bench.tcl -set $(PEXSET) -view pex -netlist run/filter/pex/filter.spice
+	$(TCLSH) filter/bench.tcl -set $(PEXSET) -seeds $(SEEDS) -view pex -netlist run/filter/pex/filter.spice
 	$(TCLSH) core/bench.tcl -set $(PEXSET) -view pex -only "tune power" -short 1 -fclks "6 10 15"
 	$(TCLSH) core/bench.tcl -set $(PEXSET) -view pex -only thd -nospur 1 -reuse 1
 	-$(TCLSH) lib/check.tcl -block filter -compare "sch pex" -set $(PEXSET)

@@ -54,9 +54,10 @@ loops running. The tuning block's rows are in tuning/DATASHEET.md. A row whose p
 (no figure) was not run there: the core benches over all 45 PVT points take longer than a session
 on this machine, and the last run covered the CI points (make SET=ci core-sch)."
 # post-layout: the extracted filter block (filter/filter.mag, C + coupling) through the AC bench
-# (tclsh filter/bench.tcl -view pex -netlist run/filter/pex/filter.spice), at the CI points
+# (tclsh filter/bench.tcl -view pex -netlist run/filter/pex/filter.spice), over the first of the
+# sets full, layout (make core-pex in the full run), ci whose every point it holds
 datasheet::write filter {hand sch} $o(-set) "make filter-sch core-sch && tclsh filter/datasheet.tcl -set $o(-set)" $intro $plots \
-    [datasheet::compare filter sch pex ci]
+    [datasheet::compare filter sch pex {full layout ci}]
 datasheet::write tuning {hand sch} $o(-set) "make tuning-sch core-sch && tclsh filter/datasheet.tcl -set $o(-set)" \
     "The N and P switched-capacitor tuning loops (tuning/*.sch, tuning/draw.tcl; hand analysis tuning/hand.tcl),
 simulated alone (tuning/bench.tcl) and with the filter (core/bench.tcl). Plots are in filter/DATASHEET.md." {}

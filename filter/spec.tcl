@@ -2,7 +2,7 @@
 # Tolerances come from filter/hand.tcl's sensitivities (docs/milestone1.md).
 spec::row filter.gain_pb -unit dB -min -6.32 -max -5.72 -brief "-6 dB (equal terminations)" \
     -revised "tolerance +/-0.3 dB added: one OTA 5 % off moves it 0.21 dB, Gm*Rout at its minimum 0.09 dB" \
-    -at {hand:one sch:pvt sch:mc pex:pvt} -meas {hand hand.rounded.gain_dB sch ac.gain_pb pex ac.gain_pb}
+    -at {hand:one sch:pvt sch:mc pex:pvt pex:mc} -meas {hand hand.rounded.gain_dB sch ac.gain_pb pex ac.gain_pb}
 spec::row filter.ripple -unit dB -max 0.3 -brief "(none; prototype Ap = 0.1 dB)" \
     -revised "new row: Ap 0.1 dB plus 0.14 dB for one OTA 5 % off (worst, OTA3) and rounding" \
     -at {hand:one sch:pvt pex:pvt} -meas {hand hand.rounded.ripple_dB sch ac.ripple pex ac.ripple}
@@ -12,7 +12,7 @@ spec::row filter.stopband -unit dB -min 40 -brief "(none; prototype As = 45 dB)"
 spec::row filter.f3db_nom -unit MHz -min 1.9 -max 2.1 -scale 1e-6 \
     -brief "2 MHz (thesis), tunable 1.6-2.4 MHz" \
     -revised "new row: cutoff accuracy +/-5 % at the nominal fclk (replica match 1 %, C_sc/C 0.5 %, excess phase 1.2 %, Rout 0.2 %)" \
-    -at {hand:one sch:pvt sch:mc pex:pvt} -meas {hand hand.rounded.f3db_Hz sch ac.f3db pex ac.f3db}
+    -at {hand:one sch:pvt sch:mc pex:pvt pex:mc} -meas {hand hand.rounded.f3db_Hz sch ac.f3db pex ac.f3db}
 spec::row filter.fc_min -unit MHz -max 1.6 -scale 1e-6 -brief "tunable down to 1.6 MHz by fclk" -revised "" \
     -at {sch:pvt pex:pvt} -meas {sch tune.fc_min pex tune.fc_min}
 spec::row filter.fc_max -unit MHz -min 2.4 -scale 1e-6 -brief "tunable up to 2.4 MHz by fclk" -revised "" \

@@ -43,10 +43,10 @@ proc corners::set_of {which} {
     }
 }
 
-# Seeds 1..N for a run set.
+# Seeds 1..N for a run set (layout, the full run's post-layout set, has the full run's seeds).
 proc corners::seeds {which} {
     variable seeds_full; variable seeds_ci
-    set n [expr {$which eq "full" ? $seeds_full : $seeds_ci}]
+    set n [expr {$which in {full layout} ? $seeds_full : $seeds_ci}]
     set out {}
     for {set k 1} {$k <= $n} {incr k} { lappend out $k }
     return $out

@@ -28,9 +28,21 @@ proc datasheet::write {block views set command intro plots {extra ""}} {
 }
 
 # Markdown section: rows checked in both views A and B side by side (spec::compare), "" when
-# view B has no results.
-proc datasheet::compare {block a b set} {
-    if {![llength [glob -nocomplain -directory [file join $env::run $block $b] *.res]]} { return "" }
+# view B has no results. sets: candidate corner sets, the first one whose every point view B's
+# results hold is taken (else the last), e.g. {full layout ci}.
+proc datasheet::compare {block a b sets} {
+    set files [glob -nocomplain -directory [file join $env::run $block $b] *.res]
+    if {![llength $files]} { return "" }
+    set have [dict create]
+    dict for {bench pts} [spec::results [file join $env::run $block $b]] {
+        dict for {pt -} $pts { dict set have $pt 1 }
+    }
+    set set [lindex $sets end]
+    foreach s $sets {
+        set all 1
+        foreach pt [corners::set_of $s] { if {![dict exists $have $pt]} { set all 0; break } }
+        if {$all} { set set $s; break }
+    }
     set log [file join $env::run $block compare_$a$b.log]
     set fh [open $log w]
     lassign [spec::compare [file join $env::root $block spec.tcl] [file join $env::run $block] $a $b $set $fh] p f m

@@ -107,17 +107,21 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
                         [string range [dict get $r -brief] 0 21] - "MISSING ($why)"]
                 }
             }
-            if {$kind eq "mc" && [llength $vals] > 1} {
-                set n [llength $vals]; set mu [expr {[tcl::mathop::+ {*}$vals] / $n}]
-                set s 0; foreach v $vals { set s [expr {$s + ($v-$mu)**2}] }
-                set sd [expr {sqrt($s / ($n - 1))}]
-                set worst [lindex [lsort -real -command [list spec::_bymargin $r] $vals] 0]
-                puts $out [format "%-24s %-5s MC n=%d mean %.4g sigma %.3g worst %.4g" $name $view $n $mu $sd $worst]
-            }
+            if {$kind eq "mc"} { mcstats $out $name $view $r $vals }
         }
     }
     puts $out "spec check: $npass PASS, $nfail FAIL, $nmiss MISSING"
     return [list $npass $nfail $nmiss]
+}
+
+# One line of Monte Carlo statistics (mean, sigma, the seed nearest a limit) when n > 1.
+proc spec::mcstats {out name view r vals} {
+    if {[llength $vals] < 2} return
+    set n [llength $vals]; set mu [expr {[tcl::mathop::+ {*}$vals] / $n}]
+    set s 0; foreach v $vals { set s [expr {$s + ($v-$mu)**2}] }
+    set sd [expr {sqrt($s / ($n - 1))}]
+    set worst [lindex [lsort -real -command [list spec::_bymargin $r] $vals] 0]
+    puts $out [format "%-24s %-5s MC n=%d mean %.4g sigma %.3g worst %.4g" $name $view $n $mu $sd $worst]
 }
 
 proc spec::_bymargin {r a b} {
@@ -126,8 +130,9 @@ proc spec::_bymargin {r a b} {
 }
 
 # Side by side: for every row checked over PVT in both views A and B (e.g. sch and pex),
-# one line per point: A's figure, B's figure, limit, brief, B's margin and result. Returns
-# {npass nfail nmissing} counted on view B.
+# one line per point: A's figure, B's figure, limit, brief, B's margin and result; then, for a
+# row with Monte Carlo in view B (B:mc), one line per seed the same way and each view's MC
+# statistics. Returns {npass nfail nmissing} counted on view B.
 proc spec::compare {tablefile resultsroot a b set {out stdout}} {
     set rows [load $tablefile]
     set res($a) [results [file join $resultsroot $a]]; set res($b) [results [file join $resultsroot $b]]
@@ -137,7 +142,10 @@ proc spec::compare {tablefile resultsroot a b set {out stdout}} {
     dict for {name r} $rows {
         if {"$a:pvt" ni [dict get $r -at] || "$b:pvt" ni [dict get $r -at]} continue
         set meas [dict get $r -meas]
-        foreach pt [points $set pvt] {
+        set pts [points $set pvt]
+        if {"$b:mc" in [dict get $r -at]} { lappend pts {*}[points $set mc] }
+        set mcv [dict create $a {} $b {}]
+        foreach pt $pts {
             set v {}
             foreach view [list $a $b] {
                 set m [dict get $meas $view]; set dot [string first . $m]
@@ -145,6 +153,9 @@ proc spec::compare {tablefile resultsroot a b set {out stdout}} {
                 lappend v [expr {[dict exists $res($view) $bench $pt $fig] ? [dict get $res($view) $bench $pt $fig] * [dict get $r -scale] : "-"}]
             }
             lassign $v va vb
+            if {[string match *#s* $pt]} {
+                foreach view [list $a $b] x [list $va $vb] { if {$x ne "-"} { dict lappend mcv $view $x } }
+            }
             if {$vb eq "-"} { set mg -; set ok MISSING; incr nm } else {
                 set mg [format %.3g [margin $r $vb]]; set ok [expr {$mg >= 0 ? "PASS" : "FAIL"}]
                 if {$ok eq "PASS"} { incr np } else { incr nf }
@@ -153,6 +164,7 @@ proc spec::compare {tablefile resultsroot a b set {out stdout}} {
             puts $out [format $fmt $name $pt $va $vb \
                 "[limit_text $r] [dict get $r -unit]" [string range [dict get $r -brief] 0 21] $mg $ok]
         }
+        foreach view [list $a $b] { mcstats $out $name $view $r [dict get $mcv $view] }
     }
     puts $out "compare $a/$b: $np PASS, $nf FAIL, $nm MISSING ($b)"
     return [list $np $nf $nm]

@@ -49,14 +49,8 @@ trickle the excess phase at 2.4 MHz was 65 deg and the filter oscillated. The pr
 cell's window edge and T/Gm neither path is linear (a dead band that the eps row shows), and the
 loops' chord over 0..Vb crosses it."
 }
-# (over the run's set when the extracted view has every point of it, else the CI points)
-set pexset $o(-set)
-set pr [file join $env::run ota pex ota.res]
-if {[file exists $pr]} {
-    set pd [ngspice::load $pr]
-    foreach pt [corners::set_of $pexset] { if {![dict exists $pd $pt]} { set pexset ci; break } }
-}
-set extra [datasheet::compare ota sch pex $pexset]
+# over the run's set when the extracted view has every point of it, else the CI points
+set extra [datasheet::compare ota sch pex [list $o(-set) ci]]
 set png [file join $env::run ota layout ota.png]
 if {[file exists $png]} {
     file copy -force $png [file join $here layout.png]

@@ -5,7 +5,7 @@ spec::row ota.gm_typ -unit uA/V -min 9 -max 11 -scale 1e6 \
     -revised "10 uA/V +/-10 %: each composite idles at Gm*w/2 (hand), so 1.0 mW over 10 OTAs with w = 0.75 V allows Gm <= ~10 uA/V" \
     -at {sch:pvt pex:pvt} -meas {sch ota.gm pex ota.gm}
 spec::row ota.eps_worst -unit % -max 4 -brief "+/-4 % over CM 0.2-1.6 V" -revised "" \
-    -at {sch:pvt sch:mc pex:pvt} -meas {sch ota.eps_worst pex ota.eps_worst}
+    -at {sch:pvt sch:mc pex:pvt pex:mc} -meas {sch ota.eps_worst pex ota.eps_worst}
 spec::row ota.np_match -unit % -max 1 -scale 100 -brief "GmN = GmP (eq. 2.26)" -revised "" \
     -at {hand:one sch:pvt} -meas {hand hand.np_eq_err sch ota.np_err}
 spec::row ota.vcn_headroom -unit V -min 0.15 -brief "Vcn inside the 1.8 V rails" \

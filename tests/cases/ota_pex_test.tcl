@@ -65,5 +65,20 @@ set dv [expr {[dict exists $f vcn] ? abs([dict get $f vcn] - [dict get $x vcn]) 
 set dnp [expr {[dict exists $f np_err] ? abs([dict get $f np_err] - [dict get $x np_err]) : 1}]
 test::ok [format "fault caught: tuned Vcn moves %.1f mV (> 3x the extraction's %.1f mV) or N/P match moves %.2f %%" \
     [expr {$dv*1e3}] [expr {$dvcn*1e3}] [expr {$dnp*100}]] [expr {$dv > max(0.01, 3*$dvcn) || $dnp > 0.02}]
+
+# Monte Carlo on the extracted view (make ota-pex -seeds): the _mm sections' mismatch reaches
+# the extracted devices (kit subcircuits with their drawn W/L), so two seeds tune to different
+# Vcn. Planted fault: mismatch off (.param mismatch_factor=0 after the .lib line) makes the
+# seeds agree, and the same expression fails.
+proc mc {name net {extra ""}} {
+    set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota_mc -circuit "[ota_bench::circuit $net]$extra" \
+        -control [ota_bench::control] -points [corners::set_of typ] -seeds {1 2} -timeout 180]]
+    return [lmap k {1 2} { expr {[dict exists $r $corners::typical#s$k vcn] ? [dict get $r $corners::typical#s$k vcn] : "-"} }]
+}
+proc spread {v} { expr {"-" ni $v && abs([lindex $v 0] - [lindex $v 1]) > 1e-3} }
+set v [mc pexmc [dict get $p file]]
+test::ok "pex MC: seeds 1 and 2 tune to different Vcn (> 1 mV apart: $v)" [spread $v]
+set v0 [mc pexmc0 [dict get $p file] "\n.param mismatch_factor=0\n"]
+test::ok "fault caught: mismatch off, seeds agree ($v0) and the spread check fails" [expr {"-" ni $v0 && ![spread $v0]}]
 puts "   ota_pex_test [expr {([clock milliseconds] - $t0)/1000.0}] s"
 test::done
