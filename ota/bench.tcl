@@ -7,7 +7,8 @@
 #     differential input the filter's input OTA sees (1.4 Vpp), and no input leaves the
 #     rails at the lowest supply
 #  3. supply current at the signal ground, output admittance (Gm*Rout), phase at 2.4 MHz,
-#     output and input pin capacitances cout, cin at 1 MHz
+#     output and input pin capacitances cout, cin (common mode) at 1 MHz, and cx, the
+#     capacitance between v1 and v2
 # Usage: tclsh ota/bench.tcl ?-set typ|ci|full? ?-seeds N? ?-view sch? ?-netlist FILE (default: xschem netlist of ota/ota.sch)?
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
 source [file join [file dirname [info script]] .. lib xschem.tcl]
@@ -112,7 +113,13 @@ proc ota_bench::control {{diag 0}} {
     # driven through vcm (no differential signal, so no output current term)
     append c "let co = abs(imag(i(vout)))/(2*pi*frequency)\nmeas ac cout find co at=1e6\necho @@R cout \$&cout\n"
     append c "alter vout ac = 0\nalter vcm ac = 1\nac dec 10 1e5 1e7\n"
-    append c "let ci = abs(imag(b1#branch))/(2*pi*frequency)\nmeas ac cin find ci at=1e6\necho @@R cin \$&cin\nalter vcm ac = 0\n"
+    append c "let ci = abs(imag(b1#branch))/(2*pi*frequency)\nmeas ac cin find ci at=1e6\necho @@R cin \$&cin\n"
+    # input-to-input capacitance cx = -Im(y12)/w at 1 MHz (in the filter v1 and v2 sit on
+    # different nodes, where cin, measured in common mode, does not see it): i1 = y11 + y12 with
+    # both inputs driven, 0.5 (y11 - y12) with vd, so y12 = (i1cm - 2 i1d) / 2 (b1's branch
+    # current flows into v1, so Im(b1#branch) = -w cin: the signs below)
+    append c "ac lin 1 1e6 1e6\nlet icx = imag(b1#branch)\nset icx = \$&icx\nalter vcm ac = 0\nalter vd ac = 1\n"
+    append c "ac lin 1 1e6 1e6\nlet cx = (\$icx - 2*imag(b1#branch))/2/(2*pi*1e6)\necho @@R cx \$&cx\nalter vd ac = 0\n"
     append c "alter vout ac = 0\nalter vd ac = 1\nac dec 20 1e3 1e8\nlet ph = 180/pi*cph(-i(vout))\n"
     append c "meas ac ph0 find ph at=1e3\nmeas ac ph24 find ph at=2.4e6\nlet exph = ph0 - ph24\n"
     append c "echo @@R phase_24 \$&exph\nalter vd ac = 0\n"

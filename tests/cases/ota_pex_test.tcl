@@ -22,10 +22,13 @@ test::ok "extraction of ota.mag: ports in schematic order ([dict get $p caps] C,
 test::ok "extracted devices = schematic devices (128: 124 transistors, 52 of them dummies, and 4 MIMs)" [expr {[dict get $p devices] == 128}] [dict get $p devices]
 puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
 
-proc typ {name net} {
-    set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota -circuit [ota_bench::circuit $net] \
-        -control [ota_bench::control] -timeout 180]]
-    return [dict get $r $corners::typical]
+# the OTA bench at typical on a netlist (plus extra circuit lines); with seeds, Monte Carlo:
+# returns the typical point's figures, or with seeds the whole result (point#seed -> figures)
+proc typ {name net {extra ""} {seeds {}}} {
+    set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota -circuit "[ota_bench::circuit $net]$extra" \
+        -control [ota_bench::control] -points [corners::set_of typ] -seeds $seeds -timeout 180]]
+    if {![llength $seeds]} { return [dict get $r $corners::typical] }
+    return $r
 }
 set simnet [xschem::netlist [file join $root ota ota.sch] [file join $out sim] sub]
 set s [typ sch $simnet]
@@ -60,19 +63,24 @@ foreach l [split $txt \n] {
 set bad [file join $out ota_fault.spice]
 set fh [open $bad w]; puts -nonewline $fh [join $lines \n]; close $fh
 test::ok "fault planted: the v1 N cell's composite PMOS M52 W 17.8 -> 8.9 um (gate on $x1)" [expr {$n == 1}]
-set f [typ pexfault $bad]
+# and, in the same run, a 10 fF capacitor across the inputs that the bench's cx must read
+set f [typ pexfault $bad "Cplant v1 v2 10f\n"]
 set dv [expr {[dict exists $f vcn] ? abs([dict get $f vcn] - [dict get $x vcn]) : 1}]
 set dnp [expr {[dict exists $f np_err] ? abs([dict get $f np_err] - [dict get $x np_err]) : 1}]
 test::ok [format "fault caught: tuned Vcn moves %.1f mV (> 3x the extraction's %.1f mV) or N/P match moves %.2f %%" \
     [expr {$dv*1e3}] [expr {$dvcn*1e3}] [expr {$dnp*100}]] [expr {$dv > max(0.01, 3*$dvcn) || $dnp > 0.02}]
+set cx [dict get $x cx]
+test::ok [format "pex: input-to-input capacitance cx %.3g fF below 1 fF (the filter's hand analysis absorbs none)" [expr {$cx*1e15}]] [expr {abs($cx) < 1e-15}]
+set cxf [expr {[dict exists $f cx] ? [dict get $f cx] : 0}]
+test::ok [format "fault caught: a planted 10 fF across v1-v2 reads cx %.3g fF (9..11) and fails the 1 fF check" [expr {$cxf*1e15}]] \
+    [expr {abs($cxf - 10e-15) < 1e-15 && !(abs($cxf) < 1e-15)}]
 
 # Monte Carlo on the extracted view (make ota-pex -seeds): the _mm sections' mismatch reaches
 # the extracted devices (kit subcircuits with their drawn W/L), so two seeds tune to different
 # Vcn. Planted fault: mismatch off (.param mismatch_factor=0 after the .lib line) makes the
 # seeds agree, and the same expression fails.
 proc mc {name net {extra ""}} {
-    set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota_mc -circuit "[ota_bench::circuit $net]$extra" \
-        -control [ota_bench::control] -points [corners::set_of typ] -seeds {1 2} -timeout 180]]
+    set r [typ $name $net $extra {1 2}]
     return [lmap k {1 2} { expr {[dict exists $r $corners::typical#s$k vcn] ? [dict get $r $corners::typical#s$k vcn] : "-"} }]
 }
 proc spread {v} { expr {"-" ni $v && abs([lindex $v 0] - [lindex $v 1]) > 1e-3} }

@@ -35,7 +35,9 @@ area, the sign-off summary and the layout picture), then core-pex (the extracted
 their benches, the extracted core through core/bench.tcl -view pex with the clock running:
 cutoff vs fclk, power, THD and stability, at the post-layout set `layout` of the full run
 (tt, ss, ff at 27 C; tt at -40 and 125 C) or at typical with SET=ci/typ, side by side with the
-schematic in core/DATASHEET.md).
+schematic in core/DATASHEET.md). Monte Carlo runs on the extracted view too (the `_mm` sections'
+mismatch reaches the kit devices of the extracted netlists): make ota-pex and the filter AC bench
+of make core-pex run the run's seeds at typical, printed seed by seed beside the schematic's.
 `HL_JOBS=N make ...` caps the parallel ngspice jobs (default: nproc).
 After a schematic change the layout stage rewrites the `.mag` files, which are committed
 (`make test` checks that they equal a fresh build).
