@@ -51,8 +51,9 @@ set intro "The seven-OTA gm-C ladder with floating C2/C4 (milestone one), drawn 
 the OTA bench's tuned values; the core benches (core/bench.tcl: filter and both tuning loops in one
 netlist, core/core.sch) give the cutoff vs fclk, THD, CM, noise, power and the clock spur with the
 loops running. The tuning block's rows are in tuning/DATASHEET.md. A row whose points show MISSING
-(no figure) was not run there: the core benches over all 45 PVT points take longer than a session
-on this machine, and the last run covered the CI points (make SET=ci core-sch)."
+(no figure) was not run there: the coverage table below says which benches this run holds, and at
+how many points and seeds (the core benches over all 45 PVT points take longer than a session on
+this machine)."
 # post-layout: the extracted filter block (filter/filter.mag, C + coupling) through the AC bench
 # (tclsh filter/bench.tcl -view pex -netlist run/filter/pex/filter.spice), over the first of the
 # sets full, layout (make core-pex in the full run), ci whose every point it holds
