@@ -1,0 +1,85 @@
+# Study: where the extracted filter's cutoff and stopband come from (filter-level parasitics)
+
+Session of 2026-12-16 (fifth). Every figure below was produced by a command in this tree
+(the commands are listed with each step); nothing in the design was changed by this study.
+
+## Question
+
+The extracted filter passes its cutoff row at typical (f3db 2.042 MHz, filter_pex_test) while
+the schematic filter shows no notches (stopband 8.9 dB, ripple 2.3 dB). filter/hand.tcl absorbs
+only the extracted OTA's pin capacitances (cin 68 fF, cout 69 fF per pin) and designs for
+Gm = 10 uA/V. Is the typical cutoff right for the right reasons?
+
+## 1. The OTA alone does not explain the extracted filter
+
+`filter/bench.tcl -view bpex` on filter/filter.sch with the schematic OTA subcircuit replaced by
+the extracted OTA (run/ota/pex/ota.spice, no filter-level wiring), both at the extracted OTA
+bench's tuning (vcn 1.4916 V, vcp 0.3154 V at tt_27_1.80):
+
+| netlist | gain dB | ripple dB | f3db MHz | stop dB |
+|---|---|---|---|---|
+| filter.sch + extracted OTA (bpex) | -6.485 | 0.673 | 2.690 | 35.97 |
+| extracted filter block (pex)       | -6.487 | 0.468 | 2.042 | 41.28 |
+
+The filter with the extracted OTAs runs 35 % fast; the filter block's own wiring brings it back.
+
+## 2. Two errors that cancel at typical
+
+- Gm. The OTA bench tunes the chord over 0..Vb to 10 uA/V (what the loops force, fclk*Csc at
+  10 MHz); the small-signal Gm at the signal ground is then 13.29 uA/V (schematic) and
+  13.30 uA/V (extracted) at tt. The ladder integrates with the small-signal Gm, so a ladder
+  sized for 10 uA/V runs about 33 % fast.
+- Wiring. `tclsh filter/parasitics.tcl` sums the extracted filter's C elements per signal node
+  (everything else counted as AC ground). Per node, in fF, against what filter/hand.tcl absorbs
+  (OTA pins x 68/69 fF, which already hold the OTA-internal wiring at the pins, 34-65 fF):
+
+  | node | wiring to ground | hand absorbs (pins) |
+  |---|---|---|
+  | n1  | 390.0 | 274 (2 in + 2 out) |
+  | n3  | 603.8 | 205 (2 in + 1 out) |
+  | nL2 | 360.7 | 205 |
+  | nL4 | 344.1 | 205 |
+  | out | 417.5 | 274 |
+
+  plus the device pin capacitances (gate and junction, in the models: 37.8 fF per OTA input and
+  2.45 fF per output, schematic OTA bench at tt). Couplings between signal nodes: n1-n3 55.9 fF
+  (beside C2 = 352 fF), n3-out 40.2 fF (beside C4 = 128 fF), nL2-nL4 28.2 fF, n1-in 23.7 fF,
+  n3-nL4 11.3 fF, the rest below 8 fF. So every node carries 150-400 fF the hand analysis does
+  not hold, which slows the ladder by about as much as the Gm makes it fast.
+
+## 3. A parasitic-aware sizing, tried and not kept
+
+filter/hand.tcl was changed (not committed) to design for the small-signal Gm (13.3 uA/V), to
+absorb each node's whole wiring (ground plus the diagonal part of its couplings) and the OTA
+device pin capacitances, and to put the remaining couplings into its rounded response. Two
+iterations of hand -> draw -> caparray -> filter layout (both DRC decks 0, LVS unique match each
+time) -> extraction -> AC at tt:
+
+| units C1 C2 C3 C4 C5 CL2 CL4 | hand f3db / stop | extracted gain / ripple / f3db / stop |
+|---|---|---|---|
+| 28 22 78 8 40 40 54 (committed) | 1.989 MHz / 44.6 dB (old hand) | -6.487 / 0.468 / 2.042 / 41.28 |
+| 32 26 78 8 44 42 62 | - | -6.486 / 0.562 / 1.933 / 39.48 |
+| 30 26 76 8 42 42 56 | 1.963 MHz / 39.3 dB | -6.487 / 0.480 / 1.990 / 36.32 |
+
+It did not converge: filter/caparray.tcl packs the array anew for each set of counts, and the
+per-node wiring moved by up to 52 fF (n1 373 -> 425 fF) and 75 fF (nL4 419 -> 345 fF) between
+iterations, more than one unit pair (32 fF), while the stopband edge needs the C2*CL2 and C4*CL4
+products to well under 1 %.
+
+An ideal-element model (VCCS OTAs of 13.3 uA/V, the 30/26/76/8/42/42/56 units as ideal C, the
+extracted couplings as ideal C; in /tmp only, not a block) gives f3db 1.961 MHz, ripple 0.106 dB,
+stop 39.31 dB; the same without the nL2-nL4 coupling alone gives 2.010 MHz and 44.24 dB: that one
+28 fF coupling between the two inductor nodes costs about 5 dB of stopband. With Gm*Rout = 52
+(ota.gm_rout at tt) on every OTA output the same model gives gain -6.61 dB and ripple 0.65 dB:
+the ripple row's failure on the extracted filter is the OTA's output resistance (issue 3).
+
+## Conclusion and what it needs
+
+- The typical cutoff passes by two errors of opposite sign (+33 % Gm, about -24 % wiring); the
+  corners' spread and any layout change move them apart. Left as it is, recorded here.
+- Before a parasitic-aware sizing can converge, the capacitor array needs a placement whose
+  per-node wiring does not change with the unit counts (fixed column per capacitor, counts
+  changing the row count only), and a vss shield between the nL2 and nL4 units and tracks.
+- Then filter/hand.tcl should design for the small-signal Gm and absorb the extracted wiring
+  (the changes of step 3, kept in the session note), with a test holding the absorbed values to
+  a fresh extraction.
