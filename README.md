@@ -49,7 +49,7 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 | `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch |
 | `ota/` | the wide-range OTA: hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
-| `filter/` | the elliptic ladder: synthesis, gm-C mapping, noise, xschem ladder (`draw.tcl`), AC bench, spec table, datasheet |
+| `filter/` | the elliptic ladder: synthesis, gm-C mapping, noise, xschem ladder (`draw.tcl`), AC bench, spec table, datasheet; studies `lead_study.md` (series-R phase lead) and `parasitic_study.md` (filter-level wiring, `parasitics.tcl`) |
 | `tuning/` | the N and P switched-capacitor tuning loops: hand analysis, xschem sheets (clock generator, switches, integrating amplifier, N/P loops; `draw.tcl`), start-up bench, spec table |
 | `core/` | filter + both tuning loops in one cell (`draw.tcl`), benches: cutoff vs fclk, THD, CM, noise, power, clock spur; its layout (`layout.tcl` -> `core.mag`) and layout datasheet |
 | `docs/` | milestone report and its generator |
