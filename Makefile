@@ -62,9 +62,12 @@ tuning-sch: ota-sch tuning-hand
 	$(TCLSH) tuning/bench.tcl -set $(SET)
 	-$(TCLSH) lib/check.tcl -block tuning -views sch -set $(SET)
 
-# filter + tuning loops in one cell: cutoff vs fclk, THD, CM, noise, power, clock spur
+# filter + tuning loops in one cell: cutoff vs fclk and power from 8 us settling transients
+# (a point still drifting > 2 mV gets a second one), then THD, CM, noise and the clock spur at
+# the settled 10 MHz values (-reuse 1)
 core-sch: tuning-sch filter-sch
-	$(TCLSH) core/bench.tcl -set $(SET) -fclks "6 10 15"
+	$(TCLSH) core/bench.tcl -set $(SET) -only "tune power" -settle 8 -fclks "6 10 15"
+	$(TCLSH) core/bench.tcl -set $(SET) -only "thd cm noise" -reuse 1
 	-$(TCLSH) lib/check.tcl -block filter -views sch -set $(SET)
 	-$(TCLSH) lib/check.tcl -block tuning -views sch -set $(SET)
 	$(TCLSH) filter/datasheet.tcl -set $(SET)

@@ -15,6 +15,10 @@
 #            and fclk_16/fclk_24 are extrapolated (marked extrap_16/extrap_24 = 1).
 #   -short 1 a short form of every bench (for tests): 8 us settling transients, one-cycle THD
 #            records, fewer points; figures are reported but are not the bench's figures.
+#   -settle T  settling transient length in us (window W = T/4), whatever -short says; 0: the
+#            default (16 us, short 8 us). make core-sch runs tune/power with -settle 8 (the loop
+#            settles in ~8 us from the start guess; a point whose drift over the last W is still
+#            > 2 mV gets its second transient) and thd/cm/noise on those values (-reuse 1).
 #   -vc      use these vcn vcp (V) at every point instead of the loop's settled values
 #            (thd, cm, noise; for tests only: results then do not describe the tuned filter)
 #   -only settle -fclk F  (internal) one settling transient per point at F MHz, run/core/<view>/settle_f<F>.res
@@ -316,8 +320,8 @@ proc core_bench::settle1 {fclk pts} {
 
 proc core_bench::settlerun {fclk pts guess name} {
     variable o
-    set T [expr {$o(-start) eq "rails" ? 40e-6 : ($o(-short) ? 8e-6 : 16e-6)}]
-    set W [expr {$o(-short) ? 2e-6 : 4e-6}]
+    set T [expr {$o(-start) eq "rails" ? 40e-6 : ($o(-settle) > 0 ? $o(-settle) * 1e-6 : ($o(-short) ? 8e-6 : 16e-6))}]
+    set W [expr {$o(-settle) > 0 ? $T / 4 : ($o(-short) ? 2e-6 : 4e-6)}]
     set acdir [file join $env::run core $o(-view) acdeck]
     set res [ngspice::run -block core -view $o(-view) -name $name -points $pts -jobs $o(-jobs) \
         -timeout [tmo [expr {$T / 1e-6 * 40 + 120}]] -circuit [corecircuit $o(-netlist) $fclk "dc 0"] \
@@ -370,7 +374,7 @@ proc core_bench::settle {fclks pts} {
             # cores: share out, at most one per point, at least one each
             set j [expr {max(1, min([llength $pts], $total / $n + ($i < $total % $n ? 1 : 0)))}]
             set cmd [list tclsh $core_bench::script -only settle -fclk $f -set $pts -view $o(-view) -netlist $o(-netlist) \
-                -jobs $j -short $o(-short) -start $o(-start)]
+                -jobs $j -short $o(-short) -start $o(-start) -settle $o(-settle)]
             set ch [open "|$cmd 2>@1" r]
             fconfigure $ch -blocking 0
             set logs($ch) ""
@@ -712,7 +716,7 @@ proc core_bench::power {pts} {
 proc core_bench::main {argv} {
     variable o
     array set o [list -set typ -view sch -only {tune thd cm noise power} -fclks {6 8 10 12 15} -short 0 \
-        -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10]
+        -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10 -settle 0]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "core/bench.tcl: unknown option $k"; exit 2 }
         set o($k) $v

@@ -13,6 +13,16 @@ if {[plot::xy [file join $env::root filter plots bode.png] "Filter |H| (Vcn/Vcp 
         "f (Hz)" "|H| (dB)" $series "set logscale x\nset xrange \[1e4:2e7\]\nset yrange \[-80:5\]"] ne ""} {
     lappend plots {plots/bode.png "Magnitude response, typical and CI extremes"}
 }
+# the extracted filter block at the points its AC bench ran (post-layout set, else CI points)
+set d [file join $env::run filter pex ac]
+set series {}
+foreach pt [lsort -unique [concat [corners::set_of layout] [corners::set_of ci]]] {
+    if {[file exists [file join $d ${pt}_ac.txt]]} { lappend series [list [file join $d ${pt}_ac.txt] 1 2 $pt] }
+}
+if {[llength $series] && [plot::xy [file join $env::root filter plots bode_pex.png] "Extracted filter |H| (Vcn/Vcp from the extracted OTA's bench)" \
+        "f (Hz)" "|H| (dB)" $series "set logscale x\nset xrange \[1e4:2e7\]\nset yrange \[-80:5\]"] ne ""} {
+    lappend plots {plots/bode_pex.png "Magnitude response of the extracted filter (C + coupling)"}
+}
 # cutoff vs fclk (core bench tune.res: fc_<MHz> per point), one series per CI point
 set tune [file join $env::run filter sch tune.res]
 if {[file exists $tune]} {
