@@ -26,7 +26,8 @@
 #   -reuse 1   take a fclk's settled values from an earlier run's run/core/<view>/settle_f<F>.res
 #            when it holds every point (e.g. thd after a separate tune run on the extracted core)
 #   -start   guess (default): the loop transient starts with vcn/vcp (and the integrator
-#            outputs) at a guess: run/tuning/<view>/loop.res (10 MHz, tuning/bench.tcl) moved
+#            outputs) at a guess: run/tuning/<view>/loop.res (10 MHz, tuning/bench.tcl), else the
+#            OTA bench's vcn/vcp (run/ota/<view>/ota.res, the loops' target at 10 MHz), moved
 #            by +17.8 mV/MHz (vcn) and -19.6 mV/MHz (vcp) for other fclk (slopes measured on
 #            the core at tt: 6 -> 15 MHz), else 1.45 V / 0.36 V; the loop then settles by itself
 #            in ~8 us. rails: start at the rails like tuning/bench.tcl (40 us transients).
@@ -254,6 +255,11 @@ proc core_bench::guesses {pts fclk} {
     # a view without its own loop bench (pex) starts from the schematic's settled values
     if {![file exists $lf]} { set lf [file join $env::run tuning sch loop.res] }
     set loop [expr {[file exists $lf] ? [ngspice::load $lf] : {}}]
+    # else the OTA bench's tuning of the same view (the chord over 0..Vb at fclk*Csc for 10 MHz:
+    # the loops' target), else the schematic's
+    set of [file join $env::run ota $o(-view) ota.res]
+    if {![file exists $of]} { set of [file join $env::run ota sch ota.res] }
+    set ota [expr {[file exists $of] ? [ngspice::load $of] : {}}]
     set out [dict create]
     foreach pt $pts {
         lassign [corners::parse $pt] p t v
@@ -261,6 +267,8 @@ proc core_bench::guesses {pts fclk} {
         set n 1.45; set q 0.36
         if {[dict exists $loop $pt vcn_final] && [dict exists $loop $pt vcp_final]} {
             set n [dict get $loop $pt vcn_final]; set q [dict get $loop $pt vcp_final]
+        } elseif {[dict exists $ota $pt vcn] && [dict exists $ota $pt vcp]} {
+            set n [dict get $ota $pt vcn]; set q [dict get $ota $pt vcp]
         }
         set n [expr {min($v - 0.05, $n + $slope_n * ($fclk - 10))}]
         set q [expr {max(0.05, $q + $slope_p * ($fclk - 10))}]
