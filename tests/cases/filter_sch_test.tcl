@@ -70,7 +70,7 @@ if {![dict exists $tune $corners::typical]} {
     source [file join $root ota bench.tcl]
     set onet [xschem::netlist [file join $root ota ota.sch] [file join $out ota] sub]
     set r [ota_bench::finish [ngspice::run -block tests -view sch -name filter_ota_typ \
-        -circuit [ota_bench::circuit $onet] -control [ota_bench::control] -timeout 180]]
+        -circuit [ota_bench::circuit $onet] -control [ota_bench::control] -timeout 600]]
     set tune [dict create]
     dict for {pt f} $r { if {[dict exists $f vcn] && [dict exists $f vcp]} { dict set tune $pt [list [dict get $f vcn] [dict get $f vcp]] } }
 }

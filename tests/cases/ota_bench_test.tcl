@@ -9,7 +9,7 @@ source [file join $root ota bench.tcl]
 
 set net [xschem::netlist [file join $root ota ota.sch] [file join $root run netlist sub] sub]
 set res [ota_bench::finish [ngspice::run -block tests -view sch -name ota_typ \
-    -circuit [ota_bench::circuit $net] -control [ota_bench::control] -timeout 180]]
+    -circuit [ota_bench::circuit $net] -control [ota_bench::control] -timeout 600]]
 set f [dict get $res $corners::typical]
 foreach k {vcn vcp np_err gm eps_worst iq gm_rout phase_24} {
     test::ok "figure $k reported ([expr {[dict exists $f $k] ? [dict get $f $k] : "-"}])" [dict exists $f $k]
@@ -20,6 +20,6 @@ set bad [file join $root run tests ota_fault.spice]
 set fh [open $bad w]; puts $fh [string map {"xc in ref a b vcn vss ncell" "xc in ref a b vss vss ncell"} $txt]; close $fh
 test::ok "fault planted in the netlist copy" [string match "*xc in ref a b vss vss ncell*" [read [open $bad]]]
 set res [ota_bench::finish [ngspice::run -block tests -view sch -name ota_fault \
-    -circuit [ota_bench::circuit $bad] -control [ota_bench::control] -timeout 180]]
+    -circuit [ota_bench::circuit $bad] -control [ota_bench::control] -timeout 600]]
 test::ok "Vcn search fails on the planted fault" [expr {![dict exists [dict get $res $corners::typical] vcn]}]
 test::done

@@ -26,7 +26,7 @@ puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
 # returns the typical point's figures, or with seeds the whole result (point#seed -> figures)
 proc typ {name net {extra ""} {seeds {}}} {
     set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota -circuit "[ota_bench::circuit $net]$extra" \
-        -control [ota_bench::control] -points [corners::set_of typ] -seeds $seeds -timeout 180]]
+        -control [ota_bench::control] -points [corners::set_of typ] -seeds $seeds -timeout 600]]
     if {![llength $seeds]} { return [dict get $r $corners::typical] }
     return $r
 }

@@ -73,13 +73,40 @@ stop 39.31 dB; the same without the nL2-nL4 coupling alone gives 2.010 MHz and 4
 (ota.gm_rout at tt) on every OTA output the same model gives gain -6.61 dB and ripple 0.65 dB:
 the ripple row's failure on the extracted filter is the OTA's output resistance (issue 3).
 
+## 4. Where the couplings between the OTA inputs come from (not located)
+
+Each large coupling joins the two inputs of one OTA: in-n1 (OTA1), n1-n3 (OTA2), nL2-nL4
+(OTA4), n3-out (OTA5). Copies of filter/filter.mag extracted the same way (C + coupling) with
+parts removed:
+
+| what is extracted | nL2-nL4 | in-n1 | n1-n3 | n3-out (fF) |
+|---|---|---|---|---|
+| the block's own wiring only (channel buses and runs, no instances) | 7.3 | 6.8 | 13.6 | 8.4 |
+| one OTA instance alone (xota4), no wiring | 0 (no element between its v1 and v2) | | | |
+| xota4 and the block's wiring | 23.9 | 6.8 | 13.6 | 8.4 |
+| the seven OTAs and the wiring, no array | 23.9 | 23.7 | 30.2 | 25.0 |
+| the whole block | 28.2 | 23.7 | 55.9 | 40.2 |
+
+So about 17 fF per OTA appear between its two inputs only when the OTA is wired into the block
+(n1-n3 and n3-out add the neighbouring channel buses, by design, and the array). The obvious
+suspect, the v1 track ending at mid-width 0.5 um below the v2 track (v1 16-231 um at y 28.9-29.3,
+v2 242-443 um at y 29.8-30.2 in ota/ota.mag) so that the block's met3 run out of v1 lies beside
+v2 for ~210 um, is not it: a variant of filter/layout.tcl that takes v1 from its track's end up
+to met4 over the OTA's vdd track and back down past the v2 track's end (both DRC decks 0, LVS
+unique match) extracted nL2-nL4 28.5 fF and in-n1 24.0 fF (unchanged; AC at tt -6.487 dB /
+0.486 dB / 2.027 MHz / 40.5 dB). It was not kept. Next step: extract xota4 with the block's runs
+added one at a time.
+
 ## Conclusion and what it needs
 
 - The typical cutoff passes by two errors of opposite sign (+33 % Gm, about -24 % wiring); the
   corners' spread and any layout change move them apart. Left as it is, recorded here.
+- Find the ~17 fF per OTA between its inputs (section 4) and remove it: it alone costs about
+  5 dB of stopband (nL2-nL4) and puts 16-31 % beside C2 and C4.
 - Before a parasitic-aware sizing can converge, the capacitor array needs a placement whose
-  per-node wiring does not change with the unit counts (fixed column per capacitor, counts
-  changing the row count only), and a vss shield between the nL2 and nL4 units and tracks.
+  per-node wiring does not change with the unit counts (fixed columns per capacitor, the counts
+  changing the row count only).
 - Then filter/hand.tcl should design for the small-signal Gm and absorb the extracted wiring
-  (the changes of step 3, kept in the session note), with a test holding the absorbed values to
-  a fresh extraction.
+  (step 3: ground plus the diagonal part of the couplings per node, the C2/C4 pair couplings
+  into C2/C4, the rest as floating caps in its rounded response), with a test holding the
+  absorbed values to a fresh extraction.
