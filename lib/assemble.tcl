@@ -142,7 +142,10 @@ proc asm::check {db} {
 proc asm::script {db cell dir gds {paths {}}} {
     set s "drc off\nsnap internal\n"
     foreach p $paths { append s "addpath [list $p]\n" }
-    append s "cd [list $dir]\nload [list $cell]\n"
+    # an empty cell of that name: a plain load would read an older CELL.mag from the search
+    # path (the block's own folder is on it when the output goes elsewhere, as in the tests)
+    # and paint over it, so a fresh build could never lose a shape
+    append s "cd [list $dir]\ncellname create [list $cell]\nload [list $cell]\n"
     foreach u [dict get $db uses] {
         lassign $u c inst x y
         append s "box ${x}um ${y}um ${x}um ${y}um\ngetcell [list $c] child 0 0\nidentify [list $inst]\n"

@@ -6,7 +6,8 @@
 # netlist as .subckt filter with the schematic's ports in order and coupling capacitors.
 # Planted faults, each on a copy of the cell:
 #   short  a met4 bridge between the n1 and n3 buses (neighbours in the channel): LVS must fail;
-#   via    one via3 of the n3 route (an OTA track onto the n3 bus) erased: LVS must fail.
+#   via    one via3 of the n3 route (an OTA track onto the n3 bus) erased: LVS must fail;
+#   omit   the plan less one met3 run, built apart: it must differ from the committed cell.
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
@@ -24,6 +25,15 @@ test::ok "built: 7 ota instances and 1 caparray instance" \
     [expr {[llength [lsearch -all -index 0 [dict get $db uses] ota]] == 7 && [llength [lsearch -all -index 0 [dict get $db uses] caparray]] == 1}] [dict get $db uses]
 set so [flt::signoff $b $out [file join $out pex filter.spice]]
 test::block_checks $b $so [file join $root filter filter.mag] {tclsh filter/layout.tcl}
+# the comparison above can fail: the same plan less its first met3 run, built elsewhere, must
+# differ from the committed cell (a build that started from the committed filter.mag on Magic's
+# search path, as lib/assemble.tcl did before it created an empty cell, kept the run's paint)
+set k [lsearch -index 1 [dict get $db rects] metal3]
+set db2 $db; dict set db2 rects [lreplace [dict get $db rects] $k $k]
+file mkdir [file join $out omit]
+asm::write $db2 [file join $out omit filter.mag] [file join $out omit] [flt::paths]
+test::ok "planted: the build without one met3 run ([lindex [dict get $db rects] $k]) differs from the committed cell" \
+    [expr {[test::stripts [file join $root filter filter.mag]] ne [test::stripts [file join $out omit filter.mag]]}]
 set pex [dict get $so pex]
 set fh [open [dict get $pex file]]; set ptxt [read $fh]; close $fh
 # devices the extraction must hold: the schematic's, each MIM unit and multiplier counted
