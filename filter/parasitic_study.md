@@ -73,7 +73,7 @@ stop 39.31 dB; the same without the nL2-nL4 coupling alone gives 2.010 MHz and 4
 (ota.gm_rout at tt) on every OTA output the same model gives gain -6.61 dB and ripple 0.65 dB:
 the ripple row's failure on the extracted filter is the OTA's output resistance (issue 3).
 
-## 4. Where the couplings between the OTA inputs come from (not located)
+## 4. Where the couplings between the OTA inputs come from
 
 Each large coupling joins the two inputs of one OTA: in-n1 (OTA1), n1-n3 (OTA2), nL2-nL4
 (OTA4), n3-out (OTA5). Copies of filter/filter.mag extracted the same way (C + coupling) with
@@ -87,22 +87,31 @@ parts removed:
 | the seven OTAs and the wiring, no array | 23.9 | 23.7 | 30.2 | 25.0 |
 | the whole block | 28.2 | 23.7 | 55.9 | 40.2 |
 
-So about 17 fF per OTA appear between its two inputs only when the OTA is wired into the block
-(n1-n3 and n3-out add the neighbouring channel buses, by design, and the array). The obvious
-suspect, the v1 track ending at mid-width 0.5 um below the v2 track (v1 16-231 um at y 28.9-29.3,
-v2 242-443 um at y 29.8-30.2 in ota/ota.mag) so that the block's met3 run out of v1 lies beside
-v2 for ~210 um, is not it: a variant of filter/layout.tcl that takes v1 from its track's end up
-to met4 over the OTA's vdd track and back down past the v2 track's end (both DRC decks 0, LVS
-unique match) extracted nL2-nL4 28.5 fF and in-n1 24.0 fF (unchanged; AC at tt -6.487 dB /
-0.486 dB / 2.027 MHz / 40.5 dB). It was not kept. Next step: extract xota4 with the block's runs
-added one at a time.
+The source: in ota/ota.mag the v1 track ends at mid-width (16-231 um, y 28.9-29.3) half a
+micrometre below the v2 track (242-443 um, y 29.8-30.2); the block's met3 run out of v1 starts
+at the v1 track's end and so lies beside v2 for ~210 um. A variant of filter/layout.tcl that
+takes v1 from its track's end up to met4 over the OTA's vdd track (an AC ground) and back down
+past the v2 track's end (both DRC decks 0, LVS unique match) extracted:
+
+| | nL2-nL4 | in-n1 | n1-n3 | n3-out (fF) | AC at tt: gain / ripple / f3db / stop |
+|---|---|---|---|---|---|
+| committed block | 28.2 | 23.7 | 55.9 | 40.2 | -6.487 dB / 0.468 dB / 2.042 MHz / 41.28 dB |
+| v1 over met4 | 11.9 | 7.3 | 39.6 | 23.9 | -6.487 dB / 0.498 dB / 2.119 MHz / 34.26 dB |
+
+The couplings fall as expected, but the stopband falls 7 dB: C4 (8 units, 128 fF) was being
+completed by its 40 fF coupling to 168 fF against the ideal 163 fF, and loses 16 fF of it. With
+even unit counts (32 fF steps) C4 cannot be re-sized closer than about 10 %. Not kept: the
+variant needs the re-sizing of section 3 and a finer C4 (an odd count at the array's centre
+site, or a smaller unit for C2/C4). (A first attempt at this variant read unchanged couplings:
+lib/assemble.tcl then built a block written outside its folder on top of the committed
+filter.mag found on Magic's search path, which kept the old run; fixed in this session.)
 
 ## Conclusion and what it needs
 
 - The typical cutoff passes by two errors of opposite sign (+33 % Gm, about -24 % wiring); the
   corners' spread and any layout change move them apart. Left as it is, recorded here.
-- Find the ~17 fF per OTA between its inputs (section 4) and remove it: it alone costs about
-  5 dB of stopband (nL2-nL4) and puts 16-31 % beside C2 and C4.
+- Take the OTA's v1 off the v2 track (section 4: the met4 bridge, kept as a patch in the session
+  note) together with the re-sizing below: alone it costs 7 dB of stopband.
 - Before a parasitic-aware sizing can converge, the capacitor array needs a placement whose
   per-node wiring does not change with the unit counts (fixed columns per capacitor, the counts
   changing the row count only).
