@@ -50,7 +50,7 @@ cell's window edge and T/Gm neither path is linear (a dead band that the eps row
 loops' chord over 0..Vb crosses it."
 }
 # over the run's set when the extracted view has every point of it, else the CI points
-set extra [datasheet::compare ota sch pex [list $o(-set) ci]]
+set extra [datasheet::compare ota sch pex [list $o(-set) layout ci]]
 set png [file join $env::run ota layout ota.png]
 if {[file exists $png]} {
     file copy -force $png [file join $here layout.png]
