@@ -97,11 +97,12 @@ pex: preflight
 	$(TCLSH) ota/layout.tcl pex
 	$(TCLSH) tuning/layout.tcl pex
 
-# the OTA's extracted netlist (C + coupling) through the same bench, side by side with the
-# schematic (reported, not fatal here; make test checks the pipeline), then the datasheet
+# the OTA's extracted netlist (C + coupling) through the same bench at the post-layout set
+# ($(PEXSET)) and the run's seeds, side by side with the schematic (reported, not fatal here;
+# make test checks the pipeline), then the datasheet
 ota-pex: pex ota-hand tuning-hand
-	$(TCLSH) ota/bench.tcl -set $(SET) -seeds $(SEEDS) -view pex -netlist run/ota/pex/ota.spice
-	-$(TCLSH) lib/check.tcl -block ota -compare "sch pex" -set $(SET)
+	$(TCLSH) ota/bench.tcl -set $(PEXSET) -seeds $(SEEDS) -view pex -netlist run/ota/pex/ota.spice
+	-$(TCLSH) lib/check.tcl -block ota -compare "sch pex" -set $(PEXSET)
 	$(TCLSH) ota/datasheet.tcl -set $(SET)
 
 # the filter's common-centroid MIM array: build, DRC (both decks), LVS, PEX (filter/caparray.tcl)
