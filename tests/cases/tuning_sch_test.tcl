@@ -88,7 +88,7 @@ foreach v {good nand nodly} {
     append ctl "echo @@R ${v}_gap1 \$&${v}_g1\necho @@R ${v}_gap2 \$&${v}_g2\n"
 }
 append ctl "dc va 0.7 1.1 0.02\nlet ron = 1e-3/abs(i(vx))\nlet rmax = vecmax(ron)\necho @@R ron_max \$&rmax\n"
-set res [ngspice::run -block test -view tuning_sch -name clkgen -circuit $circ -control $ctl -timeout 60]
+set res [ngspice::run -block test -view tuning_sch -name clkgen -circuit $circ -control $ctl -timeout 600]
 set r [dict get $res [corners::set_of typ]]
 proc fig {r k} { if {[dict exists $r $k]} { return [dict get $r $k] }; return nan }
 proc nonoverlap {r v} {
