@@ -32,6 +32,8 @@ foreach v {sch pex} {
     set f [file join $env::run core $v settle_f10.res]
     if {![file exists $f]} continue
     dict for {pt r} [ngspice::load $f] {
+        # the post-layout points only (the schematic's full run holds all 45)
+        if {$pt ni [corners::set_of $o(-set)]} continue
         set get {}
         foreach k {vcn vcp f3db gain_pb p_total settled retried} { lappend get [expr {[dict exists $r $k] ? [dict get $r $k] : "-"}] }
         lassign $get vcn vcp f3 g p st rt
