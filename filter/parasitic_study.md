@@ -106,7 +106,27 @@ site, or a smaller unit for C2/C4). (A first attempt at this variant read unchan
 lib/assemble.tcl then built a block written outside its folder on top of the committed
 filter.mag found on Magic's search path, which kept the old run; fixed in this session.)
 
+## 5. The extraction counts part of every MIM twice
+
+A bare kit cap_mim_m3_1 of 22.2 x 22.2 um (magic::gencell, extracted with the options of
+lib/signoff.tcl's C + coupling extraction) comes out as the device (0.999 pF by the model) plus a
+43.9 fF capacitor between its own two plates. The generator's cell puts a mimcapcontact of
+21.8 x 21.8 um (met4 over capm) on the plate, and Magic's sky130A tech has one met4-over-met3
+overlap coefficient, 84.03 aF/um2, with no exception where capm lies between: 475 um2 x 84 aF =
+39.9 fF of the 43.9 fF. Across that area capm, tied to met4, sits between met4 and met3, so that
+part cannot be a capacitance of its own; the model's area and edge terms already hold the plate
+capacitance. The same shows as 0.85 fF on each 16 fF unit of the filter array (5.3 %) and, in the
+extracted ntune, in the 87.8 fF between the switched capacitor's plates cl and cr (Csc 0.999 pF).
+So the extracted filter's capacitors read about 5 % high (its cutoffs about 5 % low) and the
+loops' switched capacitors about 4 % high (their Gm about 4 % high); in the extracted core the two
+nearly cancel. Not corrected here: the correction (subtract, per MIM instance, what the bare kit
+device of the same size extracts to between its own plates) moves every post-layout figure and the
+extracted-cell sizing of CF1/CF4 (ota/phase_study.md), so it wants its own session.
+
 ## Conclusion and what it needs
+
+- First correct the extraction's MIM double count (section 5); every figure above that comes from
+  an extracted netlist carries it.
 
 - The typical cutoff passes by two errors of opposite sign (+33 % Gm, about -24 % wiring); the
   corners' spread and any layout change move them apart. Left as it is, recorded here.
