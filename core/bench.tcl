@@ -712,7 +712,7 @@ proc core_bench::power {pts} {
         dict set res $pt fclk 10e6
     }
     save $res tuning $o(-view) power.res
-    puts "power: vdd (I(vdd) + 1 uA ibias) averaged over the last [expr {$o(-short) ? 2 : 4}] us of the 10 MHz settling transient (clock running, in = vref)"
+    puts "power: vdd (I(vdd) + 1 uA ibias) averaged over the last [expr {$o(-settle) > 0 ? $o(-settle) / 4.0 : ($o(-short) ? 2 : 4)}] us of the 10 MHz settling transient (clock running, in = vref)"
     dict for {pt f} $res {
         if {[dict exists $f __error__]} { puts [format "%-14s FAILED: %s" $pt [dict get $f __error__]]; continue }
         puts [format "%-14s p_total %.4f mW (I(vdd) %.2f uA)   references (not counted): %.2f uW  settled %s" $pt \
