@@ -331,7 +331,10 @@ proc core_bench::settlerun {fclk pts guess name} {
     set T [expr {$o(-start) eq "rails" ? 40e-6 : ($o(-settle) > 0 ? $o(-settle) * 1e-6 : ($o(-short) ? 8e-6 : 16e-6))}]
     set W [expr {$o(-settle) > 0 ? $T / 4 : ($o(-short) ? 2e-6 : 4e-6)}]
     set acdir [file join $env::run core $o(-view) acdeck]
-    set res [ngspice::run -block core -view $o(-view) -name $name -points $pts -jobs $o(-jobs) \
+    # one point per ngspice session (-chunk 1): the control sources the filter-only AC deck after
+    # the transient, and a later point of the same session would run on that deck, not the core
+    # (the full run's later points read vcn 1.4 / vcp 0.4, the AC deck's sources)
+    set res [ngspice::run -block core -view $o(-view) -name $name -points $pts -jobs $o(-jobs) -chunk 1 \
         -timeout [tmo [expr {$T / 1e-6 * 40 + 120}]] -circuit [corecircuit $o(-netlist) $fclk "dc 0"] \
         -control [settlectl $fclk $T $W $acdir $guess]]
     dict for {pt f} $res {
