@@ -19,7 +19,7 @@ set series {}
 foreach pt [lsort -unique [concat [corners::set_of layout] [corners::set_of ci]]] {
     if {[file exists [file join $d ${pt}_ac.txt]]} { lappend series [list [file join $d ${pt}_ac.txt] 1 2 $pt] }
 }
-if {[llength $series] && [plot::xy [file join $env::root filter plots bode_pex.png] "Extracted filter |H| (Vcn/Vcp from the extracted OTA's bench)" \
+if {[llength $series] && [plot::xy [file join $env::root filter plots bode_pex.png] "Extracted filter |H| (Vcn/Vcp from the bench of the extracted OTA)" \
         "f (Hz)" "|H| (dB)" $series "set logscale x\nset xrange \[1e4:2e7\]\nset yrange \[-80:5\]"] ne ""} {
     lappend plots {plots/bode_pex.png "Magnitude response of the extracted filter (C + coupling)"}
 }
