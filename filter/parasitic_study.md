@@ -130,12 +130,12 @@ extracted-cell sizing of CF1/CF4 (ota/phase_study.md), so it wants its own sessi
 
 - The typical cutoff passes by two errors of opposite sign (+33 % Gm, about -24 % wiring); the
   corners' spread and any layout change move them apart. Left as it is, recorded here.
-- Take the OTA's v1 off the v2 track (section 4: the met4 bridge, kept as a patch in the session
-  note) together with the re-sizing below: alone it costs 7 dB of stopband.
+- Take the OTA's v1 off the v2 track (the met4 bridge of section 4) together with the re-sizing
+  below: alone it costs 7 dB of stopband.
 - Before a parasitic-aware sizing can converge, the capacitor array needs a placement whose
   per-node wiring does not change with the unit counts (fixed columns per capacitor, the counts
   changing the row count only).
 - Then filter/hand.tcl should design for the small-signal Gm and absorb the extracted wiring
   (step 3: ground plus the diagonal part of the couplings per node, the C2/C4 pair couplings
-  into C2/C4, the rest as floating caps in its rounded response), with a test holding the
-  absorbed values to a fresh extraction.
+  into C2/C4, the rest as floating caps in its rounded response; the code of the trial is not
+  committed), with a test holding the absorbed values to a fresh extraction.
