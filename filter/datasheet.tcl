@@ -5,24 +5,24 @@ source [file join [file dirname [info script]] .. lib plot.tcl]
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
 array set o {-set full}
 array set o $argv
-set d [file join $env::run filter sch ac]
-set series {}
-foreach pt [corners::set_of ci] { lappend series [list [file join $d ${pt}_ac.txt] 1 2 $pt] }
+# Bode plot of one view's AC bench (run/filter/<view>/ac/<point>_ac.txt) at the points of PTS
+# it holds: appends {png caption} to plots when drawn
+proc bode {view pts png title caption} {
+    set d [file join $env::run filter $view ac]
+    set series {}
+    foreach pt $pts {
+        if {[file exists [file join $d ${pt}_ac.txt]]} { lappend series [list [file join $d ${pt}_ac.txt] 1 2 $pt] }
+    }
+    if {[llength $series] && [plot::xy [file join $env::root filter plots $png] $title "f (Hz)" "|H| (dB)" $series \
+            "set logscale x\nset xrange \[1e4:2e7\]\nset yrange \[-80:5\]"] ne ""} {
+        lappend ::plots [list plots/$png $caption]
+    }
+}
 set plots {}
-if {[plot::xy [file join $env::root filter plots bode.png] "Filter |H| (Vcn/Vcp from the OTA bench)" \
-        "f (Hz)" "|H| (dB)" $series "set logscale x\nset xrange \[1e4:2e7\]\nset yrange \[-80:5\]"] ne ""} {
-    lappend plots {plots/bode.png "Magnitude response, typical and CI extremes"}
-}
+bode sch [corners::set_of ci] bode.png "Filter |H| (Vcn/Vcp from the OTA bench)" "Magnitude response, typical and CI extremes"
 # the extracted filter block at the points its AC bench ran (post-layout set, else CI points)
-set d [file join $env::run filter pex ac]
-set series {}
-foreach pt [lsort -unique [concat [corners::set_of layout] [corners::set_of ci]]] {
-    if {[file exists [file join $d ${pt}_ac.txt]]} { lappend series [list [file join $d ${pt}_ac.txt] 1 2 $pt] }
-}
-if {[llength $series] && [plot::xy [file join $env::root filter plots bode_pex.png] "Extracted filter |H| (Vcn/Vcp from the bench of the extracted OTA)" \
-        "f (Hz)" "|H| (dB)" $series "set logscale x\nset xrange \[1e4:2e7\]\nset yrange \[-80:5\]"] ne ""} {
-    lappend plots {plots/bode_pex.png "Magnitude response of the extracted filter (C + coupling)"}
-}
+bode pex [lsort -unique [concat [corners::set_of layout] [corners::set_of ci]]] bode_pex.png \
+    "Extracted filter |H| (Vcn/Vcp from the bench of the extracted OTA)" "Magnitude response of the extracted filter (C + coupling)"
 # cutoff vs fclk (core bench tune.res: fc_<MHz> per point), one series per CI point
 set tune [file join $env::run filter sch tune.res]
 if {[file exists $tune]} {
