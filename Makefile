@@ -1,8 +1,9 @@
 # hive-ladder: fifth-order elliptic gm-C ladder test tile on SKY130.
 #   make        hand analysis (devices, OTA, filter, tuning), spec check, milestone report
-#   make test   unit tests, hand-analysis self checks, spec check of the hand view (CI)
+#   make test   every spec row at the CI points (run/test), the tests, the unmet gate (CI)
 #   (make's stages, also callable alone: layout drc lvs pex caparray, see README)
 TCLSH ?= tclsh
+export TCLSH
 SET   ?= full
 SEEDS  = $(if $(filter full,$(SET)),30,5)
 # post-layout points: tt/ss/ff at 27 C and tt at -40/125 C in the full run, else typical
@@ -12,7 +13,7 @@ PEXSET = $(if $(filter full,$(SET)),layout,typ)
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
-.PHONY: layout drc lvs pex caparray filter-layout core-layout core-pex signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+.PHONY: release unmet layout drc lvs pex caparray filter-layout core-layout core-pex signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
 all: check report ota-sch filter-sch tuning-sch core-sch signoff ota-pex core-pex
 
 preflight:
@@ -136,8 +137,21 @@ core-pex: core-layout ota-pex
 	-$(TCLSH) lib/check.tcl -block tuning -compare "sch pex" -set $(PEXSET)
 	$(TCLSH) core/datasheet.tcl -set $(PEXSET)
 
+# the tests in a fresh run/test: the benches at the CI points, tests/cases, then the unmet gate
+# (every spec row against unmet.tcl; the list and its count are printed last)
 test: preflight
 	$(TCLSH) tests/run.tcl
+
+# UNMET.md from the last make test's results (run/test): the list with that run's values
+# (tests/cases/checker_test.tcl checks that it names the rows of unmet.tcl)
+unmet:
+	HL_RUN=run/test $(TCLSH) lib/unmet.tcl -set ci -md UNMET.md > run/test/unmet.log || true
+	@tail -1 run/test/unmet.log
+
+# no release while the unmet list holds a row
+release:
+	@$(TCLSH) lib/unmet.tcl -release 1
+	git tag -a v$$(date +%Y.%m.%d) -m "hive-ladder release"
 
 clean:
 	rm -rf run

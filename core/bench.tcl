@@ -13,8 +13,10 @@
 #            225 transients, about 1 h on 8 cores). To cut the ci/full run use -fclks {8 12}:
 #            fc_min/fc_max are then the cutoffs at 8 and 12 MHz (not the tuning-range ends)
 #            and fclk_16/fclk_24 are extrapolated (marked extrap_16/extrap_24 = 1).
-#   -short 1 a short form of every bench (for tests): 8 us settling transients, one-cycle THD
-#            records, fewer points; figures are reported but are not the bench's figures.
+#   -short 1 a short form of every bench (make test's CI figures): 8 us settling transients,
+#            one-cycle THD records (1024 points, still coherent) without the typical point's
+#            amplitude sweep, the loops-running spur run 2 + 10 us at 2048 points, noise at 20
+#            points per decade.
 #   -settle T  settling transient length in us (window W = T/4), whatever -short says; 0: the
 #            default (16 us, short 8 us). make core-sch runs tune/power with -settle 8 (the loop
 #            settles in ~8 us from the start guess; a point whose drift over the last W is still
@@ -22,11 +24,26 @@
 #   -vc      use these vcn vcp (V) at every point instead of the loop's settled values
 #            (thd, cm, noise; for tests only: results then do not describe the tuned filter)
 #   -only settle -fclk F  (internal) one settling transient per point at F MHz, run/core/<view>/settle_f<F>.res
+#   -loops core|tuning  what the settling transient simulates (default core): core, the whole
+#            core (loops and filter, the filter idle at in = vref); tuning, the tuning block alone
+#            (core/core.sch's .subckt tuning; -view pex: the extracted tuning cells under the
+#            schematic's top level, proc loopsnetlist), about 5x faster: the filter's OTAs load
+#            vcn/vcp only with gates, so the settled DC values are the same (measured at tt, sch,
+#            10 MHz, 8 us: vcn 1.49216 / 1.49217 V, vcp 0.317833 / 0.317841 V, f3db 2.0435 MHz
+#            both, p_total 1.4440 / 1.4458 mW, core / tuning; 28 s of CPU against ~85); the
+#            extracted cells without the core-level routing do differ (tt, 10 MHz, 8 us: vcn
+#            1.50704 / 1.50644 V, vcp 0.29134 / 0.30267 V, f3db 2.261 / 2.156 MHz, p_total
+#            1.683 / 1.593 mW, whole extracted core / extracted tuning cells; 154 s of CPU against
+#            ~28): make core-pex runs the whole extracted core. p_total adds the filter's DC
+#            supply current at the settled values (an op of the AC deck, in = vref) to the
+#            block's average; the loops-running spur/thd_loop run stays on the whole core
 #   -nospur 1  skip the thd bench's core run with the loops running (spur, thd_loop)
 #   -reuse 1   take a fclk's settled values from an earlier run's run/core/<view>/settle_f<F>.res
 #            when it holds every point (e.g. thd after a separate tune run on the extracted core)
 #   -start   guess (default): the loop transient starts with vcn/vcp (and the integrator
-#            outputs) at a guess: run/tuning/<view>/loop.res (10 MHz, tuning/bench.tcl), else the
+#            outputs) at a guess: for the extracted view the schematic's settled values at the
+#            same point and fclk (run/core/sch/settle_f<F>.res) when present, else
+#            run/tuning/<view>/loop.res (10 MHz, tuning/bench.tcl), else the
 #            OTA bench's vcn/vcp (run/ota/<view>/ota.res, the loops' target at 10 MHz), moved
 #            by +17.8 mV/MHz (vcn) and -19.6 mV/MHz (vcp) for other fclk (slopes measured on
 #            the core at tt: 6 -> 15 MHz), else 1.45 V / 0.36 V; the loop then settles by itself
@@ -39,7 +56,8 @@
 #   settled values = averages over the last W = 4 us (short: 2 us; an integer number of clock
 #   periods for every fclk used); drift = that average minus the one over the W before it;
 #   settled = 1 when |drift| < 2 mV on both; a point not settled gets one more transient of
-#   the same length started from its last values (figure retried = 1) and keeps that result,
+#   the same length started from its last values (figure retried = 1; not when vcn or vcp is
+#   within 20 mV of a rail: railed = 1, the loop is saturated) and keeps that result,
 #   settled or not (settled_<F> in tune.res says which). Supply current averaged over the same last W.
 #   The same deck then sources a filter-only AC deck (run/core/<view>/acdeck/<point>.cir):
 #   AC analysis cannot linearise a clocked circuit, so the filter's AC response is taken with
@@ -67,10 +85,10 @@
 #           100 ns current kick into out at 1 us, osc_pp = p-p of out over 15..20 us, stable =
 #           1 when below 10 mV (an oscillating filter makes thd meaningless: leak_db then shows
 #           that most of the output power is not at the input's harmonics). At typical also thd_a<mVpp> for 200..1400 mVpp (step 200) and
-#           run/filter/<view>/thd/thd_vs_amp.txt (mVpp thd_dB); and the core with the loops
+#           run/filter/<view>/thd/thd_vs_amp.txt (mVpp thd_dB); and, at the CI points (typical, ss_125_1.71, ff_-40_1.89) of the set, the core with the loops
 #           running and the clock present (start from the settled values: .ic on vcn/vcp and
 #           the integrator outputs), same input, settle 10 us (short 2 us), record 20 us (short
-#           10 us) at npts 8192 (short 4096): thd_loop and the clock spur at fclk on out,
+#           10 us) at npts 8192 (short 2048: fclk still at bin 100 of 1024): thd_loop and the clock spur at fclk on out,
 #           spur_dbc = |out(fclk)| / |out(100 kHz)| in dB, spur_max_dbc (largest bin within
 #           fclk +/- 300 kHz), written to run/tuning/<view>/spur.res (row tuning.spur:
 #           sch spur.spur_dbc).
@@ -115,12 +133,12 @@ proc core_bench::save {res args} {
     ngspice::save $res $f
 }
 
-# Timeout (s) of a run whose transient takes about BASE s on a free core: x3 slack (shared
-# machines run it 2-3x slower; a timeout is there to end a hung deck, not to time the run),
-# x8 more for the extracted view.
+# Hung-deck guard (s per point) of a run whose transient takes about BASE s on a free core:
+# x10 for a loaded 2-core machine, x8 more for the extracted view, never below the driver's
+# default (3600 s). It ends a hung deck, it does not time the run.
 proc core_bench::tmo {base} {
     variable o
-    return [expr {int($base * 3 * ($o(-view) eq "pex" ? 8 : 1))}]
+    return [expr {int(max(3600, $base * 10 * ($o(-view) eq "pex" ? 8 : 1)))}]
 }
 
 proc core_bench::ftag {f} { return [string map {. p} [expr {$f == int($f) ? int($f) : $f}]] }
@@ -149,15 +167,51 @@ proc core_bench::sources {} {
 # The core with the clock at fclk (MHz); vin the Vin source spec (between in and vref);
 # .ic from the parameters vcn0/vcp0 (set per point by the control).
 proc core_bench::corecircuit {netlist fclk vin} {
+    return [clocked $netlist $fclk "Vin in vref $vin\n[instance $netlist core Xdut]" [loopnode $netlist]]
+}
+
+# A clocked deck: NETLIST included, the bench sources, the clock at fclk (MHz), the lines
+# INST (the instance and its own sources), and the .ic of the loops' nodes (PATTERN, as loopnode's)
+proc core_bench::clocked {netlist fclk inst n} {
     set per [expr {1e-6 / $fclk}]
     set pw [expr {$per / 2 - 1e-9}]
     set c ".include $netlist\n.param vcn0=1.45 vcp0=0.36\n[sources]"
-    append c "Vclk clk 0 pulse(0 {vdd} 0 1n 1n $pw $per)\nVin in vref $vin\n"
-    append c "[instance $netlist core Xdut]\n"
-    set n [loopnode $netlist]
+    append c "Vclk clk 0 pulse(0 {vdd} 0 1n 1n $pw $per)\n$inst\n"
     append c ".ic v(vcn)={vcn0} v([format $n n vi])={vcn0} v(vcp)={vcp0} v([format $n p vi])={vcp0}"
     append c " v([format $n n x])={vdd/2} v([format $n p x])={vdd/2}\n"
     return $c
+}
+
+# The tuning block alone (-loops tuning) with the clock at fclk (MHz): the settling transient's
+# circuit when the filter is left out of it (see -loops); .ic as corecircuit's.
+proc core_bench::loopscircuit {netlist fclk} {
+    return [clocked $netlist $fclk [instance $netlist tuning Xdut] "xdut.x%s.%s"]
+}
+
+# The netlist holding the tuning block of a view for -loops tuning: sch, the view's netlist
+# (core/core.sch's holds .subckt tuning); pex, the extracted tuning cells (clkgen nbias ntune
+# ptune, <run>/tuning/pex/<cell>.spice, make pex or tests/extract.tcl) under the schematic's
+# top-level .subckt tuning (its four instances and their nets; the core-level routing between
+# the cells is not in it).
+proc core_bench::loopsnetlist {view} {
+    variable o
+    if {$view ne "pex"} { return $o(-netlist) }
+    set f [file join $env::run core pex loops_view.spice]
+    set s "* tuning block, view pex: the extracted tuning cells under the schematic's top level\n"
+    foreach c {clkgen nbias ntune ptune} {
+        set x [file join $env::run tuning pex $c.spice]
+        if {![file exists $x]} { error "core/bench.tcl -loops tuning -view pex: $x missing (make pex)" }
+        append s ".include $x\n"
+    }
+    set sch [xschem::netlist [file join $env::root tuning tuning.sch] [file join $env::run core pex loops_netlist] sub]
+    set fh [open $sch]; set txt [read $fh]; close $fh
+    set i [string first "\n.subckt tuning " "\n$txt"]
+    set j [string first "\n.ends" $txt $i]
+    if {$i < 0 || $j < 0} { error "no .subckt tuning in $sch" }
+    append s "[string range $txt $i [expr {$j + 5}]]\n"
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts -nonewline $fh $s; close $fh
+    return $f
 }
 
 # Name pattern (format LOOP NODE, LOOP n|p) of a tuning loop's internal node in the core
@@ -177,9 +231,13 @@ proc core_bench::viewnetlist {view} {
         return [xschem::netlist [file join $env::root core core.sch] [file join $env::run core $view netlist] sub]
     }
     set f [file join $env::run core pex core_view.spice]
+    file mkdir [file dirname $f]
     set s "* core view pex: extracted core and filter (C + coupling)\n"
+    variable o
     foreach {blk c} {core core filter filter} {
         set x [file join $env::run $blk pex $c.spice]
+        # -loops tuning without the spur run needs only the filter (loopsnetlist: the loops)
+        if {$blk eq "core" && $o(-loops) eq "tuning" && $o(-nospur) && ![file exists $x]} continue
         if {![file exists $x]} { error "core/bench.tcl -view pex: $x missing (make $blk-layout)" }
         append s ".include $x\n"
     }
@@ -260,10 +318,17 @@ proc core_bench::guesses {pts fclk} {
     set of [file join $env::run ota $o(-view) ota.res]
     if {![file exists $of]} { set of [file join $env::run ota sch ota.res] }
     set ota [expr {[file exists $of] ? [ngspice::load $of] : {}}]
+    # the extracted view: first the schematic's settled values at the same fclk (a few mV off)
+    set sf [file join $env::run core sch settle_f[ftag $fclk].res]
+    set sch [expr {$o(-view) ne "sch" && [file exists $sf] ? [ngspice::load $sf] : {}}]
     set out [dict create]
     foreach pt $pts {
         lassign [corners::parse $pt] p t v
         if {$o(-start) eq "rails"} { dict set out $pt [list vcn0 0 vcp0 $v]; continue }
+        if {[dict exists $sch $pt vcn] && [dict exists $sch $pt vcp]} {
+            dict set out $pt [list vcn0 [format %.4f [dict get $sch $pt vcn]] vcp0 [format %.4f [dict get $sch $pt vcp]]]
+            continue
+        }
         set n 1.45; set q 0.36
         if {[dict exists $loop $pt vcn_final] && [dict exists $loop $pt vcp_final]} {
             set n [dict get $loop $pt vcn_final]; set q [dict get $loop $pt vcp_final]
@@ -277,7 +342,7 @@ proc core_bench::guesses {pts fclk} {
     return $out
 }
 
-proc core_bench::settlectl {fclk T W acdir guess} {
+proc core_bench::settlectl {fclk T W acdir guess {loops core}} {
     set c [select $guess]
     append c "alterparam vcn0 = \$vcn0\nalterparam vcp0 = \$vcp0\nreset\noption temp=%TEMP%\n"
     append c "save v(vcn) v(vcp) vdd#branch vref#branch vbn#branch vbp#branch\n"
@@ -297,6 +362,8 @@ proc core_bench::settlectl {fclk T W acdir guess} {
     append c "let ivn = v(vcn)\nlet ivp = v(vcp)\nlinearize ivn ivp\nwrdata %DIR%/%POINT%_vc.txt ivn ivp\n"
     append c "source [file join $acdir %POINT%.cir]\noption temp=%TEMP%\n"
     append c "alter vvcn dc = \$vnf\nalter vvcp dc = \$vpf\n"
+    # the loops alone: the filter's supply current at the settled values (in = vref, DC)
+    if {$loops eq "tuning"} { append c "op\nlet ifl = vdd#branch\necho @@R i_filter \$&ifl\n" }
     append c "ac dec 50 1e3 2e7\nlet hdb = db(v(out))\nmeas ac gpb find hdb at=1e5\n"
     append c "let g3 = gpb - 3\nmeas ac f3 when hdb=\$&g3 fall=1\n"
     append c "echo @@R gain_pb \$&gpb\necho @@R f3db \$&f3\nwrdata %DIR%/%POINT%_ac.txt hdb\n"
@@ -311,9 +378,15 @@ proc core_bench::settle1 {fclk pts} {
     set res [settlerun $fclk $pts [guesses $pts $fclk] settle_f[ftag $fclk]]
     # points not settled: one more transient of the same length, started from where the
     # first one ended (its last-window averages); the result replaces the first (retried 1)
+    # (not a point whose control sits within 20 mV of a rail: its loop is saturated there, it
+    # will not settle by running longer; marked railed 1)
     set again [dict create]
     dict for {pt f} $res {
         if {[dict exists $f settled] && ![dict get $f settled]} {
+            set v [lindex [corners::parse $pt] 2]
+            set railed 0
+            foreach c {vcn vcp} { if {[dict get $f $c] < 0.02 || [dict get $f $c] > $v - 0.02} { set railed 1 } }
+            if {$railed} { dict set res $pt railed 1; continue }
             dict set again $pt [list vcn0 [dict get $f vcn] vcp0 [dict get $f vcp]]
         }
     }
@@ -334,14 +407,17 @@ proc core_bench::settlerun {fclk pts guess name} {
     # one point per ngspice session (-chunk 1): the control sources the filter-only AC deck after
     # the transient, and a later point of the same session would run on that deck, not the core
     # (the full run's later points read vcn 1.4 / vcp 0.4, the AC deck's sources)
+    set circ [expr {$o(-loops) eq "tuning" ? [loopscircuit [loopsnetlist $o(-view)] $fclk] : [corecircuit $o(-netlist) $fclk "dc 0"]}]
     set res [ngspice::run -block core -view $o(-view) -name $name -points $pts -jobs $o(-jobs) -chunk 1 \
-        -timeout [tmo [expr {$T / 1e-6 * 40 + 120}]] -circuit [corecircuit $o(-netlist) $fclk "dc 0"] \
-        -control [settlectl $fclk $T $W $acdir $guess]]
+        -timeout [tmo [expr {$T / 1e-6 * 40 + 120}]] -circuit $circ \
+        -control [settlectl $fclk $T $W $acdir $guess $o(-loops)]]
     dict for {pt f} $res {
         if {[dict exists $f __error__]} continue
         lassign [corners::parse $pt] p t v
-        if {[dict exists $f i_vdd]} {
-            dict set res $pt p_total [expr {$v * (-[dict get $f i_vdd] + 1e-6)}]
+        if {[dict exists $f i_vdd] && ($o(-loops) ne "tuning" || [dict exists $f i_filter])} {
+            # -loops tuning: the tuning block's average current plus the filter's DC current
+            set i [expr {-[dict get $f i_vdd] - ($o(-loops) eq "tuning" ? [dict get $f i_filter] : 0)}]
+            dict set res $pt p_total [expr {$v * ($i + 1e-6)}]
             set pr 0
             foreach s {vref vbn vbp} vs [list [expr {$v/2}] [expr {$v/2 + $core_bench::vb}] [expr {$v/2 - $core_bench::vb}]] {
                 if {[dict exists $f i_$s]} { set pr [expr {$pr - $vs * [dict get $f i_$s]}] }
@@ -384,8 +460,8 @@ proc core_bench::settle {fclks pts} {
         foreach f $todo {
             # cores: share out, at most one per point, at least one each
             set j [expr {max(1, min([llength $pts], $total / $n + ($i < $total % $n ? 1 : 0)))}]
-            set cmd [list tclsh $core_bench::script -only settle -fclk $f -set $pts -view $o(-view) -netlist $o(-netlist) \
-                -jobs $j -short $o(-short) -start $o(-start) -settle $o(-settle)]
+            set cmd [list [env::tclsh] $core_bench::script -only settle -fclk $f -set $pts -view $o(-view) -netlist $o(-netlist) \
+                -jobs $j -short $o(-short) -start $o(-start) -settle $o(-settle) -loops $o(-loops)]
             set ch [open "|$cmd 2>@1" r]
             fconfigure $ch -blocking 0
             set logs($ch) ""
@@ -531,9 +607,9 @@ proc core_bench::thd {pts} {
         append b [core_bench::fftctl v(out) $fin $trec $npts $p $extra]
     }}
     append c [apply $one [expr {2*$amp}] "" "wrdata %DIR%/%POINT%_spec.txt fm\n"]
-    # amplitude sweep at typical only (1.4 Vpp is the run above)
+    # amplitude sweep at typical only (1.4 Vpp is the run above); not in the short form
     append c "strcmp _ty \$_pt \"$typ\"\nif \$_ty = 0\n"
-    foreach a $amps {
+    foreach a [expr {$o(-short) ? {} : $amps}] {
         if {abs($a - 2*$amp) < 1e-9} continue
         append c [apply $one $a "a[expr {int(round($a * 1000))}]_" ""]
     }
@@ -564,9 +640,11 @@ proc core_bench::thd {pts} {
         }
         close $fh
     }
-    # the core with the loops running (typical only)
-    if {$typ in $pts && [dict exists $vc $typ]} {
-        dict for {k v} [dict get [spur $typ [dict get $vc $typ]] $typ] { dict set out $typ $k $v }
+    # the core with the loops running, at the CI points of the run's set (typical and the two
+    # extremes: a 30 us run of the whole core per point, too long for all 45)
+    set svc [dict filter $vc script {pt -} { expr {$pt in [corners::set_of ci]} }]
+    if {[dict size $svc]} {
+        dict for {pt f} [spur $svc] { dict for {k v} $f { dict set out $pt $k $v } }
     }
     save $out filter $o(-view) thd.res
     dict for {pt f} $out {
@@ -583,22 +661,23 @@ proc core_bench::thd {pts} {
     return $out
 }
 
-# The core with the loops running at 10 MHz, sine input: thd_loop, spur at fclk.
+# The core with the loops running at 10 MHz, sine input, at every point of VC (dict point ->
+# {vcs V vps V}, the settled values it starts from): thd_loop, spur at fclk.
 # Writes run/tuning/<view>/spur.res; returns dict pt -> {thd_loop spur_dbc ...}.
-proc core_bench::spur {pt vc} {
+proc core_bench::spur {vc} {
     variable o
-    if {$o(-nospur)} { return [dict create $pt {}] }
+    if {$o(-nospur)} { return [dict create] }
     variable o; variable fin; variable amp
     set fclk 10
     set ncyc [expr {$o(-short) ? 1 : 2}]
-    set npts [expr {$o(-short) ? 4096 : 8192}]
+    set npts [expr {$o(-short) ? 2048 : 8192}]
     set s [sampling $fin $ncyc $npts [expr {$o(-short) ? 2e-6 : 10e-6}]]
     dict with s {}
     set bclk [expr {int(round($fclk * 1e6 * $trec))}]
     set bw [expr {int(round(3 * $fin * $trec))}]
     puts [format "spur sampling: fclk %g MHz (bin %d), fin %g Hz, settle %g us, record %g us, npts %d, dt %.6g ns" \
         $fclk $bclk $fin [expr {$tstart*1e6}] [expr {$trec*1e6}] $npts [expr {$dt*1e9}]]
-    set c "alterparam vcn0 = [dict get $vc vcs]\nalterparam vcp0 = [dict get $vc vps]\nreset\noption temp=%TEMP%\n"
+    set c "[select $vc]alterparam vcn0 = \$vcs\nalterparam vcp0 = \$vps\nreset\noption temp=%TEMP%\n"
     append c "save v(out) v(vcn) v(vcp)\ntran $dt $tstop $tstart $dt\n"
     append c "meas tran mvcn avg v(vcn)\nmeas tran mvcp avg v(vcp)\necho @@R vcn_loop \$&mvcn\necho @@R vcp_loop \$&mvcp\n"
     append c "linearize v(out)\n"
@@ -606,15 +685,17 @@ proc core_bench::spur {pt vc} {
     append extra "let sw = fm\[[expr {$bclk - $bw}],[expr {$bclk + $bw}]\]\nlet spm = db(vecmax(sw)/h1)\necho @@R spur_max_dbc \$&spm\n"
     append extra "wrdata %DIR%/%POINT%_spec.txt fm\n"
     append c [fftctl v(out) $fin $trec $npts loop_ $extra]
-    set res [ngspice::run -block tuning -view $o(-view) -name spur -points [list $pt] -jobs 1 -timeout [tmo 1200] \
-        -circuit [corecircuit $o(-netlist) $fclk "sin(0 $amp $fin)"] -control $c]
-    set f [dict get $res $pt]
+    # one point per ngspice session (-chunk 1): each point's .ic comes from its own alterparam
+    set res [ngspice::run -block tuning -view $o(-view) -name spur -points [dict keys $vc] -jobs $o(-jobs) -chunk 1 \
+        -timeout [tmo 1200] -circuit [corecircuit $o(-netlist) $fclk "sin(0 $amp $fin)"] -control $c]
     set out [dict create]
-    if {[dict exists $f loop_thd]} { dict set f thd_loop [dict get $f loop_thd] }
-    dict set f vcn_set [dict get $vc vcs]; dict set f vcp_set [dict get $vc vps]
-    dict set res $pt $f
+    dict for {pt f} $res {
+        if {[dict exists $f loop_thd]} { dict set f thd_loop [dict get $f loop_thd] }
+        dict set f vcn_set [dict get $vc $pt vcs]; dict set f vcp_set [dict get $vc $pt vps]
+        dict set res $pt $f
+        foreach k {thd_loop loop_leak_db spur_dbc spur_max_dbc} { if {[dict exists $f $k]} { dict set out $pt $k [dict get $f $k] } }
+    }
     save $res tuning $o(-view) spur.res
-    foreach k {thd_loop loop_leak_db spur_dbc spur_max_dbc} { if {[dict exists $f $k]} { dict set out $pt $k [dict get $f $k] } }
     return $out
 }
 
@@ -727,7 +808,7 @@ proc core_bench::power {pts} {
 proc core_bench::main {argv} {
     variable o
     array set o [list -set typ -view sch -only {tune thd cm noise power} -fclks {6 8 10 12 15} -short 0 \
-        -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10 -settle 0]
+        -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10 -settle 0 -loops core]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "core/bench.tcl: unknown option $k"; exit 2 }
         set o($k) $v

@@ -61,7 +61,7 @@ proc spec_table {block} {
 
 proc check_log {block} {
     set f [file join $env::run $block hand check.log]
-    catch {exec tclsh [file join $env::root lib check.tcl] -block $block -views hand -set full > $f 2>@1}
+    catch {exec [env::tclsh] [file join $env::root lib check.tcl] -block $block -views hand -set full > $f 2>@1}
     return [md_log $f]
 }
 

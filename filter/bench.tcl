@@ -25,7 +25,7 @@ namespace eval filter_bench {
 proc filter_bench::ratios {} {
     set f [file join $env::run filter hand hand.res]
     if {![file exists $f]} {
-        exec tclsh [file join $env::root filter hand.tcl] -point hand -out $f
+        exec [env::tclsh] [file join $env::root filter hand.tcl] -point hand -out $f
     }
     set r [dict get [ngspice::load $f] hand]
     set f3 [dict get $r resp.f3db_Hz]
@@ -101,7 +101,7 @@ proc filter_bench::bench {name netlist pts seeds tune rfp rfs view offset} {
     set res [dict create]
     if {[llength $missing] < [llength $keys]} {
         set res [ngspice::run -block filter -view $view -name $name -circuit [circuit $netlist $offset] \
-            -control [control $tune $rfp $rfs] -points $pts -seeds $seeds -timeout 60]
+            -control [control $tune $rfp $rfs] -points $pts -seeds $seeds]
     }
     foreach k $missing {
         dict set res $k [dict create __error__ "no vcn/vcp for $k in run/ota/$view/ota.res (run tclsh ota/bench.tcl)"]

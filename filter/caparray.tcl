@@ -60,7 +60,7 @@ namespace eval cap {
 # Unit counts from the hand analysis.
 proc cap::units {} {
     variable root; variable caps
-    set f [file join $root run filter hand hand.res]
+    set f [file join $env::run filter hand hand.res]
     if {![file exists $f]} { error "caparray: $f missing (run `make hand`)" }
     set u [dict create]
     set fh [open $f]
@@ -597,7 +597,7 @@ proc cap::signoff {b dir pexfile} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set opt [dict create -mag [file join $root filter caparray.mag] -dir [file join $root run filter layout] -signoff 1]
+    set opt [dict create -mag [file join $root filter caparray.mag] -dir [file join $env::run filter layout] -signoff 1]
     foreach {k v} $argv {
         if {![dict exists $opt $k]} { puts stderr "usage: tclsh filter/caparray.tcl ?-mag F? ?-dir D? ?-signoff 0|1?"; exit 2 }
         dict set opt $k $v
@@ -610,7 +610,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set rc 0
     if {[dict get $opt -signoff]} {
         set t1 [clock milliseconds]
-        set so [cap::signoff $b [dict get $opt -dir] [file join $root run filter pex caparray.spice]]
+        set so [cap::signoff $b [dict get $opt -dir] [file join $env::run filter pex caparray.spice]]
         set s "sign-off:\n"
         append s "  DRC magic drc(full): [dict get $so drc_magic count] [dict get $so drc_magic why]\n"
         append s "  DRC KLayout sky130A_mr.drc (feol beol offgrid): [dict get $so drc_klayout count] [dict get $so drc_klayout why]\n"

@@ -21,6 +21,7 @@
 # C2 (n1: C1 = 46 units) and C4 (n5: C5 = 56 units).
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] lib xdraw.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib env.tcl]
 
 namespace eval fdraw {
     variable dir  [file dirname [file normalize [info script]]]
@@ -35,7 +36,7 @@ xdraw::folder $fdraw::dir
 # Unit counts from the hand analysis results when present (gmc.<C>_units).
 proc fdraw::load_units {} {
     variable root; variable units
-    set f [file join $root run filter hand hand.res]
+    set f [file join $env::run filter hand hand.res]
     if {![file exists $f]} { puts "filter/draw.tcl: $f missing, using the built-in unit counts"; return }
     set fh [open $f]
     while {[gets $fh line] >= 0} {

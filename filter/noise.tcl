@@ -35,6 +35,7 @@
 
 set t0 [clock milliseconds]
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib env.tcl]
 source [file join $here hand.tcl]
 
 namespace eval noise {
@@ -101,7 +102,7 @@ proc noise::main {argv} {
     # defaults from the other hand analyses when they have run: the OTA's Gm and divider
     # factor a (ota/hand.tcl), the power of filter plus tuning (tuning/hand.tcl)
     set dflt [dict create gm 10e-6 a [expr {0.33/1.33}] p_total 0.85e-3]
-    foreach f [list [file join $root run ota hand hand.res] [file join $root run tuning hand hand.res]] {
+    foreach f [list [file join $env::run ota hand hand.res] [file join $env::run tuning hand hand.res]] {
         if {![file exists $f]} continue
         set fh [open $f r]
         while {[gets $fh line] >= 0} {
@@ -111,7 +112,7 @@ proc noise::main {argv} {
     }
     set adef [dict get $dflt a]
     array set o [list -gm [dict get $dflt gm] -fc 2e6 -s [expr {$adef/(1.0-$adef)}] -nef "" -gamma [expr {2.0/3.0}] -T 300.0 \
-        -power [dict get $dflt p_total] -vpp 1.4 -ppd 100 -out [file join $root run filter hand noise.res] \
+        -power [dict get $dflt p_total] -vpp 1.4 -ppd 100 -out [file join $env::run filter hand noise.res] \
         -point hand -plant_grid 0]
     if {[llength $argv] % 2} { puts stderr "usage: tclsh filter/noise.tcl ?-option value ...?"; exit 2 }
     foreach {kk v} $argv {

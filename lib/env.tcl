@@ -1,7 +1,17 @@
 # Paths and the tool check shared by every script. Source it first.
+# env::run is the run root every script writes under: $HL_RUN when set (make test sets
+# run/test, so tests never write into the folders make fills), else run/.
 namespace eval env {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable run  [file join $root run]
+    variable run  [expr {[info exists ::env(HL_RUN)] && $::env(HL_RUN) ne "" ?
+        [file normalize $::env(HL_RUN)] : [file join $root run]}]
+}
+
+# The Tcl shell that child scripts run in: $TCLSH (the Makefile's) when set, else this one.
+proc env::tclsh {} {
+    global env
+    if {[info exists env(TCLSH)] && $env(TCLSH) ne ""} { return $env(TCLSH) }
+    return [info nameofexecutable]
 }
 
 proc env::pdk {} {

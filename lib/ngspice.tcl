@@ -15,7 +15,7 @@ source [file join [file dirname [info script]] corners.tcl]
 
 namespace eval ngspice {
     variable jobs; variable queue; variable running 0; variable left 0
-    variable total 0; variable seen 0; variable t0 0; variable label ""
+    variable total 0; variable seen 0; variable t0 0; variable label ""; variable cpu 0.0
 }
 
 # Split a list into chunks of at most n items.
@@ -77,14 +77,16 @@ proc ngspice::deck {title section vdd points seeds circuit control dir} {
 # Run a bench. Options:
 #   -block B -view V -name N -circuit TEXT -control TEXT
 #   -points LIST (corner names, default typical) -seeds LIST (Monte Carlo seeds, default none)
-#   -timeout S (per point, default 120) -jobs N (default: nproc)
+#   -timeout S (per point, default 3600): the one guard that ends a hung ngspice, reported
+#            as an error; set >= 10x a point's run on a loaded 2-core machine so that load
+#            never trips it (benches are bounded by step counts, not by it) -jobs N (default: nproc)
 #   -chunk N (at most N points per ngspice job; 0 = no limit): 1 for a bench whose control
 #            block loads another circuit (source), after which the job's deck cannot be reset
 # Returns a dict point -> dict name -> value (and __error__ for a failed point).
 proc ngspice::run {args} {
     variable jobs; variable queue; variable running; variable left
-    variable total; variable seen; variable t0; variable label
-    array set o [list -points [corners::set_of typ] -seeds {} -timeout 120 -chunk 0 \
+    variable total; variable seen; variable t0; variable label; variable cpu
+    array set o [list -points [corners::set_of typ] -seeds {} -timeout 3600 -chunk 0 \
         -jobs [env::ncores] -view sch -control "" -circuit ""]
     array set o $args
     foreach k {-block -name} { if {![info exists o($k)]} { error "ngspice::run needs $k" } }
@@ -92,7 +94,11 @@ proc ngspice::run {args} {
     set dir [file join $env::run $o(-block) $o(-view) $o(-name)]
     file delete -force $dir
     file mkdir $dir
+    # the kit's init, then one thread per ngspice (the driver already runs one job per core):
+    # ngspice 45 here calls omp_set_num_threads(2) unless num_threads is set; OMP_NUM_THREADS
+    # has no effect (../shared/notes/toolchain.md)
     file copy -force [file join [env::pdk] libs.tech combined spinit] [file join $dir .spiceinit]
+    set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
     set plan [plan $o(-points) $o(-seeds) $o(-jobs) $o(-chunk)]
     array unset jobs; set queue {}
     set i 0
@@ -111,7 +117,7 @@ proc ngspice::run {args} {
     }
     set total 0
     foreach job $plan { incr total [expr {[llength [lindex $job 2]] * max(1, [llength [lindex $job 3]])}] }
-    set seen 0; set left [llength $queue]; set running 0; set t0 [env::now]
+    set seen 0; set left [llength $queue]; set running 0; set t0 [env::now]; set cpu 0.0
     set label "$o(-block)/$o(-view)/$o(-name)"
     puts "\[$label\] $total points in [llength $queue] ngspice jobs on $o(-jobs) cores"
     flush stdout
@@ -120,7 +126,7 @@ proc ngspice::run {args} {
     if {$left > 0} { vwait ::ngspice::_done }
     set res [collect $plan]
     save $res [file join $env::run $o(-block) $o(-view) $o(-name).res]
-    puts "\[$label\] done in [format %.1f [expr {([env::now] - $t0) / 1000.0}]] s"
+    puts "\[$label\] done in [format %.1f [expr {([env::now] - $t0) / 1000.0}]] s (ngspice CPU [format %.1f $cpu] s)"
     flush stdout
     return $res
 }
@@ -128,10 +134,11 @@ proc ngspice::run {args} {
 proc ngspice::launch {dir} {
     variable jobs; variable queue; variable running
     set i [lindex $queue 0]; set queue [lrange $queue 1 end]
-    # one thread per ngspice: the driver already runs one job per core
-    set cmd [list env OMP_NUM_THREADS=1 timeout -k 5 $jobs($i,limit) ngspice -b [file tail $jobs($i,deck)]]
-    if {[auto_execok stdbuf] ne ""} { set cmd [linsert $cmd 0 stdbuf -oL] }
-    set fh [open "|[list sh -c "cd [list $dir] && exec $cmd"] 2>@1" r]
+    set cmd "timeout -k 5 $jobs($i,limit) ngspice -b [file tail $jobs($i,deck)]"
+    # the job's CPU seconds (GNU time, when present) for the run's summary line
+    if {[file executable /usr/bin/time]} { set cmd "/usr/bin/time -f '@@CPU %U %S' $cmd" }
+    if {[auto_execok stdbuf] ne ""} { set cmd "stdbuf -oL $cmd" }
+    set fh [open "|[list sh -c "cd '$dir' && exec $cmd"] 2>@1" r]
     fconfigure $fh -blocking 0 -buffering line
     set jobs($i,fh) $fh
     incr running
@@ -140,10 +147,11 @@ proc ngspice::launch {dir} {
 
 proc ngspice::readjob {i dir} {
     variable jobs; variable running; variable left; variable queue
-    variable total; variable seen; variable t0; variable label
+    variable total; variable seen; variable t0; variable label; variable cpu
     set fh $jobs($i,fh)
     while {[gets $fh line] >= 0} {
         lappend jobs($i,lines) $line
+        if {[regexp {^@@CPU ([0-9.]+) ([0-9.]+)} $line -> u sy]} { set cpu [expr {$cpu + $u + $sy}] }
         if {[string match "@@P *" $line]} {
             incr seen
             puts [format "\[%s\] %3d/%d %-20s %6.1f s" $label $seen $total [lindex $line 1] \

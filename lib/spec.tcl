@@ -11,7 +11,10 @@
 # -scale    multiply the stored figure (SI units) by this to get the row's unit
 source [file join [file dirname [info script]] corners.tcl]
 
-namespace eval spec { variable rows {} }
+# spec::outcomes: after spec::check, one entry per row x view x point (MC seeds as
+# "<typical>#s<k>"): {row view kind point status value} with status PASS, FAIL or MISSING and
+# value the measured figure in the row's unit ("-" when missing); lib/unmet.tcl gates on it.
+namespace eval spec { variable rows {}; variable outcomes {} }
 
 proc spec::row {name args} {
     variable rows
@@ -73,6 +76,7 @@ proc spec::points {set kind} {
 
 # Check: returns {npass nfail nmissing}; prints a table per row with MC statistics.
 proc spec::check {tablefile resultsroot views set {out stdout}} {
+    variable outcomes
     set rows [load $tablefile]
     set npass 0; set nfail 0; set nmiss 0
     set fmt "%-24s %-5s %-18s %12s %14s %-22s %10s %s"
@@ -95,6 +99,7 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
                     set ok [expr {$m >= 0 ? "PASS" : "FAIL"}]
                     if {$ok eq "PASS"} { incr npass } else { incr nfail }
                     lappend vals $v
+                    lappend outcomes [list $name $view $kind $pt $ok $v]
                     puts $out [format $fmt $name $view $pt [format %.4g $v] "[limit_text $r] $unit" \
                         [string range [dict get $r -brief] 0 21] [format %.3g $m] $ok]
                 } else {
@@ -103,6 +108,7 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
                         set why [dict get $res($view) $bench $pt __error__]
                     }
                     incr nmiss
+                    lappend outcomes [list $name $view $kind $pt MISSING -]
                     puts $out [format $fmt $name $view $pt - "[limit_text $r] $unit" \
                         [string range [dict get $r -brief] 0 21] - "MISSING ($why)"]
                 }

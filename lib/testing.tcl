@@ -4,6 +4,19 @@ namespace eval test {
     variable pass 0; variable fail 0
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
+# Tests write under their own run root, never into the folders make fills: $HL_RUN (tests/run.tcl
+# sets it to a fresh run/test), or run/test for a test run alone. Their benches' results are
+# shared inside that root (tests/benches.tcl); a test's own files go to test::dir.
+if {![info exists ::env(HL_RUN)] || $::env(HL_RUN) eq ""} { set ::env(HL_RUN) [file join $test::root run test] }
+source [file join $test::root lib env.tcl]
+
+# A fresh folder of the test's own: <run>/tests/NAME
+proc test::dir {name} {
+    set d [file join $env::run tests $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
 
 proc test::ok {name cond {detail ""}} {
     variable pass; variable fail
@@ -13,7 +26,7 @@ proc test::ok {name cond {detail ""}} {
 # Run a Tcl script in a fresh tclsh; return {exitcode output}.
 proc test::run {args} {
     set code 0
-    if {[catch {exec tclsh {*}$args 2>@1} out opts]} {
+    if {[catch {exec [env::tclsh] {*}$args 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
     }
@@ -31,28 +44,16 @@ proc test::readres {file} {
     return $d
 }
 
-# Make the OTA hand analysis available (benches read its Gm target): tests must not depend
-# on the order they run in, so a test that needs it calls this first.
-proc test::need_ota_hand {} {
+# Results of the benches of the run (tests/benches.tcl stages, e.g. hand, sch_ota, pex_core):
+# tests must not depend on the order they run in, so a test that reads them calls this first;
+# a stage that already ran in this run root is not run again.
+proc test::need {args} {
     variable root
-    if {[file exists [file join $root run ota hand hand.res]]} return
-    foreach step [list [list [file join $root devices sqlaw.tcl] -set full] [list [file join $root ota hand.tcl]]] {
-        lassign [test::run {*}$step] code out
-        if {$code} { error "test::need_ota_hand: [lindex $step 0] failed:\n$out" }
-    }
+    lassign [test::run [file join $root tests benches.tcl] {*}$args] code out
+    if {$code} { error "test::need $args: a stage failed:\n$out" }
 }
-
-# The filter's hand analyses (noise needs the OTA's and the tuning loops' figures too).
-proc test::need_filter_hand {} {
-    variable root
-    test::need_ota_hand
-    if {[file exists [file join $root run filter hand noise.res]]} return
-    foreach step [list [list [file join $root filter hand.tcl] -point hand -out [file join $root run filter hand hand.res]] \
-                       [list [file join $root tuning hand.tcl]] [list [file join $root filter noise.tcl]]] {
-        lassign [test::run {*}$step] code out
-        if {$code} { error "test::need_filter_hand: [lindex $step 0] failed:\n$out" }
-    }
-}
+proc test::need_ota_hand {} { need hand }
+proc test::need_filter_hand {} { need hand }
 
 # A .mag's text without its timestamp lines and its children's paths (a fresh build differs
 # from the committed file only there).

@@ -2,7 +2,21 @@
 #   xschem::netlist sch outdir ?lvs?  -> path of the .spice written (error if xschem failed);
 #                                        lvs 0 | sub (top as .subckt, for benches) | 1 (netgen)
 #   xschem::devices spicefile ?top?   -> flattened devices: list of dicts
-#                                        {path model W L nf m} (subckt hierarchy expanded)
+#                                        {path model W L nf m nets} (subckt hierarchy expanded)
+#   xschem::tiedoff devs              -> the devices of that list that are tied off
+# Tied-off MOSFETs (the OTA cells' matching dummies MDUM*, ota/match.tcl) are left out of the
+# SIMULATION netlists (lvs 0 and sub) and kept in the LVS netlist (lvs 1), which layout and
+# netgen read. The rule is proved on each instance line xschem wrote, never taken from a name:
+# a kit MOSFET is left out only when its drain, gate, source and body are one net (then no
+# terminal voltage differs, so it carries no current, its charges never change, and its
+# terminal currents, noise included, sum to zero on that one net: every node sees the same
+# circuit with or without it). Each one left out stays in the file as a comment line saying
+# so. An instance named as a dummy (XMDUM*) whose terminals are not all on one net is an
+# error (a mis-wired dummy), neither kept silently nor dropped. Monte Carlo: the kit's `_mm`
+# and `mc` sections deal their random draws to the devices in netlist order, so leaving the
+# dummies out deals other draws to the real devices: a seed's figures differ from those of a
+# netlist with dummies (the same with the dummies appended after the circuit), their
+# statistics do not.
 # Command line:  tclsh lib/xschem.tcl ota/ota.sch ?-lvs?   (writes under run/netlist/, prints the path)
 # xschem always runs with the kit rcfile and the project root appended to XSCHEM_LIBRARY_PATH,
 # so project symbols are referenced as <folder>/<cell>.sym (e.g. ota/ota.sym).
@@ -20,13 +34,18 @@ proc xschem::netlist {sch outdir {lvs 0}} {
     set outdir [file normalize $outdir]
     set spice [file join $outdir [file rootname [file tail $sch]].spice]
     file delete -force $spice
-    set tcl "set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$env::root"
+    # undo in memory: many xschem starting in one second otherwise collide on their undo files
+    set tcl "set bespice_listen_port {}; set undo_type memory; append XSCHEM_LIBRARY_PATH :$env::root"
     # lvs: 0 = simulation netlist, top flat; sub = simulation netlist, top as a .subckt
     # (for benches to instantiate); 1 = LVS netlist for netgen
     if {$lvs eq "sub"} { set tcl "set top_subckt 1; set top_is_subckt 1; $tcl" } elseif {$lvs} { set tcl "set top_subckt 1; set lvs_netlist 1; $tcl" }
     set rc [file join $pdk libs.tech xschem xschemrc]
     set code 0
-    if {[catch {exec xschem -n -s -q -x -r --rcfile $rc -o $outdir --tcl $tcl $sch 2>@1} out opts]} {
+    # a HOME of its own with a .xschem folder: without one (an empty HOME, as in CI) some
+    # xschem runs exit 1 with no netlist; and no user's ~/.xschem/xschemrc applies
+    set home [file join $env::run xschem_home]
+    file mkdir [file join $home .xschem]
+    if {[catch {exec env HOME=$home xschem -n -s -q -x -r --rcfile $rc -o $outdir --tcl $tcl $sch 2>@1} out opts]} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
     }
@@ -37,7 +56,72 @@ proc xschem::netlist {sch outdir {lvs 0}} {
     if {[regexp -nocase -line {^.*(symbol not found|error).*$} $out bad]} {
         error "xschem::netlist: xschem said: $bad"
     }
+    if {$lvs eq "sub" || !$lvs} {
+        if {[catch {droptied $spice} msg]} { error "xschem::netlist: $sch: $msg" }
+    }
     return $spice
+}
+
+# Rewrite a simulation netlist in place without its tied-off MOSFETs (see the header): each
+# becomes the comment "* tied off (d g s b on NET), not simulated: <name nodes model L W>". Returns
+# the names left out, per subckt ("" = top level): {subckt name ...}. Error on an XMDUM*
+# kit MOSFET whose terminals are not all on one net.
+proc xschem::droptied {spice} {
+    set fh [open $spice]; set txt [read $fh]; close $fh
+    # elements: a line and the + lines that continue it
+    set elems {}
+    foreach l [split [string trimright $txt \n] \n] {
+        if {[string index $l 0] eq "+" && [llength $elems]} {
+            lset elems end [concat [lindex $elems end] [list $l]]
+        } else { lappend elems [list $l] }
+    }
+    set out {}; set dropped {}; set bad {}; set cur ""
+    foreach e $elems {
+        set first [lindex $e 0]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $first -> cur]} { set cur [string tolower $cur] }
+        if {[regexp -nocase {^\.ends} $first]} { set cur "" }
+        set fet [Mosfet [join [lmap l $e {string trimleft $l +}] " "]]
+        if {[llength $fet]} {
+            lassign $fet name nets
+            if {[llength [lsort -unique $nets]] == 1} {
+                regexp {^(\S+\s+){0,7}\S+} $first head
+                lappend out "* tied off (d g s b on [lindex $nets 0]), not simulated: $head"
+                lappend dropped $cur $name
+                continue
+            }
+            set nets "d g s b = $nets"
+        } else { regexp {^\S*} [string tolower $first] name; set nets "not a kit MOSFET" }
+        if {[string match xmdum* $name]} { lappend bad "$name ($nets[expr {$cur ne "" ? " in $cur" : ""}])" }
+        lappend out {*}$e
+    }
+    if {[llength $bad]} {
+        error "named as tied-off dummies (MDUM*) but their terminals are not one net: [join $bad {, }]"
+    }
+    set tmp $spice.tmp[pid]
+    set fh [open $tmp w]; puts $fh [join $out \n]; close $fh
+    file rename -force $tmp $spice
+    return $dropped
+}
+
+# A kit MOSFET instance line (continuations joined): {name {d g s b}} in lower case, else {}.
+proc xschem::Mosfet {l} {
+    set l [string tolower $l]
+    if {[string index $l 0] ne "x"} { return {} }
+    set pos {}
+    foreach t [regexp -all -inline {[^\s=']+='[^']*'|\S+} $l] {
+        if {![string match *=* $t]} { lappend pos $t }
+    }
+    if {[llength $pos] != 6 || ![regexp {^sky130_fd_pr__[np]fet_} [lindex $pos end]]} { return {} }
+    return [list [lindex $pos 0] [lrange $pos 1 4]]
+}
+
+# The tied-off devices of a list of xschem::devices: kit MOSFETs whose d g s b are one net
+# (the rule xschem::droptied applies to the simulation netlists).
+proc xschem::tiedoff {devs} {
+    lmap d $devs {
+        expr {[regexp {^[np]fet_} [dict get $d model]] && [llength [dict get $d nets]] == 4 &&
+              [llength [lsort -unique [dict get $d nets]]] == 1 ? $d : [continue]}
+    }
 }
 
 # Logical lines of a SPICE file (continuations joined, comments dropped), lower case.
@@ -100,7 +184,8 @@ proc xschem::Flat {sc cell prefix mult} {
             if {[regexp {res_high_po_(\d)p(\d+)$} $model -> wi wf]} { dict set params w $wi.$wf }
             lappend out [dict create path $prefix$name model [string range $model 14 end] \
                 W [dict get $params w] L [dict get $params l] \
-                nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}] m [expr {$m * $mult}]]
+                nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}] m [expr {$m * $mult}] \
+                nets [lrange $pos 0 end-1]]
         } elseif {[dict exists $sc $model]} {
             lappend out {*}[Flat $sc $model $prefix$name. [expr {$m * $mult}]]
         } else {

@@ -152,12 +152,12 @@ proc ota_bench::main {argv} {
     set o(-netlist) [file normalize $o(-netlist)]
     set pts [corners::set_of $o(-set)]
     set res [finish [ngspice::run -block ota -view $o(-view) -name ota -circuit [circuit $o(-netlist)] \
-        -control [control [expr {$o(-view) eq "sch"}]] -points $pts -timeout 300]]
+        -control [control [expr {$o(-view) eq "sch"}]] -points $pts]]
     ngspice::save $res [file join $env::run ota $o(-view) ota.res]
     if {$o(-seeds) > 0} {
         set s {}; for {set k 1} {$k <= $o(-seeds)} {incr k} { lappend s $k }
         set mc [finish [ngspice::run -block ota -view $o(-view) -name ota_mc -circuit [circuit $o(-netlist)] \
-            -control [control [expr {$o(-view) eq "sch"}]] -points [corners::set_of typ] -seeds $s -timeout 300]]
+            -control [control [expr {$o(-view) eq "sch"}]] -points [corners::set_of typ] -seeds $s]]
         # one results file per bench: PVT points and seeds side by side for the checker
         ngspice::save [dict merge $res $mc] [file join $env::run ota $o(-view) ota.res]
         file delete [file join $env::run ota $o(-view) ota_mc.res]

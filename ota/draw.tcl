@@ -7,7 +7,9 @@
 # primitives (fet, inst, ports, boxsym, write ...) are lib/xdraw.tcl's.
 # Dummy devices: each matched group of ota/match.tcl gets its MDUM* devices (same model, W
 # and L as the group's first real device, d = g = s = b on a rail) in a row at the sheet's
-# foot (draw::dummies), so that the layout's dummies are in the LVS netlist too.
+# foot (draw::dummies), so that the layout's dummies are in the LVS netlist too. Tied off
+# (d = g = s = b), they are left out of the simulation netlists (lib/xschem.tcl proves that on
+# each instance line; a dummy wired otherwise stops the simulation netlist).
 # The project symbols are referenced as ota/<cell>.sym: xschem finds them when the project
 # root is on XSCHEM_LIBRARY_PATH (lib/xschem.tcl adds it; in the GUI:
 #   xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
@@ -19,14 +21,45 @@ source [file join [file dirname [file normalize [info script]]] match.tcl]
 namespace eval draw {
     variable dir [file dirname [file normalize [info script]]]
     namespace import ::xdraw::*
-    namespace forget ::xdraw::fet
+    namespace forget ::xdraw::fet ::xdraw::mim ::xdraw::inst ::xdraw::write
     # name -> {model W L} of the fets drawn on the current sheet
     variable sizes [dict create]
+    # The design as drawn, per sheet: intended: cell -> NAME -> {model W L nf m} of every kit
+    # device (dummies included); children: cell -> {INSTANCE subcell ...}. Sourced with
+    # draw::dry set to 1 beforehand, the script fills these and writes nothing (no sheet, no
+    # symbol): tests/cases/ota_netlist_test.tcl compares the committed schematics' netlists
+    # with them, so a schematic edited away from this script fails there.
+    variable intended [dict create]
+    variable children [dict create]
+    variable sheet [dict create]
+    variable kids {}
+    variable dry
+    if {![info exists dry]} { set dry 0 }
 }
 proc draw::fet {name args} {
-    variable sizes
+    variable sizes; variable sheet
     dict set sizes $name [list [lindex $args 0] [lindex $args 3] [lindex $args 4]]
+    dict set sheet $name [list [lindex $args 0] [lindex $args 3] [lindex $args 4] \
+        [expr {[llength $args] > 6 ? [lindex $args 6] : 1}] 1]
     ::xdraw::fet $name {*}$args
+}
+proc draw::mim {name x y w mf top bot} {
+    variable sheet
+    dict set sheet $name [list cap_mim_m3_1 $w $w 1 $mf]
+    ::xdraw::mim $name $x $y $w $mf $top $bot
+}
+proc draw::inst {symfile name args} {
+    variable kids
+    lappend kids $name [file rootname [file tail $symfile]]
+    ::xdraw::inst $symfile $name {*}$args
+}
+proc draw::write {file} {
+    variable intended; variable children; variable sheet; variable kids; variable dry
+    set cell [file rootname $file]
+    dict set intended $cell $sheet
+    dict set children $cell $kids
+    set sheet [dict create]; set kids {}
+    if {!$dry} { ::xdraw::write $file }
 }
 # the dummies of CELL's matched groups (ota/match.tcl), in a row at y = Y; NMOS on vss, PMOS
 # on vdd (the other rail when the cell has only one: RAILS lists the cell's rails)
@@ -187,7 +220,7 @@ proc draw::ota {} {
     write ota.sch
 }
 
-draw::symbols
+if {!$draw::dry} { draw::symbols }
 draw::ncell
 draw::pcell
 draw::nota

@@ -6,6 +6,8 @@
 #   (schematic names), a dummy MDUM* at each end. A dummy is a kit device of the group's
 #   model, W and L (those of the group's first real device) with d = g = s = b on a rail:
 #   NMOS on vss, PMOS on vdd; a cell without that rail ties the dummy to the other one.
+#   The LVS netlists keep the dummies; the simulation netlists leave them out (lib/xschem.tcl:
+#   only a MOSFET whose d g s b are one net; an MDUM* wired otherwise is an error there).
 # Groups whose devices all share one size are merged into one row run (nota/pota: the four
 # diode/copy devices of each mirror side), so every matched device has a same-size
 # neighbour on both sides.

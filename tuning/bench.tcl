@@ -106,7 +106,7 @@ proc tuning_bench::main {argv} {
         lassign [corners::parse $pt] p t v
         set fh [open [file join $mondir $pt.cir] w]; puts $fh [mondeck $o(-netlist) $p $v]; close $fh
     }
-    set res [ngspice::run -block tuning -view $o(-view) -name $o(-name) -points $pts -timeout 600 -chunk 1 -jobs $o(-jobs) \
+    set res [ngspice::run -block tuning -view $o(-view) -name $o(-name) -points $pts -chunk 1 -jobs $o(-jobs) \
         -circuit [circuit $o(-netlist) $o(-fclk)] -control [control $o(-fclk) $o(-tstop) $mondir]]
     # the OTA bench's tuned values at the same points (chord Gm over 0.1 V, v1 side)
     set otares [file join $env::run ota $o(-view) ota.res]

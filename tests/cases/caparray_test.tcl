@@ -12,15 +12,12 @@
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
-test::need_filter_hand
-set hres [file join $root run filter hand hand.res]
-if {![file exists $hres]} { exec tclsh [file join $root filter hand.tcl] -point hand -out $hres }
+test::need hand
+set hres [file join $env::run filter hand hand.res]
 source [file join $root filter caparray.tcl]
 
 set t0 [clock milliseconds]
-set out [file join $root run test caparray]
-file delete -force $out
-file mkdir $out
+set out [test::dir caparray]
 
 set b [cap::build [file join $out caparray.mag] $out]
 set units [dict get $b units]

@@ -16,9 +16,7 @@ source [file join $root lib testing.tcl]
 source [file join $root core layout.tcl]
 
 set t0 [clock milliseconds]
-set out [file join $root run test core_layout]
-file delete -force $out
-file mkdir $out
+set out [test::dir core_layout]
 
 set b [core::build [file join $out core.mag] $out]
 set plan [dict get $b plan]

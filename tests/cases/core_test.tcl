@@ -1,16 +1,17 @@
 # Core (filter + tuning loops in one cell): core/core.sch netlists in both modes (simulation
 # as a .subckt, and LVS) with the pins in out clk vref vbn vbp ibias vcn vcp vdd vss, its
-# flattened devices are exactly the filter's plus the tuning block's (per model and in
-# total), only kit devices and no ideal element inside. Then the core benches in their
-# SHORT form at typical (core/bench.tcl -short 1, view coretest; three processes at once):
-# every figure the spec tables read is reported (values may fail the spec).
-# Planted faults:
-#  (a) the THD computation (core_bench::fftctl) on a synthetic B-source waveform
+# flattened devices are exactly the filter's plus the tuning block's netlists of the same
+# mode (per model and in total), the simulation netlist's are the LVS netlist's less the
+# tied-off devices found in it (lib/xschem.tcl leaves them out of simulation netlists: the
+# OTAs' MDUM* dummies), only kit devices and no ideal element inside. Then the core benches of
+# the run at the CI points (stage sch_core of tests/benches.tcl: core/bench.tcl -short 1,
+# tune/power from the settling transients at 6, 10 and 15 MHz, thd/cm/noise/spur at the settled
+# 10 MHz values): every figure the spec tables read is reported at every CI point (values may
+# fail the spec: the unmet gate judges them), and the cutoff follows the clock.
+# Planted fault (a): the THD computation (core_bench::fftctl) on a synthetic B-source waveform
 #      sin + 0.01 sin(3x) gives -40 dB within 0.5 dB on a coherent record; the same
 #      analysis on a record that is not coherent (the input at 113 kHz, 2.26 cycles) is
-#      flagged (coherent 0) and its figures move (THD off by > 3 dB or leakage > -20 dB);
-#  (b) the clock halved (5 MHz against 10 MHz) lowers the cutoff the loop tunes to:
-#      f3db(5 MHz) / f3db(10 MHz) < 0.7 (see the check for why not 0.5).
+#      flagged (coherent 0) and its figures move (THD off by > 3 dB or leakage > -20 dB).
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
@@ -18,11 +19,8 @@ test::need_filter_hand
 source [file join $root lib xschem.tcl]
 source [file join $root core bench.tcl]
 
-set t0 [clock milliseconds]
-set out [file join $root run test core]
-file delete -force $out
-file mkdir $out
-set view coretest
+set out [test::dir core]
+set view sch
 
 # ---------------------------------------------------------------- netlists
 set allowed {nfet_01v8 pfet_01v8 cap_mim_m3_1 res_high_po res_high_po_0p35 nfet_01v8_lvt pfet_01v8_lvt}
@@ -32,15 +30,23 @@ proc tally {devs} {
     foreach d $devs { dict incr t [dict get $d model] [dict get $d m]; incr n }
     return [list $t $n]
 }
-set ref {}
-foreach {s} {filter tuning} {
-    set net [xschem::netlist [file join $root $s $s.sch] [file join $out parts] sub]
-    lappend ref [tally [xschem::devices $net $s]]
-}
-set want [dict create]; set nwant 0
-foreach r $ref { lassign $r t n; dict for {k v} $t { dict incr want $k $v }; incr nwant $n }
-set subnet ""
+# the parts' netlists of each mode: mode -> {per-model tally, instance count}
+set ref [dict create]
 foreach {mode lvs} {sub sub lvs 1} {
+    set want [dict create]; set nwant 0
+    foreach {s} {filter tuning} {
+        set ok [expr {![catch {xschem::netlist [file join $root $s $s.sch] [file join $out parts_$mode] $lvs} net]}]
+        test::ok "$s.sch netlists ($mode)" $ok $net
+        if {!$ok} continue
+        lassign [tally [xschem::devices $net $s]] t n
+        dict for {k v} $t { dict incr want $k $v }; incr nwant $n
+    }
+    dict set ref $mode [list $want $nwant]
+}
+set subnet ""
+set tied {}
+foreach {mode lvs} {lvs 1 sub sub} {
+    lassign [dict get $ref $mode] want nwant
     set ok [expr {![catch {xschem::netlist [file join $root core core.sch] [file join $out $mode] $lvs} net]}]
     test::ok "core.sch netlists ($mode)" $ok $net
     if {!$ok} continue
@@ -57,6 +63,18 @@ foreach {mode lvs} {sub sub lvs 1} {
     test::ok "$mode: $n device instances = filter + tuning ($nwant)" [expr {$n == $nwant}]
     test::ok "$mode: per model = filter + tuning [lsort -stride 2 $got]" \
         [expr {[lsort -stride 2 $got] eq [lsort -stride 2 $want]}] "want [lsort -stride 2 $want]"
+    set paths [lsort [lmap d $devs {dict get $d path}]]
+    if {$mode eq "lvs"} {
+        set tied [lsort [lmap d [xschem::tiedoff $devs] {dict get $d path}]]
+        set dum [lmap p $paths {expr {[string match xmdum* [lindex [split $p .] end]] ? $p : [continue]}}]
+        test::ok "lvs: the [llength $tied] tied-off MOSFETs are the OTAs' [llength $dum] MDUM* dummies" \
+            [expr {[llength $tied] > 0 && $tied eq $dum}]
+        set lvspaths $paths
+    } elseif {[info exists lvspaths]} {
+        set keep [lmap p $lvspaths {expr {$p in $tied ? [continue] : $p}}]
+        test::ok "sub: $n device instances = lvs [llength $lvspaths] - [llength $tied] tied-off, the same paths" \
+            [expr {$n == [llength $lvspaths] - [llength $tied] && $paths eq $keep}]
+    }
 }
 
 # ---------------------------------------------------------------- fault (a): THD on a known waveform
@@ -69,7 +87,7 @@ append ctl [core_bench::fftctl v(a) 1e5 $trec 2048 c_]
 # the non-coherent record: back to the linearized plot for v(b)
 append ctl "setplot \$linplot\n"
 append ctl [core_bench::fftctl v(b) 1.13e5 $trec 2048 n_]
-set r [dict get [ngspice::run -block test -view core -name thd_synth -circuit $circ -control $ctl -timeout 60] $corners::typical]
+set r [dict get [ngspice::run -block tests -view core -name thd_synth -circuit $circ -control $ctl] $corners::typical]
 proc fig {r k} { expr {[dict exists $r $k] ? [dict get $r $k] : "nan"} }
 puts [format "   synthetic: coherent thd %s dB (hd3 %s, leak %s dB, npts %s); non-coherent thd %s dB, leak %s dB, coherent %s" \
     [fig $r c_thd] [fig $r c_hd3] [fig $r c_leak_db] [fig $r c_npts] [fig $r n_thd] [fig $r n_leak_db] [fig $r n_coherent]]
@@ -80,64 +98,31 @@ test::ok "fault (a): coherent record has no leakage (leak [fig $r c_leak_db] dB 
 test::ok "fault (a): non-coherent record (2.26 cycles) flagged and its figures move" \
     [expr {[fig $r n_coherent] == 0 && [fig $r n_thd] ne "nan" && (abs([fig $r n_thd] + 40) > 3 || [fig $r n_leak_db] > -20)}]
 
-# ---------------------------------------------------------------- short benches at typical
-# vcn/vcp for thd, cm, noise (the short form does not wait for a settling run): the loop
-# bench's settled values when present, else the loop's typical values
-set vc {1.467 0.356}
-set lf [file join $env::run tuning sch loop.res]
-if {[file exists $lf]} {
-    set L [ngspice::load $lf]
-    if {[dict exists $L $corners::typical vcn_final]} {
-        set vc [list [dict get $L $corners::typical vcn_final] [dict get $L $corners::typical vcp_final]]
-    }
-}
-set bench [file join $root core bench.tcl]
-set common [list -set typ -view $view -short 1 -netlist $subnet]
-set runs [list \
-    tune_power [list {*}$common -only {tune power} -fclks {5 10} -jobs 2] \
-    thd        [list {*}$common -only thd -vc $vc -jobs 1] \
-    cm_noise   [list {*}$common -only {cm noise} -vc $vc -jobs 1]]
-set chans {}
-set tb [clock milliseconds]
-foreach {name args} $runs {
-    lappend chans $name [open "|[list tclsh $bench {*}$args] 2>@1" r]
-}
-foreach {name ch} $chans {
-    set log [read $ch]
-    set code [catch {close $ch} err]
-    set fh [open [file join $out $name.log] w]; puts $fh $log; close $fh
-    foreach l [split $log \n] { if {[string match "== core bench*:*" $l] || [string match "*thd=*" $l] || [string match "*sim:*" $l] || [string match "*p_total*" $l]} { puts "   $l" } }
-    test::ok "core bench ($name: [lrange [dict get $runs $name] 8 end]) runs" [expr {!$code}] [string range $log end-600 end]
-}
-puts [format "   benches: %.0f s wall" [expr {([clock milliseconds] - $tb) / 1000.0}]]
-
-proc resfile {args} { set f [file join $::env::run {*}$args]; expr {[file exists $f] ? [test::readres $f] : {}} }
+# ---------------------------------------------------------------- the benches of the run
+test::need sch_core
+proc resfile {args} { set f [file join $::env::run {*}$args]; expr {[file exists $f] ? [ngspice::load $f] : {}} }
 set checks [list \
-    [list filter $view tune.res] {fc_5 fc_10 fc_min fc_max fclk_16 fclk_24 vcn_5 vcp_5 vcn_10 vcp_10 settled_10} \
+    [list filter $view tune.res] {fc_6 fc_10 fc_15 fc_min fc_max fclk_16 fclk_24 vcn_6 vcp_6 vcn_10 vcp_10 settled_10} \
     [list tuning $view power.res] {p_total i_vdd p_refs} \
-    [list filter $view thd.res] {thd hd2 hd3 hd4 hd5 out_amp leak_db coherent osc_pp thd_a200 thd_a400 thd_a600 thd_a800 thd_a1000 thd_a1200 thd_a1400 thd_loop spur_dbc} \
+    [list filter $view thd.res] {thd hd2 hd3 hd4 hd5 out_amp leak_db coherent osc_pp thd_loop spur_dbc} \
     [list tuning $view spur.res] {spur_dbc spur_max_dbc thd_loop} \
     [list filter $view cm.res] {dgain df3db_pct gain_cm200 gain_cm1600 f3db_cm900} \
     [list filter $view noise.res] {noise_vrms dr_db gain_pb f3db hand_dr_db}]
-foreach {path figs} $checks {
-    set R [resfile {*}$path]
-    set miss [lmap k $figs {expr {[dict exists $R $k] ? [continue] : $k}}]
-    test::ok "[join $path /]: reports [join $figs {, }]" [expr {![llength $miss]}] "missing $miss"
+foreach pt [corners::set_of ci] {
+    foreach {path figs} $checks {
+        set R [resfile {*}$path]
+        set miss [lmap k $figs {expr {[dict exists $R $pt $k] ? [continue] : $k}}]
+        test::ok "$pt [join $path /]: reports [join $figs {, }]" [expr {![llength $miss]}] "missing $miss"
+    }
+    set T [resfile filter $view thd.res]
+    test::ok "$pt thd: the record was coherent (coherent 1)" [expr {[dict exists $T $pt coherent] && [dict get $T $pt coherent] == 1}]
+    # the loop follows the clock: the cutoff rises with fclk (an affine, not a proportional,
+    # function: the loops force the chord Gm over 0..Vb, which crosses the OTA's rectifier
+    # dead band; the full run measured 1.28 -> 2.58 MHz for 6 -> 15 MHz at typical)
+    set T [resfile filter $view tune.res]
+    set fc [lmap f {6 10 15} { expr {[dict exists $T $pt fc_$f] ? [dict get $T $pt fc_$f] / 1e6 : "nan"} }]
+    lassign $fc a b c
+    test::ok "$pt the cutoff follows the clock: fclk 6, 10, 15 MHz -> [join $fc {, }] MHz (rising, 15 MHz / 6 MHz > 1.5)" \
+        [expr {"nan" ni $fc && $a < $b && $b < $c && $c / $a > 1.5}]
 }
-test::ok "thd: the record was coherent (coherent 1)" [expr {[dict exists [resfile filter $view thd.res] coherent] && [dict get [resfile filter $view thd.res] coherent] == 1}]
-
-# ---------------------------------------------------------------- fault (b): fclk halved
-set T [resfile filter $view tune.res]
-if {[dict exists $T fc_5] && [dict exists $T fc_10]} {
-    set ratio [expr {[dict get $T fc_5] / [dict get $T fc_10]}]
-    # the loop must follow the clock: the cutoff falls well below its 10 MHz value. Not 0.5
-    # exactly: the loops force the chord Gm over 0..Vb, which crosses the OTA's rectifier
-    # dead band (P cell's window edge .. T/Gm, ota/hand.tcl), so the cutoff is an affine, not a
-    # proportional, function of fclk (measured 0.375 at typical after the trickle was added)
-    test::ok [format "fault (b): fclk 5 MHz against 10 MHz: f3db %.3f / %.3f MHz = %.3f (< 0.7: the loop follows the clock)" \
-        [expr {[dict get $T fc_5]/1e6}] [expr {[dict get $T fc_10]/1e6}] $ratio] [expr {$ratio < 0.7}]
-} else {
-    test::ok "fault (b): f3db at 5 and 10 MHz reported" 0
-}
-puts [format "   core test: %.0f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
 test::done

@@ -4,8 +4,7 @@ set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
 set script [file join $root filter hand.tcl]
-set outdir [file join $root run tests hand]
-file mkdir $outdir
+set outdir [test::dir filter_hand]
 
 
 # 1. nominal run

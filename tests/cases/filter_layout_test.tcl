@@ -14,9 +14,7 @@ source [file join $root lib testing.tcl]
 source [file join $root filter layout.tcl]
 
 set t0 [clock milliseconds]
-set out [file join $root run test filter_layout]
-file delete -force $out
-file mkdir $out
+set out [test::dir filter_layout]
 
 set b [flt::build [file join $out filter.mag] $out]
 set plan [dict get $b plan]

@@ -9,9 +9,7 @@ set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
 source [file join $root lib signoff.tcl]
 
-set out [file join $root run test layout]
-file delete -force $out
-file mkdir $out
+set out [test::dir layout]
 set cells {ncell pcell nota pota ota}
 
 foreach c $cells {

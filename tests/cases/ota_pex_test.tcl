@@ -1,38 +1,36 @@
 # Post-layout OTA: ota/ota.mag extracted (C + coupling, lib/signoff.tcl) into a .subckt with
-# the schematic's ports, run unchanged through the OTA bench at typical (view pex): every
-# figure the spec table reads is reported, and the extracted Gm and Vcn lie near the
-# schematic's (a broken extraction would not). Planted fault (issue 5): the v1 N cell's composite
+# the schematic's ports, run unchanged through the OTA bench at the CI points and 5 seeds (stage
+# pex_ota of tests/benches.tcl, the results the unmet gate reads): every figure the spec table
+# reads is reported at typical, and the extracted Gm and Vcn lie near the schematic's (stage
+# sch_ota; a broken extraction would not). Planted fault (issue 5): the v1 N cell's composite
 # PMOS (M52, W 17.8 um) halved in a copy of the extracted netlist moves the tuned Vcn and
 # the N/P match well beyond the extraction's own difference.
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
-test::need_filter_hand
+test::need sch_ota pex_ota
 source [file join $root ota bench.tcl]
-source [file join $root lib signoff.tcl]
 
-set out [file join $root run test ota_pex]
-file delete -force $out
-file mkdir $out
-set t0 [clock milliseconds]
-set lvsnet [xschem::netlist [file join $root ota ota.sch] [file join $out lvs] 1]
-set p [signoff::pex [file join $root ota ota.mag] $lvsnet ota [file join $out ota.spice]]
-test::ok "extraction of ota.mag: ports in schematic order ([dict get $p caps] C, [dict get $p devices] devices)" \
-    [dict get $p ok] [dict get $p why]
-test::ok "extracted devices = schematic devices (128: 124 transistors, 52 of them dummies, and 4 MIMs)" [expr {[dict get $p devices] == 128}] [dict get $p devices]
-puts "   extraction [expr {([clock milliseconds] - $t0)/1000.0}] s"
+set out [test::dir ota_pex]
+set pexnet [file join $env::run ota pex ota.spice]
+set fh [open $pexnet]; set txt [read $fh]; close $fh
+set ndev [regexp -all -line -nocase {^X\S*\s} $txt]
+set ports [dict get [xschem::subckts [file join $env::run ota pex lvs_netlist ota.spice]] ota ports]
+test::ok "extraction of ota.mag: .subckt ota with the schematic's ports in order" [regexp -line "^\\.subckt ota [join $ports]\$" $txt]
+test::ok "extracted devices = schematic devices (128: 124 transistors, 52 of them dummies, and 4 MIMs)" [expr {$ndev == 128}] $ndev
 
-# the OTA bench at typical on a netlist (plus extra circuit lines); with seeds, Monte Carlo:
-# returns the typical point's figures, or with seeds the whole result (point#seed -> figures)
+# the OTA bench at typical on a netlist (plus extra circuit lines) in view NAME of the test's own;
+# with seeds, Monte Carlo: returns the typical point's figures, or with seeds the whole result
 proc typ {name net {extra ""} {seeds {}}} {
     set r [ota_bench::finish [ngspice::run -block tests -view $name -name ota -circuit "[ota_bench::circuit $net]$extra" \
-        -control [ota_bench::control] -points [corners::set_of typ] -seeds $seeds -timeout 600]]
+        -control [ota_bench::control] -points [corners::set_of typ] -seeds $seeds]]
     if {![llength $seeds]} { return [dict get $r $corners::typical] }
     return $r
 }
-set simnet [xschem::netlist [file join $root ota ota.sch] [file join $out sim] sub]
-set s [typ sch $simnet]
-set x [typ pex [dict get $p file]]
+set S [ngspice::load [file join $env::run ota sch ota.res]]
+set X [ngspice::load [file join $env::run ota pex ota.res]]
+set s [dict get $S $corners::typical]
+set x [dict get $X $corners::typical]
 foreach k {vcn vcp np_err gm eps_worst iq gm_rout phase_24} {
     test::ok "pex: figure $k reported ([expr {[dict exists $x $k] ? [dict get $x $k] : "-"}], schematic [expr {[dict exists $s $k] ? [dict get $s $k] : "-"}])" [dict exists $x $k]
 }
@@ -42,7 +40,6 @@ set dgm [expr {abs([dict get $x gm] / [dict get $s gm] - 1)}]
 test::ok [format "pex: Gm(0) within 10 %% of the schematic's (%.1f %%)" [expr {$dgm*100}]] [expr {$dgm < 0.1}]
 
 # planted fault on a copy of the extracted netlist
-set fh [open [dict get $p file]]; set txt [read $fh]; close $fh
 # the v1 N cell: its follower M1 (nfet_01v8_lvt, W 0.42, gate v1) has its source on x1; the
 # composite PMOS M52 has its gate on x1 and its drain on vss
 set x1 ""
@@ -79,14 +76,10 @@ test::ok [format "fault caught: a planted 10 fF across v1-v2 reads cx %.3g fF (9
 # the extracted devices (kit subcircuits with their drawn W/L), so two seeds tune to different
 # Vcn. Planted fault: mismatch off (.param mismatch_factor=0 after the .lib line) makes the
 # seeds agree, and the same expression fails.
-proc mc {name net {extra ""}} {
-    set r [typ $name $net $extra {1 2}]
-    return [lmap k {1 2} { expr {[dict exists $r $corners::typical#s$k vcn] ? [dict get $r $corners::typical#s$k vcn] : "-"} }]
-}
+proc vcns {r} { lmap k {1 2} { expr {[dict exists $r $corners::typical#s$k vcn] ? [dict get $r $corners::typical#s$k vcn] : "-"} } }
 proc spread {v} { expr {"-" ni $v && abs([lindex $v 0] - [lindex $v 1]) > 1e-3} }
-set v [mc pexmc [dict get $p file]]
+set v [vcns $X]
 test::ok "pex MC: seeds 1 and 2 tune to different Vcn (> 1 mV apart: $v)" [spread $v]
-set v0 [mc pexmc0 [dict get $p file] "\n.param mismatch_factor=0\n"]
+set v0 [vcns [typ pexmc0 $pexnet "\n.param mismatch_factor=0\n" {1 2}]]
 test::ok "fault caught: mismatch off, seeds agree ($v0) and the spread check fails" [expr {"-" ni $v0 && ![spread $v0]}]
-puts "   ota_pex_test [expr {([clock milliseconds] - $t0)/1000.0}] s"
 test::done

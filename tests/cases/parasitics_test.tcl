@@ -18,7 +18,7 @@ test::ok "n1-in coupling: 0.001 p = 1 fF" [expr {[fF $d couple {n1 in}] == 1.0}]
 test::ok "no figure from vdd-vss or the MIM device" [expr {[fF $d ground out] == 0.0 && [fF $d ground nL2] == 0.0}]
 
 set fh [open $net]; set txt [read $fh]; close $fh
-set bad [file join $root run tests parasitics_fault.spice]
+set bad [file join [test::dir parasitics] parasitics_fault.spice]
 file mkdir [file dirname $bad]
 set fh [open $bad w]; puts -nonewline $fh [string map {"C1 vss n1 5f" "C1 vss n1 5p"} $txt]; close $fh
 set b [fpar::sums $bad]

@@ -11,9 +11,7 @@ source [file join $root lib testing.tcl]
 source [file join $root lib signoff.tcl]
 
 set t0 [clock seconds]
-set out [file join $root run test tuning_layout]
-file delete -force $out
-file mkdir $out
+set out [test::dir tuning_layout]
 set cells {tgate clkgen opamp nbias ntune ptune}
 
 foreach c $cells {

@@ -1,5 +1,7 @@
 # Tuning-loop schematics: every tuning sheet netlists (simulation "sub" and LVS), only kit
-# devices and no ideal element inside; a clock-generator transient proves non-overlap
+# devices and no ideal element inside, the simulation netlist's devices those of the LVS
+# netlist less its tied-off ones (the replica OTAs' MDUM* dummies, left out by
+# lib/xschem.tcl); a clock-generator transient proves non-overlap
 # (ph1 and ph2 never both above vdd/2, dead time >= 1 ns on both edges) and the transmission
 # gate's Ron <= 6 kohm over 0.7..1.1 V (typical), with two planted faults in copies of the
 # clock generator that must fail that check (the NORs swapped for NANDs; the delay chains
@@ -7,19 +9,17 @@
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
-test::need_filter_hand
+test::need hand
 source [file join $root lib xschem.tcl]
 source [file join $root lib ngspice.tcl]
 
-set out [file join $root run test tuning_sch]
-file delete -force $out
-file mkdir $out
+set out [test::dir tuning_sch]
 
 # models allowed: the kit's 1.8 V fets, MIM and high-po resistor; the OTA's lvt devices
 set allowed {nfet_01v8 pfet_01v8 cap_mim_m3_1 res_high_po res_high_po_0p35 nfet_01v8_lvt pfet_01v8_lvt}
 set sheets {clkgen tgate opamp ntune ptune tuning}
 foreach s $sheets {
-    foreach {mode lvs} {sub sub lvs 1} {
+    foreach {mode lvs} {lvs 1 sub sub} {
         set ok [expr {![catch {xschem::netlist [file join $root tuning $s.sch] [file join $out $mode] $lvs} net]}]
         test::ok "$s.sch netlists ($mode)" $ok $net
         if {!$ok} continue
@@ -32,7 +32,21 @@ foreach s $sheets {
         set foreign [lmap m $models {expr {$m in $allowed ? [continue] : $m}}]
         test::ok "$s ($mode): [llength $devs] kit devices ([join $models ,])" \
             [expr {[llength $devs] > 0 && ![llength $foreign]}] $foreign
+        # the simulation netlist: the LVS netlist's devices less the tied-off ones found in it
+        # (lib/xschem.tcl leaves them out: the replica OTAs' MDUM* dummies)
+        set paths [lsort [lmap d $devs {dict get $d path}]]
+        if {$mode eq "lvs"} {
+            set tied [lsort [lmap d [xschem::tiedoff $devs] {dict get $d path}]]
+            set dum [lmap p $paths {expr {[string match xmdum* [lindex [split $p .] end]] ? $p : [continue]}}]
+            test::ok "$s (lvs): [llength $tied] tied-off MOSFETs, the MDUM* dummies ([llength $dum])" [expr {$tied eq $dum}]
+            set lvspaths $paths
+        } elseif {[info exists lvspaths]} {
+            set keep [lmap p $lvspaths {expr {$p in $tied ? [continue] : $p}}]
+            test::ok "$s (sub): [llength $paths] devices = lvs [llength $lvspaths] - [llength $tied] tied-off, the same paths" \
+                [expr {$paths eq $keep}]
+        }
     }
+    unset -nocomplain lvspaths
 }
 # the top level: pins in the documented order
 set fh [open [file join $out lvs tuning.spice]]; set txt [read $fh]; close $fh
@@ -88,7 +102,7 @@ foreach v {good nand nodly} {
     append ctl "echo @@R ${v}_gap1 \$&${v}_g1\necho @@R ${v}_gap2 \$&${v}_g2\n"
 }
 append ctl "dc va 0.7 1.1 0.02\nlet ron = 1e-3/abs(i(vx))\nlet rmax = vecmax(ron)\necho @@R ron_max \$&rmax\n"
-set res [ngspice::run -block test -view tuning_sch -name clkgen -circuit $circ -control $ctl -timeout 600]
+set res [ngspice::run -block tests -view tuning_sch -name clkgen -circuit $circ -control $ctl]
 set r [dict get $res [corners::set_of typ]]
 proc fig {r k} { if {[dict exists $r $k]} { return [dict get $r $k] }; return nan }
 proc nonoverlap {r v} {
@@ -106,13 +120,10 @@ test::ok "tgate Ron <= 6 kohm over 0.7..1.1 V (tt): [fig $r ron_max] ohm" \
     [expr {[fig $r ron_max] ne "nan" && [fig $r ron_max] <= 6000}]
 
 # ---------------------------------------------------------------- loop bench at typical
-set t0 [clock milliseconds]
-lassign [test::run [file join $root tuning bench.tcl] -set typ -name loop_test] code log
-set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-puts [join [lrange [split $log \n] end-3 end] \n]
-test::ok "loop bench runs ([format %.0f $dt] s)" [expr {$code == 0}] [string range $log end-400 end]
-set rf [file join $env::run tuning sch loop_test.res]
-set L [expr {[file exists $rf] ? [test::readres $rf] : {}}]
+# (stage sch_tuning of tests/benches.tcl: tuning/bench.tcl at the CI points, 40 us from the rails)
+test::need sch_tuning
+set rf [file join $env::run tuning sch loop.res]
+set L [expr {[file exists $rf] ? [dict get [ngspice::load $rf] $corners::typical] : {}}]
 set figs {vcn_final vcp_final t_settle ripple_vcn ripple_vcp gm_n gm_p gm_target settled}
 set miss [lmap k $figs {expr {[dict exists $L $k] ? [continue] : $k}}]
 test::ok "loop bench reports [join $figs {, }]" [expr {![llength $miss]}] "missing $miss"

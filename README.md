@@ -11,12 +11,42 @@ On a fresh machine of the `chip` kind (ngspice, Magic, netgen, xschem, KLayout a
 `$PDK_ROOT`):
 
     make          # hand analysis, schematic benches over 45 PVT points and 30 MC seeds, spec checks, datasheets, layout sign-off
-    make test     # short forms of every bench and sign-off step with their planted faults (what CI runs)
+    make test     # every spec row at the CI points, the tests with their planted faults, the unmet gate (what CI runs)
 
 Both stop at once with one line if `PDK_ROOT`, the kit, or ngspice/magic/netgen/xschem/klayout is
 missing. Beyond the machine's tools the project needs only Debian's `gnuplot-nox` for the
 datasheet plots, which `make` installs itself when it is missing (`make test` needs nothing
 beyond the machine; plain Tcl 8.6, no tcllib).
+
+`make test` works in a fresh run root, `run/test` (`$HL_RUN`; it never reads or writes the folders
+`make` fills, and reuses nothing a previous run left). It runs (tests/run.tcl):
+1. the benches every spec row reads, at the CI points (typical tt_27_1.80 and the two extremes
+   ss_125_1.71, ff_-40_1.89) and 5 Monte Carlo seeds, schematic and extracted (the committed
+   layouts extracted with C + coupling): tests/benches.tcl, in stages (hand, sch_ota, sch_filter,
+   sch_tuning, sch_core, pex_extract, pex_ota, pex_filter, pex_core). The core benches run in their
+   short form there (`-short 1`: 8 us settling transients, one-cycle THD records); `make` runs the
+   long ones. Their settling transients (cutoff vs fclk, power) simulate the tuning block alone
+   (`-loops tuning`; the filter's DC supply current is added from an operating point at the
+   settled values): in the schematic it gives the whole core's vcn/vcp to 10 uV at a fifth of the
+   time; extracted, it is the extracted tuning cells under the schematic's top level, without the
+   core-level routing that `make core-pex` (the whole extracted core) includes, which at tt and
+   10 MHz moves the cutoff by +4.9 % and the power by +5.7 %;
+2. every tests/cases/*_test.tcl, reading those results (a test run alone,
+   `tclsh tests/cases/NAME_test.tcl`, runs the stages it needs);
+3. the unmet gate, lib/unmet.tcl: every row of every block's spec table at those points against
+   the unmet list, [unmet.tcl](unmet.tcl). The list holds each (row, view, point or `mc`) that
+   fails today with its engineering reason; limits, brief figures and measured values come from
+   the spec tables and the run. The gate fails on a failing row that is not on the list, on a
+   listed row that now passes (remove the entry), and on a row without a figure. It prints the
+   list, with this run's values and its count, just before the closing `N passed, M failed`
+   line; `make unmet` writes it as [UNMET.md](UNMET.md). `make release` refuses while the list
+   holds a row.
+
+Each part prints its time, and the run ends with a table of them. ngspice runs one thread per
+job (`set num_threads=1` in each run folder's .spiceinit); `HL_JOBS=N` caps the parallel ngspice
+jobs (default nproc). No test passes or fails on elapsed time: the driver's one guard per point
+(3600 s) only ends a hung ngspice. CI (`.ci/run`) installs its Debian packages, then runs
+`make test`; it passes with an empty HOME (xschem gets a HOME of its own in the run root).
 
 `make` also builds the layouts from their schematics and signs them off; its stages (Makefile
 targets of the same names) are layout (ota/<cell>.mag and tuning/<cell>.mag from the xschem
@@ -46,16 +76,17 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 
 | folder | what |
 |---|---|
-| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
+| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `unmet.tcl` (the unmet gate and `make release`'s check), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister; simulation netlists leave out tied-off MOSFETs, the OTA dummies, which LVS netlists keep), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch |
 | `ota/` | the wide-range OTA: hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
 | `filter/` | the elliptic ladder: synthesis, gm-C mapping, noise, xschem ladder (`draw.tcl`), AC bench, spec table, datasheet; studies `lead_study.md` (series-R phase lead) and `parasitic_study.md` (filter-level wiring, `parasitics.tcl`) |
 | `tuning/` | the N and P switched-capacitor tuning loops: hand analysis, xschem sheets (clock generator, switches, integrating amplifier, N/P loops; `draw.tcl`), start-up bench, spec table |
 | `core/` | filter + both tuning loops in one cell (`draw.tcl`), benches: cutoff vs fclk, THD, CM, noise, power, clock spur; its layout (`layout.tcl` -> `core.mag`) and layout datasheet |
 | `docs/` | milestone report and its generator |
-| `tests/cases/` | tests the project writes; `tests/fixtures/` files taken from elsewhere |
+| `unmet.tcl`, `UNMET.md` | the unmet list (reasons), and the list with the values of a `make test` run |
+| `tests/` | `run.tcl` (make test), `benches.tcl` (the benches at the CI points, in stages), `extract.tcl`; `cases/` tests the project writes; `fixtures/` files taken from elsewhere |
 
-Run folders (`run/`), GDS, raw files and extraction output are never committed.
+Run folders (`run/`, `run/test/` for make test), GDS, raw files and extraction output are never committed.
 
 ## Corners
 
