@@ -24,6 +24,9 @@
 #   -vc      use these vcn vcp (V) at every point instead of the loop's settled values
 #            (thd, cm, noise; for tests only: results then do not describe the tuned filter)
 #   -only settle -fclk F  (internal) one settling transient per point at F MHz, run/core/<view>/settle_f<F>.res
+#   -loopsnet FILE  (internal) the -loops tuning netlist the parent wrote (proc loopsnetlist): the
+#            settle children of one run share it and never write it (a child rewriting it while
+#            another read it left that one without .subckt tuning: a whole fclk MISSING)
 #   -loops core|tuning  what the settling transient simulates (default core): core, the whole
 #            core (loops and filter, the filter idle at in = vref); tuning, the tuning block alone
 #            (core/core.sch's .subckt tuning; -view pex: the extracted tuning cells under the
@@ -114,6 +117,7 @@ namespace eval core_bench {
     # Vb of the loops' replicas (vbn/vbp = vref +/- Vb): the tuning hand analysis's
     variable vb [ngspice::hand tuning vb]
     variable fin 1e5
+    variable failed 0
     variable amp 0.7
     variable cms {0.2 0.55 0.9 1.25 1.6}
     variable amps {0.2 0.4 0.6 0.8 1.0 1.2 1.4}
@@ -196,6 +200,7 @@ proc core_bench::loopscircuit {netlist fclk} {
 proc core_bench::loopsnetlist {view} {
     variable o
     if {$view ne "pex"} { return $o(-netlist) }
+    if {$o(-loopsnet) ne ""} { return $o(-loopsnet) }
     set f [file join $env::run core pex loops_view.spice]
     set s "* tuning block, view pex: the extracted tuning cells under the schematic's top level\n"
     foreach c {clkgen nbias ntune ptune} {
@@ -211,6 +216,7 @@ proc core_bench::loopsnetlist {view} {
     append s "[string range $txt $i [expr {$j + 5}]]\n"
     file mkdir [file dirname $f]
     set fh [open $f w]; puts -nonewline $fh $s; close $fh
+    set o(-loopsnet) $f
     return $f
 }
 
@@ -453,6 +459,8 @@ proc core_bench::settle {fclks pts} {
     } elseif {[llength $todo] > 1} {
         set n [llength $todo]; set total $o(-jobs)
         set logdir [file join $env::run core $o(-view)]; file mkdir $logdir
+        # the children's shared inputs are written here, once, before any child starts
+        set lnet [expr {$o(-loops) eq "tuning" ? [loopsnetlist $o(-view)] : ""}]
         variable pending 0
         variable logs
         set i 0
@@ -461,7 +469,7 @@ proc core_bench::settle {fclks pts} {
             # cores: share out, at most one per point, at least one each
             set j [expr {max(1, min([llength $pts], $total / $n + ($i < $total % $n ? 1 : 0)))}]
             set cmd [list [env::tclsh] $core_bench::script -only settle -fclk $f -set $pts -view $o(-view) -netlist $o(-netlist) \
-                -jobs $j -short $o(-short) -start $o(-start) -settle $o(-settle) -loops $o(-loops)]
+                -jobs $j -short $o(-short) -start $o(-start) -settle $o(-settle) -loops $o(-loops) -loopsnet $lnet]
             set ch [open "|$cmd 2>@1" r]
             fconfigure $ch -blocking 0
             set logs($ch) ""
@@ -475,7 +483,11 @@ proc core_bench::settle {fclks pts} {
         while {$pending > 0} { vwait ::core_bench::pending }
         foreach {f ch} $chans {
             set fh [open [file join $logdir settle_f[ftag $f].log] w]; puts -nonewline $fh $logs($ch); close $fh
-            if {$logs($ch,status) ne ""} { puts "settle fclk $f MHz: $logs($ch,status)" }
+            if {$logs($ch,status) ne ""} {
+                puts "settle fclk $f MHz: $logs($ch,status) (log [file join $logdir settle_f[ftag $f].log]):"
+                puts [join [lrange [split [string trimright $logs($ch)] \n] end-5 end] \n]
+                variable failed 1
+            }
             set rf [file join $env::run core $o(-view) settle_f[ftag $f].res]
             dict set settle_cache $f [expr {[file exists $rf] ? [ngspice::load $rf] : {}}]
         }
@@ -808,7 +820,8 @@ proc core_bench::power {pts} {
 proc core_bench::main {argv} {
     variable o
     array set o [list -set typ -view sch -only {tune thd cm noise power} -fclks {6 8 10 12 15} -short 0 \
-        -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10 -settle 0 -loops core]
+        -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10 -settle 0 -loops core \
+        -loopsnet ""]
     foreach {k v} $argv {
         if {![info exists o($k)]} { puts stderr "core/bench.tcl: unknown option $k"; exit 2 }
         set o($k) $v
@@ -826,6 +839,9 @@ proc core_bench::main {argv} {
         puts [format "== core bench %s: %.1f s" $b [expr {([env::now] - $t0) / 1000.0}]]; flush stdout
     }
     puts [format "core benches: %.1f s wall" [expr {([env::now] - $tall) / 1000.0}]]
+    # a settle child that crashed leaves its fclk without figures: the run fails, not only the rows
+    variable failed
+    if {$failed} { puts "core/bench.tcl: a settling process failed (above)"; exit 1 }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} { core_bench::main $argv }

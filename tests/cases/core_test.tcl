@@ -12,6 +12,10 @@
 #      sin + 0.01 sin(3x) gives -40 dB within 0.5 dB on a coherent record; the same
 #      analysis on a record that is not coherent (the input at 113 kHz, 2.26 cycles) is
 #      flagged (coherent 0) and its figures move (THD off by > 3 dB or leakage > -20 dB).
+# Planted fault (b): a settling child process that dies (core/bench.tcl runs one per fclk; an
+#      invalid -settle kills each at its first transient) makes the bench exit non-zero and
+#      name the fclk, so a stage cannot pass with a whole fclk missing (before: exit 0, the
+#      rows MISSING only in the gate; CI saw it when the children raced on one netlist file).
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
@@ -97,6 +101,20 @@ test::ok "fault (a): coherent record has no leakage (leak [fig $r c_leak_db] dB 
     [expr {[fig $r c_leak_db] ne "nan" && [fig $r c_leak_db] < -80}]
 test::ok "fault (a): non-coherent record (2.26 cycles) flagged and its figures move" \
     [expr {[fig $r n_coherent] == 0 && [fig $r n_thd] ne "nan" && (abs([fig $r n_thd] + 40) > 3 || [fig $r n_leak_db] > -20)}]
+
+# ---------------------------------------------------------------- fault (b): a settle child dies
+if {$subnet ne ""} {
+    # in a run root of its own (the bench writes its results there), with the tuning hand figures it reads
+    set froot [file join $out fault_b]
+    file mkdir [file join $froot tuning]
+    file copy [file join $env::run tuning hand] [file join $froot tuning hand]
+    set keep $::env(HL_RUN); set ::env(HL_RUN) $froot
+    lassign [test::run [file join $root core bench.tcl] -set typ -only tune -fclks {6 10} -settle bogus -netlist $subnet] code txt
+    set ::env(HL_RUN) $keep
+    test::ok "fault (b): a dead settling process fails the bench (exit $code) and names its fclk" \
+        [expr {$code != 0 && [regexp {settle fclk 6 MHz: child process exited abnormally} $txt] \
+            && [regexp {settle fclk 10 MHz: child process exited abnormally} $txt]}] [string range $txt end-400 end]
+}
 
 # ---------------------------------------------------------------- the benches of the run
 test::need sch_core
