@@ -18,7 +18,8 @@ reason phase_ss "extracted OTA at ss 125 C: the compensated divider (CF1/CF4, si
 reason np_tune "the OTA bench tunes Vcn and Vcp each with the other side idle; at the CI extremes the N and P chords then differ once both controls sit at their tuned values, because the sides interact through the class-B crossover of the thesis OTA (deadzone); not pursued further on this OTA (issue 13 replaces it in the ladder)"
 reason pexwiring "the extracted filter carries 150-400 fF of node wiring per node and 24-56 fF of input-to-input coupling that filter/hand.tcl does not hold, and the MIM extraction counts part of each capacitor twice (filter/parasitic_study.md sections 2-5); a parasitic-aware sizing did not converge over two layout iterations (study sections 3-4); with gm_chord this moves cutoff, ripple and stopband at the corners"
 reason noise "the simulated output noise (kit thermal and flicker noise of every device) is 1.7-1.9x the hand model's white OTA noise (filter/noise.tcl, which tests/cases/filter_noise_test.tcl checks against ngspice on the ideal ladder): flicker noise dominates the passband (at tt 930 against 353 nV/rtHz at 100 kHz, still falling with frequency); the thesis OTA's divider and composite devices at low current and L = 1 um are the candidates"
-reason p_headroom "P loop headroom: at ss 125 C the P loop drives Vcp into the rail before 15 MHz, so the top of the tuning range is not reached (vtfloor: Vcp must stay below VDD - 2|VtP| - VtN)"
+reason p_headroom "P loop headroom: at 15 MHz the P loop drives Vcp toward the rail, so the top of the tuning range is the cutoff at 10 MHz, the highest fclk whose loops settle (core/bench.tcl proc range): at ss 125 C it rails (sch 0.019 V, extracted tuning cells 0.002 V); on the extracted tuning cells at tt it is still falling after 16 us (0.125 V, -2 mV/us) (vtfloor: Vcp must stay below VDD - 2|VtP| - VtN)"
+reason n_lock "the N loop does not lock at 6 MHz at ff -40 C: from its 1.47 V start vcn runs away to the ground rail (sch: 0.86 V and falling 47 mV/us after the 16 us of the CI bench, 0.016 V after 40 us; extracted tuning cells: 0.40 V after 16 us), and the filter's cutoff stops following vcn (1.255 MHz at both 0.86 and 0.016 V: the N cells are off), so the bottom of the tuning range is the cutoff at 10 MHz, the lowest fclk whose loops settle (core/bench.tcl proc range); cause not yet analysed (the N replica's measured Gm stays above the 6 MHz target as vcn falls: the thesis OTA's class-B crossover, deadzone/np_tune, is the first suspect)"
 reason spur_hand "tuning/hand.tcl bounds the clock spur by the Gm ripple's sideband at the integrator, without the ladder's stopband attenuation at fclk (the spur lands at 4-6x the cutoff): a pessimistic hand bound; the simulated spur with the loops running is judged by the sch rows"
 
 # ---------------------------------------------------------------- ota (the thesis OTA)
@@ -83,8 +84,11 @@ unmet filter.f3db_nom sch mc deadzone
 unmet filter.f3db_nom pex ss_125_1.71 pexwiring
 unmet filter.f3db_nom pex ff_-40_1.89 pexwiring
 unmet filter.f3db_nom pex mc deadzone
+unmet filter.fc_min sch ff_-40_1.89 n_lock
+unmet filter.fc_min pex ff_-40_1.89 n_lock
 unmet filter.fc_max sch ss_125_1.71 p_headroom
 unmet filter.fc_max pex ss_125_1.71 p_headroom
+unmet filter.fc_max pex tt_27_1.80 p_headroom
 unmet filter.thd sch tt_27_1.80 deadzone
 unmet filter.thd sch ss_125_1.71 deadzone
 unmet filter.thd sch ff_-40_1.89 deadzone

@@ -71,9 +71,11 @@
 # "<point> <name> <value>", the names the spec tables read:
 #  tune  -> run/filter/<view>/tune.res: fc_<F> (f3db at fclk F MHz, Hz), gain_<F>, vcn_<F>,
 #           vcp_<F>, drift_vcn_<F>, drift_vcp_<F>, settled_<F>, p_total_<F>; fc_min (f3db at
-#           the lowest fclk), fc_max (at the highest), fclk_16, fclk_24 (fclk in Hz for
-#           f3db 1.6 / 2.4 MHz, piecewise linear in the (f3db, fclk) points; extrapolated from
-#           the end segment when outside, then extrap_16 / extrap_24 = 1).
+#           the lowest fclk whose loops settled), fc_max (at the highest; proc range: a loop
+#           still drifting or railed is not tuning, fcmin_fclk/fcmax_fclk say which fclk),
+#           fclk_16, fclk_24 (fclk in Hz for f3db 1.6 / 2.4 MHz, piecewise linear in the
+#           settled (f3db, fclk) points; extrapolated from the end segment when outside, then
+#           extrap_16 / extrap_24 = 1).
 #  thd   -> run/filter/<view>/thd.res: filter alone, vcn/vcp sources at the settled values
 #           for 10 MHz; in = vref + A sin(2 pi 100 kHz t), A = 0.7 V (1.4 Vpp).
 #           Sampling: settle 10 us (one cycle) discarded, record of ncyc = 2 cycles (20 us;
@@ -405,6 +407,11 @@ proc core_bench::settle1 {fclk pts} {
     return $res
 }
 
+# A loop settled: vcn and vcp each moved by less than 2 mV between the last two windows
+proc core_bench::settled {drift_vcn drift_vcp} {
+    expr {abs($drift_vcn) < 2e-3 && abs($drift_vcp) < 2e-3}
+}
+
 proc core_bench::settlerun {fclk pts guess name} {
     variable o
     set T [expr {$o(-start) eq "rails" ? 40e-6 : ($o(-settle) > 0 ? $o(-settle) * 1e-6 : ($o(-short) ? 8e-6 : 16e-6))}]
@@ -431,7 +438,7 @@ proc core_bench::settlerun {fclk pts guess name} {
             dict set res $pt p_refs $pr
         }
         if {[dict exists $f drift_vcn] && [dict exists $f drift_vcp]} {
-            dict set res $pt settled [expr {abs([dict get $f drift_vcn]) < 2e-3 && abs([dict get $f drift_vcp]) < 2e-3}]
+            dict set res $pt settled [settled [dict get $f drift_vcn] [dict get $f drift_vcp]]
         }
     }
     return $res
@@ -547,6 +554,26 @@ proc core_bench::interp {pairs y0} {
 }
 
 # ---------------------------------------------------------------- benches
+# The tuning range of one point from its per-fclk figures FIGS (fc_<F>, settled_<F>; FCLKS in
+# MHz): fc_min / fc_max are the cutoffs at the lowest / highest fclk whose loops SETTLED
+# (|drift| < 2 mV on vcn and vcp after the retry; fcmin_fclk / fcmax_fclk name that fclk, in
+# MHz). A loop still drifting, or railed, at an end fclk is not tuning the filter there: its
+# cutoff is a snapshot of a running or saturated loop, not a tuned one, so the range ends at
+# the next fclk in. Returns FIGS with those four added (none when no fclk settled).
+proc core_bench::range {figs fclks} {
+    set held [lmap f [lsort -real $fclks] {
+        set t [ftag $f]
+        expr {[dict exists $figs fc_$t] && [dict exists $figs settled_$t] && [dict get $figs settled_$t] ? $f : [continue]}
+    }]
+    if {[llength $held]} {
+        foreach k {min max} f [list [lindex $held 0] [lindex $held end]] {
+            dict set figs fc_$k [dict get $figs fc_[ftag $f]]
+            dict set figs fc${k}_fclk $f
+        }
+    }
+    return $figs
+}
+
 proc core_bench::tune {pts} {
     variable o
     set fcl [lsort -real $o(-fclks)]
@@ -564,11 +591,12 @@ proc core_bench::tune {pts} {
                     drift_vcp drift_vcp_$t settled settled_$t retried retried_$t p_total p_total_$t] {
                 if {[dict exists $fig $k]} { dict set res $pt $n [dict get $fig $k] }
             }
-            if {[dict exists $fig f3db]} { lappend pairs [list [expr {$f * 1e6}] [dict get $fig f3db]] }
+            # the clock-to-cutoff law from the fclk whose loops settled only
+            if {[dict exists $fig f3db] && [dict exists $fig settled] && [dict get $fig settled]} {
+                lappend pairs [list [expr {$f * 1e6}] [dict get $fig f3db]]
+            }
         }
-        set lo [ftag [lindex $fcl 0]]; set hi [ftag [lindex $fcl end]]
-        if {[dict exists $res $pt fc_$lo]} { dict set res $pt fc_min [dict get $res $pt fc_$lo] }
-        if {[dict exists $res $pt fc_$hi]} { dict set res $pt fc_max [dict get $res $pt fc_$hi] }
+        if {[dict exists $res $pt]} { dict set res $pt [range [dict get $res $pt] $fcl] }
         if {[llength $pairs] >= 2} {
             foreach y {1.6e6 2.4e6} t {16 24} {
                 lassign [interp $pairs $y] x e
@@ -592,7 +620,8 @@ proc core_bench::tune {pts} {
         }
         foreach k {fc_min fc_max fclk_16 fclk_24} {
             if {[dict exists $f $k]} { puts [format "   %-8s %.4g MHz%s" $k [expr {[dict get $f $k]/1e6}] \
-                [expr {[string match fclk* $k] && [dict get $f extrap_[string range $k 5 end]] ? " (extrapolated)" : ""}]] }
+                [expr {[string match fclk* $k] ? ([dict get $f extrap_[string range $k 5 end]] ? " (extrapolated)" : "") :
+                    " (at fclk [dict get $f [string map {_ {}} $k]_fclk] MHz, the [expr {$k eq "fc_min" ? "lowest" : "highest"}] that settled)"}]] }
         }
         if {[dict exists $f __error__]} { puts "   $pt: [dict get $f __error__]" }
     }
