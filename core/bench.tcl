@@ -71,10 +71,10 @@
 # "<point> <name> <value>", the names the spec tables read:
 #  tune  -> run/filter/<view>/tune.res: fc_<F> (f3db at fclk F MHz, Hz), gain_<F>, vcn_<F>,
 #           vcp_<F>, drift_vcn_<F>, drift_vcp_<F>, settled_<F>, p_total_<F>; fc_min (f3db at
-#           the lowest fclk whose loops settled), fc_max (at the highest; proc range: a loop
-#           still drifting or railed is not tuning, fcmin_fclk/fcmax_fclk say which fclk),
-#           fclk_16, fclk_24 (fclk in Hz for f3db 1.6 / 2.4 MHz, piecewise linear in the
-#           settled (f3db, fclk) points; extrapolated from the end segment when outside, then
+#           the lowest fclk whose loops settled and are not railed), fc_max (at the highest;
+#           proc range: a loop still drifting or railed is not tuning, fcmin_fclk/fcmax_fclk say
+#           which fclk), fclk_16, fclk_24 (fclk in Hz for f3db 1.6 / 2.4 MHz, piecewise linear in
+#           those (f3db, fclk) points; extrapolated from the end segment when outside, then
 #           extrap_16 / extrap_24 = 1).
 #  thd   -> run/filter/<view>/thd.res: filter alone, vcn/vcp sources at the settled values
 #           for 10 MHz; in = vref + A sin(2 pi 100 kHz t), A = 0.7 V (1.4 Vpp).
@@ -392,9 +392,7 @@ proc core_bench::settle1 {fclk pts} {
     dict for {pt f} $res {
         if {[dict exists $f settled] && ![dict get $f settled]} {
             set v [lindex [corners::parse $pt] 2]
-            set railed 0
-            foreach c {vcn vcp} { if {[dict get $f $c] < 0.02 || [dict get $f $c] > $v - 0.02} { set railed 1 } }
-            if {$railed} { dict set res $pt railed 1; continue }
+            if {[railed [dict get $f vcn] [dict get $f vcp] $v]} { dict set res $pt railed 1; continue }
             dict set again $pt [list vcn0 [dict get $f vcn] vcp0 [dict get $f vcp]]
         }
     }
@@ -405,6 +403,11 @@ proc core_bench::settle1 {fclk pts} {
     }
     save $res core $o(-view) settle_f[ftag $fclk].res
     return $res
+}
+
+# A loop railed: vcn or vcp within 20 mV of a rail (0 or VDD): the loop is saturated
+proc core_bench::railed {vcn vcp vdd} {
+    expr {min($vcn, $vcp) < 0.02 || max($vcn, $vcp) > $vdd - 0.02}
 }
 
 # A loop settled: vcn and vcp each moved by less than 2 mV between the last two windows
@@ -554,16 +557,19 @@ proc core_bench::interp {pairs y0} {
 }
 
 # ---------------------------------------------------------------- benches
-# The tuning range of one point from its per-fclk figures FIGS (fc_<F>, settled_<F>; FCLKS in
-# MHz): fc_min / fc_max are the cutoffs at the lowest / highest fclk whose loops SETTLED
-# (|drift| < 2 mV on vcn and vcp after the retry; fcmin_fclk / fcmax_fclk name that fclk, in
-# MHz). A loop still drifting, or railed, at an end fclk is not tuning the filter there: its
-# cutoff is a snapshot of a running or saturated loop, not a tuned one, so the range ends at
-# the next fclk in. Returns FIGS with those four added (none when no fclk settled).
-proc core_bench::range {figs fclks} {
+# The tuning range of one point from its per-fclk figures FIGS (fc_<F>, settled_<F>, vcn_<F>,
+# vcp_<F>; FCLKS in MHz; VDD the point's supply): fc_min / fc_max are the cutoffs at the lowest /
+# highest fclk whose loops hold: SETTLED (|drift| < 2 mV on vcn and vcp after the retry) and not
+# RAILED (neither control within 20 mV of a rail); fcmin_fclk / fcmax_fclk name that fclk, in
+# MHz. A loop still drifting, or saturated at a rail, at an end fclk is not tuning the filter
+# there: its cutoff is a snapshot of a running or saturated loop, not a tuned one, so the range
+# ends at the next fclk in. Returns FIGS with those four added (none when no fclk holds).
+proc core_bench::range {figs fclks vdd} {
     set held [lmap f [lsort -real $fclks] {
         set t [ftag $f]
-        expr {[dict exists $figs fc_$t] && [dict exists $figs settled_$t] && [dict get $figs settled_$t] ? $f : [continue]}
+        set ok [expr {[dict exists $figs fc_$t] && [dict exists $figs settled_$t] && [dict get $figs settled_$t]
+            && [dict exists $figs vcn_$t] && [dict exists $figs vcp_$t]}]
+        expr {$ok && ![railed [dict get $figs vcn_$t] [dict get $figs vcp_$t] $vdd] ? $f : [continue]}
     }]
     if {[llength $held]} {
         foreach k {min max} f [list [lindex $held 0] [lindex $held end]] {
@@ -591,12 +597,13 @@ proc core_bench::tune {pts} {
                     drift_vcp drift_vcp_$t settled settled_$t retried retried_$t p_total p_total_$t] {
                 if {[dict exists $fig $k]} { dict set res $pt $n [dict get $fig $k] }
             }
-            # the clock-to-cutoff law from the fclk whose loops settled only
-            if {[dict exists $fig f3db] && [dict exists $fig settled] && [dict get $fig settled]} {
+            # the clock-to-cutoff law from the fclk whose loops hold only (settled, not railed)
+            if {[dict exists $fig f3db] && [dict exists $fig settled] && [dict get $fig settled]
+                    && ![railed [dict get $fig vcn] [dict get $fig vcp] [lindex [corners::parse $pt] 2]]} {
                 lappend pairs [list [expr {$f * 1e6}] [dict get $fig f3db]]
             }
         }
-        if {[dict exists $res $pt]} { dict set res $pt [range [dict get $res $pt] $fcl] }
+        if {[dict exists $res $pt]} { dict set res $pt [range [dict get $res $pt] $fcl [lindex [corners::parse $pt] 2]] }
         if {[llength $pairs] >= 2} {
             foreach y {1.6e6 2.4e6} t {16 24} {
                 lassign [interp $pairs $y] x e
@@ -621,7 +628,7 @@ proc core_bench::tune {pts} {
         foreach k {fc_min fc_max fclk_16 fclk_24} {
             if {[dict exists $f $k]} { puts [format "   %-8s %.4g MHz%s" $k [expr {[dict get $f $k]/1e6}] \
                 [expr {[string match fclk* $k] ? ([dict get $f extrap_[string range $k 5 end]] ? " (extrapolated)" : "") :
-                    " (at fclk [dict get $f [string map {_ {}} $k]_fclk] MHz, the [expr {$k eq "fc_min" ? "lowest" : "highest"}] that settled)"}]] }
+                    " (at fclk [dict get $f [string map {_ {}} $k]_fclk] MHz, the [expr {$k eq "fc_min" ? "lowest" : "highest"}] whose loops hold)"}]] }
         }
         if {[dict exists $f __error__]} { puts "   $pt: [dict get $f __error__]" }
     }

@@ -12,9 +12,10 @@
 #      sin + 0.01 sin(3x) gives -40 dB within 0.5 dB on a coherent record; the same
 #      analysis on a record that is not coherent (the input at 113 kHz, 2.26 cycles) is
 #      flagged (coherent 0) and its figures move (THD off by > 3 dB or leakage > -20 dB).
-# (c) core_bench::settled at its 2 mV limit, each side, and core_bench::range on planted
-#      per-fclk figures (an unsettled end fclk moves the range's end one fclk in); the run's
-#      fc_min/fc_max are then checked to be cutoffs at fclks whose loops settled.
+# (c) core_bench::settled at its 2 mV limit and core_bench::railed at its 20 mV limit, each
+#      side, and core_bench::range on planted per-fclk figures (an unsettled or railed end fclk
+#      moves the range's end one fclk in); the run's fc_min/fc_max are then checked to be
+#      cutoffs at fclks whose loops settled and are not railed.
 # Planted fault (b): a settling child process that dies (core/bench.tcl runs one per fclk; an
 #      invalid -settle kills each at its first transient) makes the bench exit non-zero and
 #      name the fclk, so a stage cannot pass with a whole fclk missing (before: exit 0, the
@@ -123,14 +124,20 @@ if {$subnet ne ""} {
 foreach {dn dp want} {1.999e-3 0 1 2.001e-3 0 0 0 -1.999e-3 1 0 -2.001e-3 0} {
     test::ok "(c) settled: drift vcn $dn, vcp $dp V -> $want (limit 2 mV, each side)" [expr {[core_bench::settled $dn $dp] == $want}]
 }
-set figs {fc_6 1.2e6 settled_6 1 fc_10 2.0e6 settled_10 1 fc_15 2.6e6 settled_15 1}
-foreach {plant lo hi} {{} 6 15 {settled_6 0} 10 15 {settled_15 0} 6 10 {settled_6 0 settled_15 0} 10 10} {
-    set r [core_bench::range [dict merge $figs $plant] {15 6 10}]
+# railed: 20 mV from either rail, just inside and just past, each control (VDD 1.8 V)
+foreach {vn vp want} {0.0201 0.9 0 0.0199 0.9 1 0.9 1.7799 0 0.9 1.7801 1 0.9 0.0199 1 1.7801 0.9 1} {
+    test::ok "(c) railed: vcn $vn, vcp $vp V -> $want (20 mV from a rail, each side)" [expr {[core_bench::railed $vn $vp 1.8] == $want}]
+}
+set figs {fc_6 1.2e6 settled_6 1 vcn_6 1.40 vcp_6 0.42 fc_10 2.0e6 settled_10 1 vcn_10 1.49 vcp_10 0.32
+    fc_15 2.6e6 settled_15 1 vcn_15 1.57 vcp_15 0.18}
+foreach {plant lo hi} {{} 6 15 {settled_6 0} 10 15 {settled_15 0} 6 10 {settled_6 0 settled_15 0} 10 10
+        {vcp_15 0.015} 6 10 {vcn_6 0.015} 10 15} {
+    set r [core_bench::range [dict merge $figs $plant] {15 6 10} 1.8]
     test::ok "(c) range with [expr {$plant eq {} ? "every fclk settled" : $plant}]: fc_min at $lo MHz, fc_max at $hi MHz" \
         [expr {[dict get $r fcmin_fclk] == $lo && [dict get $r fcmax_fclk] == $hi \
             && [dict get $r fc_min] == [dict get $figs fc_$lo] && [dict get $r fc_max] == [dict get $figs fc_$hi]}] $r
 }
-set r [core_bench::range [dict merge $figs {settled_6 0 settled_10 0 settled_15 0}] {6 10 15}]
+set r [core_bench::range [dict merge $figs {settled_6 0 settled_10 0 settled_15 0}] {6 10 15} 1.8]
 test::ok "(c) range with no fclk settled: no fc_min, no fc_max (MISSING in the gate)" \
     [expr {![dict exists $r fc_min] && ![dict exists $r fc_max]}] $r
 
@@ -160,11 +167,13 @@ foreach pt [corners::set_of ci] {
     lassign $fc a b c
     test::ok "$pt the cutoff follows the clock: fclk 6, 10, 15 MHz -> [join $fc {, }] MHz (rising, 15 MHz / 6 MHz > 1.5)" \
         [expr {"nan" ni $fc && $a < $b && $b < $c && $c / $a > 1.5}]
-    # the tuning range the spec rows read comes from fclks whose loops settled
+    # the tuning range the spec rows read comes from fclks whose loops hold
+    set vdd [lindex [corners::parse $pt] 2]
     foreach k {min max} {
         set f [expr {[dict exists $T $pt fc${k}_fclk] ? [core_bench::ftag [dict get $T $pt fc${k}_fclk]] : "-"}]
-        test::ok "$pt fc_$k is the cutoff at fclk $f MHz, whose loops settled" \
-            [expr {$f ne "-" && [dict get $T $pt fc_$k] == [dict get $T $pt fc_$f] && [dict get $T $pt settled_$f] == 1}]
+        test::ok "$pt fc_$k is the cutoff at fclk $f MHz, whose loops settled and are not railed" \
+            [expr {$f ne "-" && [dict get $T $pt fc_$k] == [dict get $T $pt fc_$f] && [dict get $T $pt settled_$f] == 1
+                && ![core_bench::railed [dict get $T $pt vcn_$f] [dict get $T $pt vcp_$f] $vdd]}]
     }
 }
 test::done
