@@ -13,8 +13,8 @@ PEXSET = $(if $(filter full,$(SET)),layout,typ)
 hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand/$(2).log 2>&1; \
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
-.PHONY: release unmet layout drc lvs pex caparray filter-layout core-layout core-pex signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
-all: check report ota-sch filter-sch tuning-sch core-sch signoff ota-pex core-pex
+.PHONY: r2r-hand r2r-sch release unmet layout drc lvs pex caparray filter-layout core-layout core-pex signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+all: check report ota-sch r2r-sch filter-sch tuning-sch core-sch signoff ota-pex core-pex
 
 preflight:
 	@$(TCLSH) lib/preflight.tcl
@@ -40,12 +40,17 @@ tuning-hand: ota-hand filter-hand
 	@$(call hand_run,tuning,hand)
 	@$(call hand_run,filter,noise)
 
-hand: ota-hand filter-hand tuning-hand
+# the rail-to-rail OTA of issue 13 (r2r/): hand analysis on the device table
+r2r-hand: devices
+	@$(call hand_run,r2r,hand)
+
+hand: ota-hand filter-hand tuning-hand r2r-hand
 
 check: hand
 	-$(TCLSH) lib/check.tcl -block ota    -views hand -set $(SET)
 	-$(TCLSH) lib/check.tcl -block filter -views hand -set $(SET)
 	-$(TCLSH) lib/check.tcl -block tuning -views hand -set $(SET)
+	-$(TCLSH) lib/check.tcl -block r2r    -views hand -set $(SET)
 
 # OTA schematic benches over the run's corner set and Monte Carlo, then its spec check
 # (reported, not fatal here: the OTA issue is open; make test checks the pipeline)
@@ -53,6 +58,13 @@ ota-sch: ota-hand tuning-hand plotdeps
 	$(TCLSH) ota/bench.tcl -set $(SET) -seeds $(SEEDS)
 	-$(TCLSH) lib/check.tcl -block ota -views sch -set $(SET)
 	$(TCLSH) ota/datasheet.tcl -set $(SET)
+
+# rail-to-rail OTA: benches over the run's corner set and Monte Carlo (eps and small-signal
+# parts at the seeds), its spec check (reported, not fatal) and its datasheet
+r2r-sch: r2r-hand plotdeps
+	$(TCLSH) r2r/bench.tcl -set $(SET) -seeds $(SEEDS)
+	-$(TCLSH) lib/check.tcl -block r2r -views sch -set $(SET)
+	$(TCLSH) r2r/datasheet.tcl -set $(SET)
 
 filter-sch: ota-sch filter-hand
 	$(TCLSH) filter/bench.tcl -set $(SET) -seeds $(SEEDS)

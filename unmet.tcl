@@ -20,6 +20,7 @@ reason pexwiring "the extracted filter carries 150-400 fF of node wiring per nod
 reason noise "the simulated output noise (kit thermal and flicker noise of every device) is 1.7-1.9x the hand model's white OTA noise (filter/noise.tcl, which tests/cases/filter_noise_test.tcl checks against ngspice on the ideal ladder): flicker noise dominates the passband (at tt 930 against 353 nV/rtHz at 100 kHz, still falling with frequency); the thesis OTA's divider and composite devices at low current and L = 1 um are the candidates"
 reason p_headroom "P loop headroom: at 15 MHz the P loop drives Vcp toward the rail, so the top of the tuning range is the cutoff at 10 MHz, the highest fclk whose loops settle (core/bench.tcl proc range): at ss 125 C it rails (sch 0.019 V, extracted tuning cells 0.002 V); on the extracted tuning cells at tt it is still falling after 16 us (0.125 V, -2 mV/us) (vtfloor: Vcp must stay below VDD - 2|VtP| - VtN)"
 reason n_lock "the N loop does not lock at 6 MHz at ff -40 C: from its 1.47 V start vcn runs away to the ground rail (sch: 0.86 V and falling 47 mV/us after the 16 us of the CI bench, 0.016 V after 40 us; extracted tuning cells: 0.40 V after 16 us), and the filter's cutoff stops following vcn (1.255 MHz at both 0.86 and 0.016 V: the N cells are off), so the bottom of the tuning range is the cutoff at 10 MHz, the lowest fclk whose loops settle (core/bench.tcl proc range); cause not yet analysed (the N replica's measured Gm stays above the 6 MHz target as vcn falls: the thesis OTA's class-B crossover, deadzone/np_tune, is the first suspect)"
+reason r2r_swing "rail-to-rail OTA (r2r): the output stage (fold source, steering pair and PMOS cascode above; cascoded NMOS mirror below) keeps Gm within 2 % only up to out_hi (row r2r.out_hi: below the ladder's 1.45 V at ss 125 C 1.71 V, the top of the range shrinks with VDD and heat), while the lossy integrator of the THD bench (v2 = out, pole 2 MHz) swings its output with the 1.4 Vpp input over 0.2..1.6 V: the top of the sine clips (row r2r.thd), less at ff -40 C 1.89 V, where out_hi is highest. Not the input stage: eps stays within 4 % over the whole differential range (row r2r.eps_worst). Fix: a fully differential ladder halves each node's swing (the ladder on this OTA is a later issue), or a class-AB output; dropping the PMOS cascode gains about one Vdsat at the top but Gm*Rout falls below 357"
 reason spur_hand "tuning/hand.tcl bounds the clock spur by the Gm ripple's sideband at the integrator, without the ladder's stopband attenuation at fclk (the spur lands at 4-6x the cutoff): a pessimistic hand bound; the simulated spur with the loops running is judged by the sch rows"
 
 # ---------------------------------------------------------------- ota (the thesis OTA)
@@ -111,3 +112,8 @@ unmet tuning.power sch ff_-40_1.89 iq_budget
 unmet tuning.power pex tt_27_1.80 iq_budget
 unmet tuning.power pex ss_125_1.71 iq_budget
 unmet tuning.power pex ff_-40_1.89 iq_budget
+
+# ---------------------------------------------------------------- r2r (the ladder's second OTA, issue 13)
+unmet r2r.thd sch tt_27_1.80 r2r_swing
+unmet r2r.thd sch ss_125_1.71 r2r_swing
+unmet r2r.out_hi sch ss_125_1.71 r2r_swing

@@ -45,8 +45,12 @@ namespace eval stage {
         [list $r/ota/hand.tcl] \
         [list $r/filter/hand.tcl -point hand -out [file join $env::run filter hand hand.res]] \
         [list $r/tuning/hand.tcl] \
-        [list $r/filter/noise.tcl]]
+        [list $r/filter/noise.tcl] \
+        [list $r/r2r/hand.tcl]]
     def sch_ota {hand} [list [list $r/ota/bench.tcl -set ci -seeds $seeds]]
+    # the rail-to-rail OTA (issue 13): the parts its spec rows read (no held-input curves, which
+    # only the datasheet plots) at the CI points, eps and small-signal at the seeds
+    def sch_r2r {hand} [list [list $r/r2r/bench.tcl -set ci -seeds $seeds -only {eps small swing thd}]]
     def sch_filter {sch_ota} [list [list $r/filter/bench.tcl -set ci -seeds $seeds]]
     def sch_tuning {sch_ota} [list [list $r/tuning/bench.tcl -set ci]]
     def sch_core {sch_tuning} [list \
