@@ -65,16 +65,21 @@ proc plant {txt map what} {
     test::ok "fault planted: $what" [expr {$out ne $txt}]
     return $out
 }
+# each fault simulated at the CMs that show it (r2r_bench::cms narrowed: the eps and Gm-vs-CM
+# figures of bench.tcl's finish are then taken over those CMs), to keep make test short:
+# (a) CM 0.9 V, where the ladder idles; (b) CM 0.9 V (the reference) and 1.4 V (the top half)
 set faults [dict create \
-    half_rdeg [list [plant $txt {"L=35 " "L=17.5 "} "degeneration halved"] r2r.eps_worst eps_worst] \
-    no_handover [list [plant $txt {"XMQ1 vdd m cdet" "XMQ1 vdd vss cdet"} "detector sense device off"] r2r.gmcm_dev gmcm_dev]]
+    half_rdeg [list [plant $txt {"L=35 " "L=17.5 "} "degeneration halved"] r2r.eps_worst eps_worst {0.9}] \
+    no_handover [list [plant $txt {"XMQ1 vdd m cdet" "XMQ1 vdd vss cdet"} "detector sense device off"] r2r.gmcm_dev gmcm_dev {0.9 1.4}]]
 set good [dict get $res $corners::typical]
 dict for {name fl} $faults {
-    lassign $fl ftxt row fig
+    lassign $fl ftxt row fig cms
     set fnet [file join $dir $name.spice]
     set fh [open $fnet w]; puts -nonewline $fh $ftxt; close $fh
+    set allcms $r2r_bench::cms; set r2r_bench::cms $cms
     set fres [r2r_bench::finish [ngspice::run -block tests -view r2r -name $name \
         -circuit [r2r_bench::circuit $fnet] -control [r2r_bench::control {eps}]]]
+    set r2r_bench::cms $allcms
     set r [dict get $rows $row]
     set sc [dict get $r -scale]
     set fpt [dict get $fres $corners::typical]
@@ -88,7 +93,7 @@ dict for {name fl} $faults {
         # followers run out of headroom); at the low end Gm moves too (vt is tuned at CM VDD/2, where
         # the fault leaves the shifted pair partly on), but less
         set worst -1; set wcm ""
-        foreach cm $r2r_bench::cms i [lsearch -all $r2r_bench::cms *] {
+        foreach cm $cms i [lsearch -all $cms *] {
             set d [expr {abs([dict get $fpt gm_cm$i] / [dict get $fpt gm] - 1) * $sc}]
             if {$d > $worst} { set worst $d; set wcm $cm }
         }
