@@ -97,6 +97,20 @@ B2 v2b 0 V=v(cm)-v(d)/2+v(s2)
 Rb2 v2b v2 1
 Rtie v2 out 1e12
 [instance $netlist]
+[warmstart]"
+}
+
+# DC sweeps warm-started (../shared/notes/toolchain.md, "DC sweeps in hsa mode start every point
+# cold"): under the kit's `set ngbehavior=hsa` ngspice 45 solves every point of a `dc` sweep
+# from the junction initial guess, which on this OTA means gmin stepping, ~350 Newton
+# iterations, at every point. One inert event-driven instance makes ngspice take its XSPICE
+# sweep branch, which starts each point from the previous solution. This relies on how ngspice
+# picks its sweep algorithm, not on a documented option. The tight tolerances make warm and
+# cold points land on the same solution (tests/cases/r2r_test.tcl compares the two).
+proc r2r_bench::warmstart {} {
+    return "a_evtwarm \[0\] \[evtwarm_d\] evtwarm_adc
+.model evtwarm_adc adc_bridge(in_low=0.5 in_high=0.6)
+.option reltol=1e-6 abstol=1e-15
 "
 }
 
