@@ -106,7 +106,10 @@ Rtie v2 out 1e12
 # iterations, at every point. One inert event-driven instance makes ngspice take its XSPICE
 # sweep branch, which starts each point from the previous solution. This relies on how ngspice
 # picks its sweep algorithm, not on a documented option. The tight tolerances make warm and
-# cold points land on the same solution (tests/cases/r2r_test.tcl compares the two).
+# cold points land on the same solution: tests/cases/r2r_warm_test.tcl compares the two at
+# typical; at 84f0d8c `tclsh r2r/bench.tcl -set full -seeds 30` gave the 645 every-point figures
+# of r2r/DATASHEET.md (cold run, 74238e3) within 4.3e-4 relative (their 4-digit rounding), no
+# verdict changed, in 440 s + 153 s on 2 jobs.
 proc r2r_bench::warmstart {} {
     return "a_evtwarm \[0\] \[evtwarm_d\] evtwarm_adc
 .model evtwarm_adc adc_bridge(in_low=0.5 in_high=0.6)
