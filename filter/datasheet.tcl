@@ -67,8 +67,11 @@ coverage table below says which benches this run holds, and at how many points a
 # post-layout: the extracted filter block (filter/filter.mag, C + coupling) through the AC bench
 # (tclsh filter/bench.tcl -view pex -netlist run/filter/pex/filter.spice), over the first of the
 # sets full, layout (make core-pex in the full run), ci whose every point it holds
+# read besides the filter's hand and schematic results: the extracted view's and the core
+# bench's 10 MHz settling (the start-up plot)
 datasheet::write filter {hand sch} $o(-set) "make filter-sch core-sch && tclsh filter/datasheet.tcl -set $o(-set)" $intro $plots \
-    [datasheet::compare filter sch pex {full layout ci}]
+    [datasheet::compare filter sch pex {full layout ci}] \
+    [concat [datasheet::results filter pex] [list [file join $env::run core sch settle_f10.res]]]
 datasheet::write tuning {hand sch} $o(-set) "make tuning-sch core-sch && tclsh filter/datasheet.tcl -set $o(-set)" \
     "The N and P switched-capacitor tuning loops (tuning/*.sch, tuning/draw.tcl; hand analysis tuning/hand.tcl),
 simulated alone (tuning/bench.tcl) and with the filter (core/bench.tcl). Plots are in filter/DATASHEET.md." {}

@@ -32,6 +32,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib cmath.tcl]
 source [file join $here .. lib nodal.tcl]
+source [file join $here .. lib stamp.tcl]
 
 namespace eval hand {
     variable pi [expr {acos(-1.0)}]
@@ -368,6 +369,7 @@ proc hand::main {argv} {
     if {$o(-out) eq ""} {
         set o(-out) [file join [file dirname [file normalize [info script]]] .. run hand filter.res]
     }
+    stamp::write [stamp::of $o(-out)] [expr {$o(-point) eq "" ? "hand" : $o(-point)}]
     set Gm [expr {double($o(-gm))}]; set fc [expr {double($o(-fc))}]; set Cu [expr {double($o(-unit))}]
     set t0 [clock milliseconds]
 

@@ -119,6 +119,7 @@ proc noise::main {argv} {
         if {![info exists o($kk)]} { puts stderr "noise.tcl: unknown option $kk"; exit 2 }
         set o($kk) $v
     }
+    stamp::write [stamp::of $o(-out)] $o(-point)
     set Gm [expr {double($o(-gm))}]; set fc [expr {double($o(-fc))}]; set T [expr {double($o(-T))}]
     set gamma [expr {double($o(-gamma))}]
     set a [expr {$o(-s)/(1.0+$o(-s))}]

@@ -12,6 +12,7 @@
 # figure: "<point> <name> <value>"; a point that produced nothing gets "<point> __error__ {why}".
 source [file join [file dirname [info script]] env.tcl]
 source [file join [file dirname [info script]] corners.tcl]
+source [file join [file dirname [info script]] stamp.tcl]
 
 namespace eval ngspice {
     variable jobs; variable queue; variable running 0; variable left 0
@@ -94,6 +95,7 @@ proc ngspice::run {args} {
     set dir [file join $env::run $o(-block) $o(-view) $o(-name)]
     file delete -force $dir
     file mkdir $dir
+    stamp::once [file join $env::run $o(-block) $o(-view) $o(-name).stamp] [stamp::setname $o(-points) $o(-seeds)]
     # the kit's init, then one thread per ngspice (the driver already runs one job per core):
     # ngspice 45 here calls omp_set_num_threads(2) unless num_threads is set; OMP_NUM_THREADS
     # has no effect (../shared/notes/toolchain.md)

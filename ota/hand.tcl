@@ -123,6 +123,7 @@ proc ota_hand::rout {res pt tr} {
 proc ota_hand::main {argv} {
     variable o
     array set o $argv
+    stamp::write [stamp::of [opt -out [file join $env::run ota hand hand.res]]] hand
     # study mode: a device/length/window option other than the default run's (extra output)
     set study 0
     foreach k {-devd -devnp -Ln -Ld -Lp -Lnp -wn} { if {[info exists o($k)]} { set study 1 } }

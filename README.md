@@ -76,7 +76,7 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 
 | folder | what |
 |---|---|
-| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `spec.tcl` + `check.tcl` (spec tables and checker), `unmet.tcl` (the unmet gate and `make release`'s check), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister; simulation netlists leave out tied-off MOSFETs, the OTA dummies, which LVS netlists keep), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
+| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `stamp.tcl` (run stamps), `spec.tcl` + `check.tcl` (spec tables and checker), `unmet.tcl` (the unmet gate and `make release`'s check), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister; simulation netlists leave out tied-off MOSFETs, the OTA dummies, which LVS netlists keep), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch; res_high_po sheet resistance and mismatch, weak-inversion slope n and VGS at 5 uA of the native nfet and the lvt pfet |
 | `r2r/` | the ladder's second OTA (issue 13), after the second reference document: native NMOS pair + level-shifted native pair on shared sources and degeneration, CM handover by a detector on the degeneration midpoint, folded, Gm tuned by current division (`vt`); `sizes.tcl` (every device), `draw.tcl` (schematic and symbol), `hand.tcl` + `hand_report.tcl`, `bench.tcl`, `spec.tcl`, `datasheet.tcl` -> `DATASHEET.md`, `plots/`; `design.md` (the topology choice and the sizing steps) |
 | `ota/` | the wide-range OTA (thesis): hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
@@ -88,6 +88,15 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 | `tests/` | `run.tcl` (make test), `benches.tcl` (the benches at the CI points, in stages), `extract.tcl`; `cases/` tests the project writes; `fixtures/` files taken from elsewhere |
 
 Run folders (`run/`, `run/test/` for make test), GDS, raw files and extraction output are never committed.
+
+A results file `run/<block>/<view>/<bench>.res` has a stamp beside it, `<bench>.stamp`, written
+when its run starts (`lib/stamp.tcl`; `ngspice::run` for the simulation benches, one call in each
+hand analysis): the commit of the tree (`+local` when tracked files differed from it), the command
+as run and the point set. Results that a bench assembles from other runs without `ngspice::run`
+under their own name (core/bench.tcl's tune.res and power.res) and the layout reports carry no
+stamp yet. The datasheets take their header (commit, commands, point sets) from the
+stamps of the results they read, say so when those carry different commits, and mark a results file
+without a valid stamp `unstamped`; a stamp is never replaced by the HEAD of the datasheet's tree.
 
 ## Corners
 
