@@ -1,7 +1,8 @@
-<!-- Study by a helper session on 2026-12-16 (worktree at 70f2342, before the OTA's CF1/CF4 and the absorbed pin capacitances); ideal series R, scratch scripts under run/lead/ not kept. Why a fixed phase-lead resistor was not taken. -->
+<!-- Study of 2026-12-16 on the tree of commit 70f2342 (before the OTA's CF1/CF4 and the absorbed pin capacitances); ideal series R, scratch scripts under run/lead/ not kept. Why a fixed phase-lead resistor was not taken. -->
 # Phase-lead compensation of the integrators (series R with each integrating cap): study
 
-Worktree `/work/study_lead` (HEAD 70f2342). Nothing in the repo was edited or committed. All study files are under `run/lead/`.
+Figures from commit 70f2342 (the tree the study ran on; the study was recorded by commit af0b5e6), by the
+commands below. Nothing in the design was changed by the study; its files were under `run/lead/` (not kept).
 HL_JOBS=2 throughout; never more than 2 ngspice processes.
 
 ## Commands
@@ -277,7 +278,7 @@ Practicality:
   tau = 18 ns and 1.1..12.4 um at tau = 5 ns. At tau = 5 ns the short ones (C3 1.1 um, CL4 1.5 um,
   C5 1.8 um) are dominated by the contact heads, so match and tolerance are poor; for those use
   res_high_po w = 0.69 (6..29 um at 5 ns; 25..107 um for C1..CL4 at 18 ns, 297 um for C4 at 18 ns), or
-  make C4's resistor xhigh_po. My picks: tau = 18 ns: xhigh_po w = 0.69 with the lengths above
+  make C4's resistor xhigh_po. The picks: tau = 18 ns: xhigh_po w = 0.69 with the lengths above
   (C4 44.5 um as a 2-3 leg serpentine); tau = 5 ns: high_po w = 0.69 (C4 81.8 um serpentine).
   Lengths under ~1 um at w = 0.35 (xhigh) aren't sensible.
 * Tolerance: R moves about +/-15 % (ll..hh: 0.85..1.15) and the MIM moves about +/-11 % too,

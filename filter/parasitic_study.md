@@ -1,7 +1,8 @@
 # Study: where the extracted filter's cutoff and stopband come from (filter-level parasitics)
 
-Session of 2026-12-16 (fifth). Every figure below was produced by a command in this tree
-(the commands are listed with each step); nothing in the design was changed by this study.
+Study of 2026-12-16. Every figure below was produced by the command given with it, on the tree of
+the commit named with each section (the commit that recorded those figures); nothing in the design
+was changed by this study.
 
 ## Question
 
@@ -12,9 +13,9 @@ Gm = 10 uA/V. Is the typical cutoff right for the right reasons?
 
 ## 1. The OTA alone does not explain the extracted filter
 
-`filter/bench.tcl -view bpex` on filter/filter.sch with the schematic OTA subcircuit replaced by
-the extracted OTA (run/ota/pex/ota.spice, no filter-level wiring), both at the extracted OTA
-bench's tuning (vcn 1.4916 V, vcp 0.3154 V at tt_27_1.80):
+Figures from commit f6a7e3e (sections 1-3). `filter/bench.tcl -view bpex` on filter/filter.sch with
+the schematic OTA subcircuit replaced by the extracted OTA (run/ota/pex/ota.spice, no filter-level
+wiring), both at the extracted OTA bench's tuning (vcn 1.4916 V, vcp 0.3154 V at tt_27_1.80):
 
 | netlist | gain dB | ripple dB | f3db MHz | stop dB |
 |---|---|---|---|---|
@@ -29,9 +30,10 @@ The filter with the extracted OTAs runs 35 % fast; the filter block's own wiring
   10 MHz); the small-signal Gm at the signal ground is then 13.29 uA/V (schematic) and
   13.30 uA/V (extracted) at tt. The ladder integrates with the small-signal Gm, so a ladder
   sized for 10 uA/V runs about 33 % fast.
-- Wiring. `tclsh filter/parasitics.tcl` sums the extracted filter's C elements per signal node
-  (everything else counted as AC ground). Per node, in fF, against what filter/hand.tcl absorbs
-  (OTA pins x 68/69 fF, which already hold the OTA-internal wiring at the pins, 34-65 fF):
+- Wiring (figures from commit f6a7e3e). `tclsh filter/parasitics.tcl` sums the extracted filter's C
+  elements per signal node (everything else counted as AC ground). Per node, in fF, against what
+  filter/hand.tcl absorbs (OTA pins x 68/69 fF, which already hold the OTA-internal wiring at the
+  pins, 34-65 fF):
 
   | node | wiring to ground | hand absorbs (pins) |
   |---|---|---|
@@ -49,11 +51,11 @@ The filter with the extracted OTAs runs 35 % fast; the filter block's own wiring
 
 ## 3. A parasitic-aware sizing, tried and not kept
 
-filter/hand.tcl was changed (not committed) to design for the small-signal Gm (13.3 uA/V), to
-absorb each node's whole wiring (ground plus the diagonal part of its couplings) and the OTA
-device pin capacitances, and to put the remaining couplings into its rounded response. Two
-iterations of hand -> draw -> caparray -> filter layout (both DRC decks 0, LVS unique match each
-time) -> extraction -> AC at tt:
+Figures from commit f6a7e3e. filter/hand.tcl was changed (not committed) to design for the
+small-signal Gm (13.3 uA/V), to absorb each node's whole wiring (ground plus the diagonal part of
+its couplings) and the OTA device pin capacitances, and to put the remaining couplings into its
+rounded response. Two iterations of hand -> draw -> caparray -> filter layout (both DRC decks 0, LVS
+unique match each time) -> extraction -> AC at tt:
 
 | units C1 C2 C3 C4 C5 CL2 CL4 | hand f3db / stop | extracted gain / ripple / f3db / stop |
 |---|---|---|---|
@@ -77,7 +79,7 @@ the ripple row's failure on the extracted filter is the OTA's output resistance 
 
 Each large coupling joins the two inputs of one OTA: in-n1 (OTA1), n1-n3 (OTA2), nL2-nL4
 (OTA4), n3-out (OTA5). Copies of filter/filter.mag extracted the same way (C + coupling) with
-parts removed:
+parts removed (figures from commit 90f7e54):
 
 | what is extracted | nL2-nL4 | in-n1 | n1-n3 | n3-out (fF) |
 |---|---|---|---|---|
@@ -91,7 +93,8 @@ The source: in ota/ota.mag the v1 track ends at mid-width (16-231 um, y 28.9-29.
 micrometre below the v2 track (242-443 um, y 29.8-30.2); the block's met3 run out of v1 starts
 at the v1 track's end and so lies beside v2 for ~210 um. A variant of filter/layout.tcl that
 takes v1 from its track's end up to met4 over the OTA's vdd track (an AC ground) and back down
-past the v2 track's end (both DRC decks 0, LVS unique match) extracted:
+past the v2 track's end (both DRC decks 0, LVS unique match) extracted (figures from commit
+9a809f9; the variant was not kept):
 
 | | nL2-nL4 | in-n1 | n1-n3 | n3-out (fF) | AC at tt: gain / ripple / f3db / stop |
 |---|---|---|---|---|---|
@@ -104,24 +107,24 @@ even unit counts (32 fF steps) C4 cannot be re-sized closer than about 10 %. Not
 variant needs the re-sizing of section 3 and a finer C4 (an odd count at the array's centre
 site, or a smaller unit for C2/C4). (A first attempt at this variant read unchanged couplings:
 lib/assemble.tcl then built a block written outside its folder on top of the committed
-filter.mag found on Magic's search path, which kept the old run; fixed in this session.)
+filter.mag found on Magic's search path, which kept the old run; fixed by commit a3ae237.)
 
 ## 5. The extraction counts part of every MIM twice
 
-A bare kit cap_mim_m3_1 of 22.2 x 22.2 um (magic::gencell, extracted with the options of
-lib/signoff.tcl's C + coupling extraction) comes out as the device (0.999 pF by the model) plus a
-43.9 fF capacitor between its own two plates. The generator's cell puts a mimcapcontact of
-21.8 x 21.8 um (met4 over capm) on the plate, and Magic's sky130A tech has one met4-over-met3
-overlap coefficient, 84.03 aF/um2, with no exception where capm lies between: 475 um2 x 84 aF =
-39.9 fF of the 43.9 fF. Across that area capm, tied to met4, sits between met4 and met3, so that
-part cannot be a capacitance of its own; the model's area and edge terms already hold the plate
-capacitance. The same shows as 0.85 fF on each 16 fF unit of the filter array (5.3 %) and, in the
-extracted ntune, in the 87.8 fF between the switched capacitor's plates cl and cr (Csc 0.999 pF).
-So the extracted filter's capacitors read about 5 % high (its cutoffs about 5 % low) and the
+Figures from commit f52f3fe. A bare kit cap_mim_m3_1 of 22.2 x 22.2 um (magic::gencell, extracted
+with the options of lib/signoff.tcl's C + coupling extraction) comes out as the device (0.999 pF by
+the model) plus a 43.9 fF capacitor between its own two plates. The generator's cell puts a
+mimcapcontact of 21.8 x 21.8 um (met4 over capm) on the plate, and Magic's sky130A tech has one
+met4-over-met3 overlap coefficient, 84.03 aF/um2, with no exception where capm lies between: 475 um2
+x 84 aF = 39.9 fF of the 43.9 fF. Across that area capm, tied to met4, sits between met4 and met3,
+so that part cannot be a capacitance of its own; the model's area and edge terms already hold the
+plate capacitance. The same shows as 0.85 fF on each 16 fF unit of the filter array (5.3 %) and, in
+the extracted ntune, in the 87.8 fF between the switched capacitor's plates cl and cr (Csc 0.999
+pF). So the extracted filter's capacitors read about 5 % high (its cutoffs about 5 % low) and the
 loops' switched capacitors about 4 % high (their Gm about 4 % high); in the extracted core the two
 nearly cancel. Not corrected here: the correction (subtract, per MIM instance, what the bare kit
 device of the same size extracts to between its own plates) moves every post-layout figure and the
-extracted-cell sizing of CF1/CF4 (ota/phase_study.md), so it wants its own session.
+extracted-cell sizing of CF1/CF4 (ota/phase_study.md), so it is left to a change of its own.
 
 ## Conclusion and what it needs
 

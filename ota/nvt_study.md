@@ -15,6 +15,9 @@ the N-OTA's (a PMOS diode) bring in a new headroom limit: with Vt near 0, M21 an
 stay saturated only while V(a) is roughly above Vcn and V1. Body effect (native devices
 sit in the substrate) raises the Vcn the cell needs.
 
+Figures from commit 1a94331 (the commit that recorded this study together with the devices/sqlaw.tcl
+and ota/hand.tcl changes it used), by the command given with each figure set.
+
 ## 1. Device figures (devices/sqlaw.tcl, extended)
 
 `devices/sqlaw.tcl` now lets a device carry its own W, lengths and VGS sweep start (`bins`).
@@ -24,7 +27,7 @@ figures are merged into `sqlaw.res`/`sqlaw_mc.res`, and the decks of the existin
 unchanged. Checked: the existing devices' lines in both files are byte-identical to a run made
 before the change, and the `ota/hand.tcl` log and `hand.res` are byte-identical too.
 
-Command: `tclsh devices/sqlaw.tcl -set full -seeds 30` (also run via `make hand`).
+Figures from commit 1a94331, `tclsh devices/sqlaw.tcl -set full -seeds 30` (also run via `make hand`).
 Min..max over the 45 PVT points; sigma over 30 `tt_mm` seeds; lambda = gds/ID at |VDS| = 0.9 V (tt_27_1.80).
 
 | device | W um | L um | K' typ uA/V2 | K' min..max | Vt typ V | Vt min..max | dVt at VSB 0.45 V typ (min..max) | sigma Vt (n) | lambda 1/V |
@@ -49,7 +52,7 @@ Run with different options, the script prints extra `study:` lines: the window e
 input range on each side of VDD/2 that the cell owning that side does not cover linearly
 (the rectifiers pass the N cell above VDD/2 and the P cell below it), and Keq/Kd over the corners.
 
-Runs (each with `-out /tmp/nvt/<run>.res`):
+Figures from commit 1a94331, these runs (each with `-out /tmp/nvt/<run>.res`):
 
 - base: `tclsh ota/hand.tcl`
 - B: `tclsh ota/hand.tcl -devn nfet_03v3_nvt -L 0.5` (everything at L = 0.5, P-cell composite NMOS native as well)
@@ -83,9 +86,10 @@ What the table shows:
   The "old dead" column turns negative and looks good, but it no longer measures coverage.
   Covering 0.9..1.6 V at every corner takes wn of about 2.5 V: windows move by 2dVt, and Kd
   follows K' (142..313 uA/V2).
-- **Does the cancellation still hold?** The thesis's square terms ((2.16)-(2.19) restated in
-  the header) cancel if: every device is saturated inside (2.21); the follower and diode share
-  one Vt, so that X is affine in V; and Keq = Kd. Overlapping windows do not matter, because
+- **Does the cancellation still hold?** The square terms of the fifth-order thesis (section
+  2.2.2, eqs. (2.16)-(2.19), restated in the header of ota/hand.tcl) cancel if: every device is
+  saturated inside (2.21); the follower and diode share one Vt, so that X is affine in V; and
+  Keq = Kd. Overlapping windows do not matter, because
   each rectifier passes only its own side of VDD/2. The divider and composite Vts need not be
   equal: (VtD - VtN21) only shifts Vcn, which is why the mixed option is consistent. Keq/Kd
   stays within 0.885..1.048 (all-native) against 0.897..1.078 today. In the mixed option it
@@ -107,12 +111,13 @@ What the table shows:
 
 ## 3. Transistor-level check, one N cell, tt/27/1.8 only (scratch, /tmp/nvt/cell)
 
-The scratch files are in /tmp/nvt/cell (gen.py writes the deck, run.py bisects Vcn to
+Figures from commit 1a94331 (kit models of that tree; scratch decks, not kept). The scratch files
+were in /tmp/nvt/cell (gen.py writes the deck, run.py bisects Vcn to
 Gm(0) = 10 uA/V at V1 = ref = 0.9 V, then sweeps V1 from 0.1 to 1.7 V). Nothing is in the repo.
 The native cell uses legal bins only: follower 16 x 0.42/0.8 in series, diode 2 x 0.42/0.8 in
 series, M21 0.42/0.8 m = 2, M22 pfet_01v8_lvt 4.55/1 (Kn21 = Kp22 = 4 Kd, as in hand.tcl).
-The lvt cell has the sizes of ota/draw.tcl. Io = Ia - Ib. eps is thesis eq. 2.33, with
-Vin = V1 - 0.9 and |Vin| >= 0.02 V. Loads: "diode" = pfet_01v8_lvt 8/1 diodes as in nota;
+The lvt cell has the sizes of ota/draw.tcl. Io = Ia - Ib. eps is eq. (2.33) of the fifth-order
+thesis (section 2.5), with Vin = V1 - 0.9 and |Vin| >= 0.02 V. Loads: "diode" = pfet_01v8_lvt 8/1 diodes as in nota;
 "ideal" = a and b held at 1.8 V. Body "src" = bodies tied to sources (the repo's deep-nwell
 assumption); "sub" = native bodies on vss (substrate).
 
@@ -128,20 +133,20 @@ assumption); "sub" = native bodies on vss (substrate).
 The lvt rows are the N cell on its own (no rectifier, no P cell): below 0.9 V they show that
 side is outside its window, not an OTA error. Read them only for the N side. With ideal loads,
 the native cell needs Vcn = 1.133 V, and substrate bodies raise that to 1.361 V. With the N-OTA's PMOS diode loads, V(a) was 1.09..1.12 V over the sweep.
-That is below the Vcn the cell needs and below V1 at the top of the range. My reading (not a
-separate measurement) is that a Vt ~ 0 composite M21 and follower M1 then leave saturation,
+That is below the Vcn the cell needs and below V1 at the top of the range. Read from these figures
+(not a separate measurement): a Vt ~ 0 composite M21 and follower M1 then leave saturation,
 which costs both the Vcn headroom and linearity. No native configuration reached |eps| <= 4 %
 over 0.92..1.6 V, even at tt.
 
 ## 4. Layout (Magic, sky130A tech)
 
-Batch run (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc g.tcl`,
+Figures from commit 1a94331. Batch run (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc g.tcl`,
 scratch in /tmp/nvt/mag). `magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt nvt1 w 1.0 l 0.5 nf 1`
 generates a cell with the layers pwell, nnmos, mvndiff, mvpsubdiff (the guard ring), poly and
 local interconnect/metal1. `drc(full)` gives 0 errors on it, and on w 0.42 l 0.8. Extraction
 returns `sky130_fd_pr__nfet_03v3_nvt ... w=1 l=0.5`, with the body on the guard-ring net. The
-generator's defaults (lmin 0.50, wmin 0.42) have no deep-nwell option. I did not check whether
-a native device may sit in an isolated p-well inside deep n-well. The tech file's device lines
+generator's defaults (lmin 0.50, wmin 0.42) have no deep-nwell option. Whether a native device
+may sit in an isolated p-well inside deep n-well was not checked. The tech file's device lines
 give its body as `pwell,space/w`.
 
 ## Conclusion and risks

@@ -1,8 +1,9 @@
-<!-- Study by a helper session on 2026-12-16 (worktree at 70f2342, before CF1/CF4); its scratch scripts under run/study/ were not kept. It is the measurement behind ota/draw.tcl's divider feed-forward capacitors. -->
+<!-- Study of 2026-12-16 on the tree of commit 70f2342 (before CF1/CF4); its scratch scripts under run/study/ were not kept. It is the measurement behind ota/draw.tcl's divider feed-forward capacitors. -->
 # OTA transconductance excess phase (phase_24): where it comes from
 
-Worktree `/work/study_phase` (HEAD 70f2342). All figures below come from commands run here; scripts and decks
-are in `run/study/`. Hand stages first: `HL_JOBS=2 make devices ota-hand tuning-hand SET=full`
+Figures from commit 70f2342 (the tree the study ran on; the study was recorded by commit 565c3fa).
+Every figure below comes from the command given with it; the study's scripts and decks were in
+`run/study/` (not kept). Hand stages first: `HL_JOBS=2 make devices ota-hand tuning-hand SET=full`
 (SET=typ fails: ota/hand.tcl needs the full devices table).
 
 ## 0. Baselines
@@ -15,13 +16,13 @@ are in `run/study/`. Hand stages first: `HL_JOBS=2 make devices ota-hand tuning-
 | pex (C+cc) | tt_-40_1.80 | *not found* | 0.130323 | 16.40 | **42.65** | same |
 | pex RC (`ota_rc.spice`) | tt_27_1.80 | 1.49392 | 0.312444 | 13.30 | 9.56 | bench timed out (300 s) after tuning; phase from `run/study/grp.sh` at the bench's Vcn/Vcp |
 
-My extracted typ figure is 11.15 deg, not the ~15 deg in the brief (the C values of my extraction are
-identical, net by net, to /work/main/run/ota/pex/ota.spice). At tt_-40_1.80 the bench cannot tune Vcn
+The extracted typ figure here is 11.15 deg, not the ~15 deg in the brief (the C values of this extraction
+are identical, net by net, to those of run/ota/pex/ota.spice from `make` at the same commit). At tt_-40_1.80 the bench cannot tune Vcn
 (`meas vcn_t ... out of interval`), so the N side stays at the default 1.5 V (np_err 0.62).
 
 Method: `run/study/grp.sh` = the bench circuit with Vcn/Vcp fixed at the bench's tuned values, AC phase of
 -i(vout) at 1 kHz minus 2.4 MHz. It gives the bench's phase_24 again (4.588 sch, 11.149 pex). ngspice `pz`
-failed ("iteration limit reached", right-half-plane poles), so I used node sensitivities instead.
+failed ("iteration limit reached", right-half-plane poles), so node sensitivities were used instead.
 
 ## 1. Schematic, tt_27_1.80: the P-cell divider node x1 is the dominant non-dominant pole
 
@@ -175,7 +176,7 @@ stays exponential in Vt, and Gm moves, so Vcn/Vcp would need retuning.
    pex penalty. Also route xp1.c/xp1.d and f with less wiring (−0.8, −0.5, −0.3 deg each). Keep v2 away
    from out (13.6 fF).
 3. **The remaining ~1.5–2.8 deg is the mirror chain** b→d→c(→f), poles at 220–610 MHz with 2–5 uA mirrors.
-   That is 1.7 deg at 125 C even with Cff. To reach < 0.47 deg at every PVT point you need either about 3–4×
+   That is 1.7 deg at 125 C even with Cff. Reaching < 0.47 deg at every PVT point needs either about 3–4×
    the mirror current (or shorter-L mirrors), fewer mirror stages on the v2 path (f), or a small
    deliberate over-compensation with Cff (x1 lead −1.4 deg at 125 C already offsets part of it).
 4. **Divider bias**: its current follows Vt exponentially (144 → 11 nA from 27 to −40 C). A bias current

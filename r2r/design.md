@@ -1,12 +1,15 @@
 # r2r: how the second OTA was chosen and sized (issue 13)
 
-The thesis OTA cannot conduct at the 0.9 V signal ground at 1.8 V in sky130 (unmet reason
-`deadzone`). This block is the ladder's second OTA, built on the second reference document's
-principle: an NMOS pair and a level-shifted NMOS pair, with a common-mode detector that hands
-the tail current over between them. Numbers below were simulated with the kit models on the
-schematic (r2r/r2r.sch or a scratch copy with one size changed), with the bench conventions of
-r2r/bench.tcl: vt tuned for 10 uA/V, eps of thesis eq. 2.33 over |vd| <= min(0.7, 2 CM,
+The thesis OTA (the fifth-order thesis, chapter II) cannot conduct at the 0.9 V signal ground at 1.8 V in sky130 (unmet reason
+`deadzone`). This block is the ladder's second OTA, built on the principle of the third-order
+thesis (Third-Order GM-C Filter with rail-to-rail input common-mode voltage, abstract): an NMOS
+pair and a level-shifted NMOS pair, with a common-mode detector that hands the tail current over
+between them. Numbers below were simulated with the kit models on the schematic (r2r/r2r.sch or
+a scratch copy with one size changed), with the bench conventions of r2r/bench.tcl: vt tuned for
+10 uA/V, eps of eq. (2.33) of the fifth-order thesis (section 2.5) over |vd| <= min(0.7, 2 CM,
 2 (1.71 - CM)), CM 0.2..1.6 V. The hand analysis is r2r/hand.tcl, the datasheet DATASHEET.md.
+Every figure here was recorded by commit 74238e3 (the commit that added this block), on its tree;
+the command of each figure set is given with it.
 
 ## 1. Topology
 
@@ -20,17 +23,18 @@ CM the direct devices take the tails. The drains are folded into PMOS sources; a
 per side (MC gate vt, MD gate vtr) divides the fold current between the output and a dump, so vt
 tunes Gm by current division; PMOS cascodes and a cascoded NMOS mirror form the output.
 
-Rejected (figures: the issue's study, checked in r2r/hand.tcl section 9):
+Rejected (figures from the issue's study, checked in r2r/hand.tcl section 9: commit 74238e3,
+`tclsh r2r/hand.tcl`):
 
 | option | why not |
 |---|---|
-| weak-inversion pairs, tail handover (the document's own) | linear only +/-8.5 mV (1 % Gm drop); THD -8 dB at 1.4 Vpp |
+| weak-inversion pairs, tail handover (the third-order thesis's own, abstract) | linear only +/-8.5 mV (1 % Gm drop); THD -8 dB at 1.4 Vpp |
 | the same behind a 25x input attenuator | 1.4-3 mW for 9 OTAs; 25x the input noise and the offset |
 | two degenerated pairs, tail-current handover | a degenerated pair's Gm does not scale with its tail: in the overlap both carry It/2 and Gm is 1.83x the single pair's (hand) |
 | one native degenerated pair | Gm within 4 % only over CM ~0.45-1.45 V (issue's study): no input at 0 V |
 
-Devices beyond nfet_01v8/pfet_01v8 (the written, measured reasons; figures from
-devices/sqlaw.tcl, run/devices/sch/sqlaw.res):
+Devices beyond nfet_01v8/pfet_01v8 (the written, measured reasons; figures from commit 74238e3,
+`tclsh devices/sqlaw.tcl -set full -seeds 30`, run/devices/sch/sqlaw.res):
 - `nfet_03v3_nvt` (native, thick oxide, rated 3.3 V) for the four input devices, the detector
   and the vref replica: its VGS at 5 uA (W 10 L 0.8) is -0.18..+0.10 V over the 45 PVT points
   (`vgs5u_nfet_03v3_nvt`), so the direct pair's sources sit at or above its gates and it works
@@ -43,6 +47,9 @@ devices/sqlaw.tcl, run/devices/sch/sqlaw.res):
   `rval_high_po`) for the degeneration, the level-shift resistors and the handover reference.
 
 ## 2. Sizing steps that mattered (simulated, scratch copies of the schematic)
+
+Figures recorded by commit 74238e3: each row from a scratch copy of the schematic with that one
+change, with the bench conventions above (the copies were not kept).
 
 | change | before | after |
 |---|---|---|
@@ -58,6 +65,7 @@ devices/sqlaw.tcl, run/devices/sch/sqlaw.res):
 
 ## 3. The full run (45 PVT points, 30 seeds; DATASHEET.md) and what would fix each miss
 
+Figures from commit 74238e3, `tclsh r2r/bench.tcl -set full -seeds 30` (the run of DATASHEET.md).
 The unmet list (unmet.tcl) holds the CI points only; the rows that miss elsewhere in the full
 run, measured there (DATASHEET.md, "Known limits"):
 
@@ -76,6 +84,8 @@ full): Gm*Rout 146..332, eps 7.5..9.3 % at hot 1.71 V; vtr diode W 0.42 (drains 
 13 % on seed 15, 5.2 % at ss_125_1.71.
 
 ## 4. Limits found
+
+Figures from commit 74238e3 (`tclsh r2r/hand.tcl` and the full run of section 3).
 
 - No input common mode window at the cold slow corners lets both paths take the full
   +/-0.35 V: the follower needs v + |VGS(MF)| <= VDD - VDsat(MS), the direct path
