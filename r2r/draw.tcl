@@ -3,7 +3,8 @@
 #   tclsh r2r/draw.tcl
 # Same style as ota/draw.tcl and tuning/draw.tcl (lib/xdraw.tcl primitives): kit devices in
 # columns by function, every pin on a stub ending in a net label, ports in a column.
-# Principle (second reference document, abstract): an NMOS pair and a level-shifted NMOS pair,
+# Principle (the third-order thesis, Third-Order GM-C Filter with rail-to-rail input common-mode
+# voltage, abstract): an NMOS pair and a level-shifted NMOS pair,
 # here native devices sharing sources and drains per side (MA gate v, MB gate vb = v shifted up
 # by a PMOS follower), resistor-degenerated (RDA/RDB, midpoint m; CDG across for phase lead); a
 # common-mode detector on m (MQ1 against vref = r - Vgs(MRF), r = 1 uA x RV: the native follower

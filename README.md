@@ -78,7 +78,7 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 |---|---|
 | `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `stamp.tcl` (run stamps), `spec.tcl` + `check.tcl` (spec tables and checker), `unmet.tcl` (the unmet gate and `make release`'s check), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister; simulation netlists leave out tied-off MOSFETs, the OTA dummies, which LVS netlists keep), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch; res_high_po sheet resistance and mismatch, weak-inversion slope n and VGS at 5 uA of the native nfet and the lvt pfet |
-| `r2r/` | the ladder's second OTA (issue 13), after the second reference document: native NMOS pair + level-shifted native pair on shared sources and degeneration, CM handover by a detector on the degeneration midpoint, folded, Gm tuned by current division (`vt`); `sizes.tcl` (every device), `draw.tcl` (schematic and symbol), `hand.tcl` + `hand_report.tcl`, `bench.tcl`, `spec.tcl`, `datasheet.tcl` -> `DATASHEET.md`, `plots/`; `design.md` (the topology choice and the sizing steps) |
+| `r2r/` | the ladder's second OTA (issue 13), after the principle of the third-order thesis (Third-Order GM-C Filter with rail-to-rail input common-mode voltage, abstract): native NMOS pair + level-shifted native pair on shared sources and degeneration, CM handover by a detector on the degeneration midpoint, folded, Gm tuned by current division (`vt`); `sizes.tcl` (every device), `draw.tcl` (schematic and symbol), `hand.tcl` + `hand_report.tcl`, `bench.tcl`, `spec.tcl`, `datasheet.tcl` -> `DATASHEET.md`, `plots/`; `design.md` (the topology choice and the sizing steps) |
 | `ota/` | the wide-range OTA (thesis): hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
 | `filter/` | the elliptic ladder: synthesis, gm-C mapping, noise, xschem ladder (`draw.tcl`), AC bench, spec table, datasheet; studies `lead_study.md` (series-R phase lead) and `parasitic_study.md` (filter-level wiring, `parasitics.tcl`) |
 | `tuning/` | the N and P switched-capacitor tuning loops: hand analysis, xschem sheets (clock generator, switches, integrating amplifier, N/P loops; `draw.tcl`), start-up bench, spec table |

@@ -6,9 +6,10 @@ Monte Carlo seeds at tt_27_1.80: s1, s2, s3, s4, s5, s6, s7, s8, s9, s10, s11, s
 that run's, not `make test`'s (CI checks every spec row at its CI points itself).
 
 The rail-to-rail OTA of issue 13 (r2r/r2r.sch, drawn by r2r/draw.tcl from r2r/sizes.tcl; hand analysis
-r2r/hand.tcl; bench r2r/bench.tcl), after the second reference document's principle: per side a
-native NMOS input device on the input and a native twin on the input shifted up by a PMOS source
-follower share sources, tails and the resistor degeneration (RDA/RDB, CDG across). A common-mode
+r2r/hand.tcl; bench r2r/bench.tcl), after the principle of the third-order thesis (Third-Order
+GM-C Filter with rail-to-rail input common-mode voltage, abstract): per side a native NMOS input
+device on the input and a native twin on the input shifted up by a PMOS source follower share
+sources, tails and the resistor degeneration (RDA/RDB, CDG across). A common-mode
 detector on the degeneration midpoint m, against vref, pulls the shifted gates down through RS
 as the input CM rises, handing the tails over from the shifted pair (low CM) to the direct pair
 (high CM), so Gm stays flat from rail to rail. The drains are folded into PMOS sources; a
