@@ -19,8 +19,9 @@ namespace eval stamp {
     variable done [dict create]
 }
 
-# git in DIR: its output, or an error on a non-zero exit (its stderr dropped)
-proc stamp::git {dir args} { exec git -C $dir {*}$args 2>/dev/null }
+# git in DIR: its output, or an error on a non-zero exit (its stderr dropped); no optional
+# index lock, so that parallel runs (core/bench.tcl's children) never contend for it
+proc stamp::git {dir args} { exec git --no-optional-locks -C $dir {*}$args 2>/dev/null }
 # a folder with every symbolic link resolved (the last component too)
 proc stamp::real {dir} { file dirname [file normalize [file join $dir __]] }
 
