@@ -117,3 +117,10 @@ unmet tuning.power pex ff_-40_1.89 iq_budget
 unmet r2r.thd sch tt_27_1.80 r2r_swing
 unmet r2r.thd sch ss_125_1.71 r2r_swing
 unmet r2r.out_hi sch ss_125_1.71 r2r_swing
+
+# ---- restored limits and new views (issue 21 part 1)
+reason proto_margin "filter/hand.tcl step a takes the smallest stopband edge (rounded up to 1e-3) that reaches the prototype's attenuation, with a ripple of exactly its Ap: the ideal gm-C response sits on both (ripple 0.1000 dB, 45.02 dB at the edge) and leaves nothing for the realisation. Rounding the capacitors to 16 fF MIM units in even counts with the OTA pin capacitances absorbed (step d) alone moves them to 0.150 dB and 44.62 dB (the notches move with the C2/CL2, C4/CL4 products); the extracted filter adds wiring and Gm errors (pexwiring, gm_chord): 41.3 dB at tt 27 C and at ss 125 C 1.71 V. Fix: synthesise the prototype with margin under the requirement (less ripple, a stopband edge chosen for more attenuation than required) when the ladder is re-sized for the r2r OTA (a later issue)"
+unmet filter.ripple hand hand proto_margin
+unmet filter.stopband hand hand proto_margin
+unmet filter.stopband pex tt_27_1.80 proto_margin
+unmet filter.stopband pex ss_125_1.71 proto_margin

@@ -387,7 +387,7 @@ proc hand::main {argv} {
     say [format "   eps = %.5f   As (analytic, from F(ws)) = %.3f dB" [dict get $proto eps] $As]
     say "   reflection zeros (rad/s, wp = 1): 0 [join [lmap z [dict get $proto z] {format %.6f $z}]]"
     say "   transmission zeros (rad/s):       [join [lmap p [dict get $proto p] {format %.6f $p}]] and infinity"
-    put proto.n $n; put proto.Ap_dB $Ap; put proto.As_dB [format %.4f $As]; put proto.ws [format %.6f $ws]
+    put proto.n $n; put proto.Ap_dB $Ap; put proto.As_target_dB $As_target; put proto.As_dB [format %.4f $As]; put proto.ws [format %.6f $ws]
     set pl [polys $proto]
     say [format "   E(s) poles: %s" [join [lmap s [dict get $pl poles] {cmath::fmt $s %.5f}] ", "]]
     say [format "   Feldtkeller check |E(s)E(-s) - N^2 + Fp^2| / max|coef| = %.2e" [dict get $pl feld_err]]

@@ -1,13 +1,16 @@
 # Filter (ladder + tuning, as one block) specification table, frozen at milestone one.
 # Tolerances come from filter/hand.tcl's sensitivities (docs/milestone1.md).
+# No hand view: the passband (DC) gain of a doubly terminated ladder with equal terminations
+# is -6.02 dB for any capacitor values (filter/hand.tcl's rounded.gain_dB is that by synthesis,
+# unit rounding included), so a hand row could not fail; the simulated views judge it.
 spec::row filter.gain_pb -unit dB -min -6.32 -max -5.72 -brief "-6 dB (equal terminations)" \
     -revised "tolerance +/-0.3 dB added: one OTA 5 % off moves it 0.21 dB, Gm*Rout at its minimum 0.09 dB" \
-    -at {hand:one sch:pvt sch:mc pex:pvt pex:mc} -meas {hand hand.rounded.gain_dB sch ac.gain_pb pex ac.gain_pb}
-spec::row filter.ripple -unit dB -max 0.3 -brief "(none; prototype Ap = 0.1 dB)" \
-    -revised "new row: Ap 0.1 dB plus 0.14 dB for one OTA 5 % off (worst, OTA3) and rounding" \
+    -at {sch:pvt sch:mc pex:pvt pex:mc} -meas {sch ac.gain_pb pex ac.gain_pb}
+# Ripple and stopband: the requirement is the prototype chosen in filter/hand.tcl (step a,
+# docs/milestone1.md section 3): Ap = 0.1 dB, As = 45 dB, as written.
+spec::row filter.ripple -unit dB -max 0.1 -brief "prototype Ap = 0.1 dB" -revised "" \
     -at {hand:one sch:pvt pex:pvt} -meas {hand hand.rounded.ripple_dB sch ac.ripple pex ac.ripple}
-spec::row filter.stopband -unit dB -min 40 -brief "(none; prototype As = 45 dB)" \
-    -revised "new row: As 45 dB less 5 dB for a 5 % Gm error on a notch OTA (OTA2/OTA4 -4.8 dB)" \
+spec::row filter.stopband -unit dB -min 45 -brief "prototype As = 45 dB" -revised "" \
     -at {hand:one sch:pvt pex:pvt} -meas {hand hand.rounded.stop_dB sch ac.stop pex ac.stop}
 spec::row filter.f3db_nom -unit MHz -min 1.9 -max 2.1 -scale 1e-6 \
     -brief "2 MHz (thesis), tunable 1.6-2.4 MHz" \
@@ -17,7 +20,7 @@ spec::row filter.fc_min -unit MHz -max 1.6 -scale 1e-6 -brief "tunable down to 1
     -at {sch:pvt pex:pvt} -meas {sch tune.fc_min pex tune.fc_min}
 spec::row filter.fc_max -unit MHz -min 2.4 -scale 1e-6 -brief "tunable up to 2.4 MHz by fclk" -revised "" \
     -at {sch:pvt pex:pvt} -meas {sch tune.fc_max pex tune.fc_max}
-spec::row filter.thd -unit dB -max -40 -brief "< -40 dB at 1.4 Vpp diff, 100 kHz" -revised "" \
+spec::row filter.thd -unit dB -max -40 -strict {max} -brief "< -40 dB at 1.4 Vpp diff, 100 kHz" -revised "" \
     -at {sch:pvt pex:pvt} -meas {sch thd.thd pex thd.thd}
 spec::row filter.cm_dgain -unit dB -max 0.5 -brief "gain flat over CM (thesis fig. 4.15)" \
     -revised "new row: passband gain change over input CM 0.2-1.6 V" \

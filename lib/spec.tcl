@@ -9,6 +9,15 @@
 #           analysis), pvt (the run's corner set: ci or full) or mc (Monte Carlo seeds at typical)
 # -meas     per view, the figure that measures it, from run/<block>/<view>/<bench>.res
 # -scale    multiply the stored figure (SI units) by this to get the row's unit
+# -strict   the sides whose limit is itself excluded, a list of "min" and/or "max" (default
+#           none): the limit figure stays as the requirement writes it, and a value exactly at
+#           a strict side's limit fails. "below -40 dB" is written -max -40 -strict {max}:
+#           -40.0 fails, -40.001 passes. A non-strict side passes at its limit (-max 0.47: 0.47
+#           passes, "at most"). limit_text prints a strict side as "< X" / "> X".
+# Any other option, a -strict side other than min/max, or a strict side without its limit is
+# an error. Every judging place (check, compare, mcstats, lib/unmet.tcl's gate through the
+# outcomes of check, tests) calls spec::passes ROW VALUE; spec::margin (distance to the
+# nearest limit, 0 at a limit) only orders and prints values.
 source [file join [file dirname [info script]] corners.tcl]
 
 # spec::outcomes: after spec::check, one entry per row x view x point (MC seeds as
@@ -18,11 +27,39 @@ namespace eval spec { variable rows {}; variable outcomes {} }
 
 proc spec::row {name args} {
     variable rows
-    array set r {-min "" -max "" -scale 1 -revised "" -brief "" -unit ""}
-    array set r $args
+    array set r {-min "" -max "" -scale 1 -revised "" -brief "" -unit "" -strict {}}
+    set known [array names r]
+    if {[llength $args] % 2} { error "spec row $name: options come in pairs" }
+    foreach {k v} $args {
+        if {$k ni [concat $known -at -meas]} { error "spec row $name: unknown option $k" }
+        set r($k) $v
+    }
     foreach k {-at -meas} { if {![info exists r($k)]} { error "spec row $name: missing $k" } }
     if {$r(-min) eq "" && $r(-max) eq ""} { error "spec row $name: no limit" }
+    foreach k {-min -max} {
+        if {$r($k) ne "" && ![finite $r($k)]} { error "spec row $name: $k '$r($k)' is not a finite number" }
+    }
+    foreach side $r(-strict) {
+        if {$side ni {min max}} { error "spec row $name: unknown -strict side '$side' (want min and/or max)" }
+        if {$r(-$side) eq ""} { error "spec row $name: -strict $side without a -$side limit" }
+    }
     dict set rows $name [array get r]
+}
+
+# 1 when X is a finite number (Tcl's double accepts "inf", "-INF" and "nan", which are none)
+proc spec::finite {x} {
+    expr {[string is double -strict $x] && $x == $x && abs($x) < Inf}
+}
+
+# The one pass/fail rule: VALUE (in the row's unit) passes row R when it is a finite number on
+# the right side of every limit, at the limit included unless that side is strict.
+proc spec::passes {r v} {
+    if {![finite $v]} { return 0 }
+    set st [expr {[dict exists $r -strict] ? [dict get $r -strict] : {}}]
+    set mn [dict get $r -min]; set mx [dict get $r -max]
+    if {$mn ne "" && ("min" in $st ? !($v > $mn) : !($v >= $mn))} { return 0 }
+    if {$mx ne "" && ("max" in $st ? !($v < $mx) : !($v <= $mx))} { return 0 }
+    return 1
 }
 
 proc spec::load {file} {
@@ -47,12 +84,27 @@ proc spec::results {dir} {
 
 proc spec::limit_text {r} {
     set mn [dict get $r -min]; set mx [dict get $r -max]
-    if {$mn ne "" && $mx ne ""} { return "$mn..$mx" }
-    if {$mn ne ""} { return ">= $mn" }
-    return "<= $mx"
+    set st [expr {[dict exists $r -strict] ? [dict get $r -strict] : {}}]
+    if {$mn ne "" && $mx ne "" && ![llength $st]} { return "$mn..$mx" }
+    set t {}
+    if {$mn ne ""} { lappend t "[expr {"min" in $st ? ">" : ">="}] $mn" }
+    if {$mx ne ""} { lappend t "[expr {"max" in $st ? "<" : "<="}] $mx" }
+    return [join $t ", "]
 }
 
-# margin in the row's unit: distance to the nearest limit, negative when violated
+# A value as printed: %.4g, more digits when that would print a limit the value is not at
+# (-40.001 against a strict -40 prints -40.001, not -40)
+proc spec::fmtv {r v} {
+    set t [format %.4g $v]
+    foreach k {-min -max} {
+        set lim [dict get $r $k]
+        if {$lim ne "" && $t == $lim && $v != $lim} { return [format %.8g $v] }
+    }
+    return $t
+}
+
+# margin in the row's unit: distance to the nearest limit, negative when violated, 0 at a
+# limit (which fails on a strict side: judge with spec::passes, never with the margin's sign)
 proc spec::margin {r v} {
     set m {}
     if {[dict get $r -min] ne ""} { lappend m [expr {$v - [dict get $r -min]}] }
@@ -93,18 +145,22 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
             set vals {}
             foreach pt [points $set $kind] {
                 set unit [dict get $r -unit]
-                if {[dict exists $res($view) $bench $pt $fig]} {
+                # a figure that is not a finite number (nan, inf, text) counts as no figure
+                set why "no figure"; set have [dict exists $res($view) $bench $pt $fig]
+                if {$have && ![finite [dict get $res($view) $bench $pt $fig]]} {
+                    set why "not a finite number: [dict get $res($view) $bench $pt $fig]"; set have 0
+                }
+                if {$have} {
                     set v [expr {[dict get $res($view) $bench $pt $fig] * [dict get $r -scale]}]
                     set m [margin $r $v]
-                    set ok [expr {$m >= 0 ? "PASS" : "FAIL"}]
+                    set ok [expr {[passes $r $v] ? "PASS" : "FAIL"}]
                     if {$ok eq "PASS"} { incr npass } else { incr nfail }
                     lappend vals $v
                     lappend outcomes [list $name $view $kind $pt $ok $v]
-                    puts $out [format $fmt $name $view $pt [format %.4g $v] "[limit_text $r] $unit" \
+                    puts $out [format $fmt $name $view $pt [fmtv $r $v] "[limit_text $r] $unit" \
                         [string range [dict get $r -brief] 0 21] [format %.3g $m] $ok]
                 } else {
-                    set why "no figure"
-                    if {[dict exists $res($view) $bench $pt __error__]} {
+                    if {$why eq "no figure" && [dict exists $res($view) $bench $pt __error__]} {
                         set why [dict get $res($view) $bench $pt __error__]
                     }
                     incr nmiss
@@ -120,14 +176,17 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
     return [list $npass $nfail $nmiss]
 }
 
-# One line of Monte Carlo statistics (mean, sigma, the seed nearest a limit) when n > 1.
+# One line of Monte Carlo statistics (mean, sigma, the seed nearest a limit, seeds that pass)
+# when n > 1.
 proc spec::mcstats {out name view r vals} {
     if {[llength $vals] < 2} return
     set n [llength $vals]; set mu [expr {[tcl::mathop::+ {*}$vals] / $n}]
     set s 0; foreach v $vals { set s [expr {$s + ($v-$mu)**2}] }
     set sd [expr {sqrt($s / ($n - 1))}]
     set worst [lindex [lsort -real -command [list spec::_bymargin $r] $vals] 0]
-    puts $out [format "%-24s %-5s MC n=%d mean %.4g sigma %.3g worst %.4g" $name $view $n $mu $sd $worst]
+    set np 0; foreach v $vals { incr np [passes $r $v] }
+    puts $out [format "%-24s %-5s MC n=%d mean %.4g sigma %.3g worst %.4g (%s), %d/%d pass" $name $view $n $mu $sd $worst \
+        [expr {[passes $r $worst] ? "PASS" : "FAIL"}] $np $n]
 }
 
 proc spec::_bymargin {r a b} {
@@ -156,17 +215,18 @@ proc spec::compare {tablefile resultsroot a b set {out stdout}} {
             foreach view [list $a $b] {
                 set m [dict get $meas $view]; set dot [string first . $m]
                 set bench [string range $m 0 [expr {$dot-1}]]; set fig [string range $m [expr {$dot+1}] end]
-                lappend v [expr {[dict exists $res($view) $bench $pt $fig] ? [dict get $res($view) $bench $pt $fig] * [dict get $r -scale] : "-"}]
+                lappend v [expr {[dict exists $res($view) $bench $pt $fig] && [finite [dict get $res($view) $bench $pt $fig]] ?
+                    [dict get $res($view) $bench $pt $fig] * [dict get $r -scale] : "-"}]
             }
             lassign $v va vb
             if {[string match *#s* $pt]} {
                 foreach view [list $a $b] x [list $va $vb] { if {$x ne "-"} { dict lappend mcv $view $x } }
             }
             if {$vb eq "-"} { set mg -; set ok MISSING; incr nm } else {
-                set mg [format %.3g [margin $r $vb]]; set ok [expr {$mg >= 0 ? "PASS" : "FAIL"}]
+                set mg [format %.3g [margin $r $vb]]; set ok [expr {[passes $r $vb] ? "PASS" : "FAIL"}]
                 if {$ok eq "PASS"} { incr np } else { incr nf }
             }
-            foreach x {va vb} { if {[set $x] ne "-"} { set $x [format %.4g [set $x]] } }
+            foreach x {va vb} { if {[set $x] ne "-"} { set $x [fmtv $r [set $x]] } }
             puts $out [format $fmt $name $pt $va $vb \
                 "[limit_text $r] [dict get $r -unit]" [string range [dict get $r -brief] 0 21] $mg $ok]
         }

@@ -24,7 +24,7 @@ spec::row r2r.gm_rout -unit V/V -min 357 -brief "(none)" \
 spec::row r2r.phase_24 -unit deg -min -0.47 -max 0.47 -brief "(none)" \
     -revised "new row (as ota.phase_24): filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the top cutoff; two-sided (the lead capacitor CDG can overshoot)" \
     -at {sch:pvt sch:mc} -meas {sch r2r.phase_24}
-spec::row r2r.thd -unit dB -max -40 -brief "< -40 dB at 1.4 Vpp, 100 kHz (filter)" \
+spec::row r2r.thd -unit dB -max -40 -strict {max} -brief "< -40 dB at 1.4 Vpp, 100 kHz (filter)" \
     -revised "new row: the filter's THD limit on one OTA closed as a lossy integrator (v2 = out, pole 2 MHz) at 1.4 Vpp, 100 kHz" \
     -at {sch:pvt} -meas {sch r2r.thd}
 spec::row r2r.power -unit mW -max 1.0 -scale 1e3 -brief "1.0 mW (thesis 0.75 mW)" \

@@ -1,5 +1,9 @@
 # filter/hand.tcl: the hand analysis passes its own checks, writes its figures, scales
-# with -gm, and its ladder-vs-gm-C check catches a planted 5 % capacitor fault.
+# with -gm, and its ladder-vs-gm-C check catches a planted 5 % capacitor fault. The rows that
+# read it (filter/spec.tcl): ripple and stopband limits are the prototype's Ap and As target
+# as filter/hand.tcl writes them; the ideal gm-C response sits at them (ripple = Ap passes at
+# its limit), the unit-rounded one the rows read moves past them; the passband gain is -6.02 dB
+# by synthesis (why filter.gain_pb has no hand view).
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
@@ -32,6 +36,34 @@ if {[file exists $res1]} {
         test::ok "seven OTAs, seven capacitors" \
             [expr {[dict get $r gmc.n_ota] == 7 && [dict get $r gmc.n_cap] == 7}]
     }
+}
+
+# 1b. the rows that read these figures
+source [file join $root lib spec.tcl]
+set rows [spec::load [file join $root filter spec.tcl]]
+if {[file exists $res1]} {
+    set r [test::readres $res1]
+    set rip [dict get $rows filter.ripple]; set stb [dict get $rows filter.stopband]
+    test::ok "filter.ripple's limit is the prototype's Ap ([spec::limit_text $rip] vs proto.Ap_dB [dict get $r proto.Ap_dB])" \
+        [expr {[dict get $rip -max] == [dict get $r proto.Ap_dB] && [dict get $rip -min] eq ""}]
+    test::ok "filter.stopband's limit is the prototype's As target ([spec::limit_text $stb] vs proto.As_target_dB [dict get $r proto.As_target_dB])" \
+        [expr {[dict get $stb -min] == [dict get $r proto.As_target_dB] && [dict get $stb -max] eq ""}]
+    test::ok "the rows read the unit-rounded response (hand.rounded.*)" \
+        [expr {[dict get $rip -meas hand] eq "hand.rounded.ripple_dB" && [dict get $stb -meas hand] eq "hand.rounded.stop_dB"}]
+    # ideal caps: ripple at Ap within 0.002 dB (at the limit: passes when not above it), stopband
+    # 0.02 dB over the target (the prototype's edge rounded up to 1e-3)
+    test::ok "ideal gm-C stopband [dict get $r resp.stop_dB] dB passes filter.stopband" [spec::passes $stb [dict get $r resp.stop_dB]]
+    test::ok "ideal gm-C ripple [dict get $r resp.ripple_dB] dB within 0.002 dB of the limit" \
+        [expr {abs([dict get $r resp.ripple_dB] - [dict get $rip -max]) < 0.002}]
+    set rr [dict get $r rounded.ripple_dB]; set rs [dict get $r rounded.stop_dB]
+    source [file join $root lib unmet.tcl]
+    set ent [lindex [unmet::load [file join $root unmet.tcl]] 0]
+    test::ok "unit-rounded ripple $rr dB / stopband $rs dB: both rows fail, and unmet.tcl lists them" \
+        [expr {![spec::passes $rip $rr] && ![spec::passes $stb $rs] \
+            && [dict exists $ent {filter.ripple hand hand}] && [dict exists $ent {filter.stopband hand hand}]}]
+    test::ok "passband gain by synthesis: rounded [dict get $r rounded.gain_dB] dB = 20 log10(1/2) within 1e-3 dB" \
+        [expr {abs([dict get $r rounded.gain_dB] - 20*log10(0.5)) < 1e-3 && abs([dict get $r resp.gain_dB] - 20*log10(0.5)) < 1e-3}]
+    test::ok "filter.gain_pb has no hand view" [expr {[lsearch -glob [dict get $rows filter.gain_pb -at] hand:*] < 0}]
 }
 
 # 2. planted faults: a 5 % capacitor error must fail the 0.01 dB ladder-vs-gm-C check
