@@ -120,7 +120,9 @@ unmet r2r.out_hi sch ss_125_1.71 r2r_swing
 
 # ---- restored limits and new views (issue 21 part 1)
 reason proto_margin "filter/hand.tcl step a takes the smallest stopband edge (rounded up to 1e-3) that reaches the prototype's attenuation, with a ripple of exactly its Ap: the ideal gm-C response sits on both (ripple 0.1000 dB, 45.02 dB at the edge) and leaves nothing for the realisation. Rounding the capacitors to 16 fF MIM units in even counts with the OTA pin capacitances absorbed (step d) alone moves them to 0.150 dB and 44.62 dB (the notches move with the C2/CL2, C4/CL4 products); the extracted filter adds wiring and Gm errors (pexwiring, gm_chord): 41.3 dB at tt 27 C and at ss 125 C 1.71 V. Fix: synthesise the prototype with margin under the requirement (less ripple, a stopband edge chosen for more attenuation than required) when the ladder is re-sized for the r2r OTA (a later issue)"
+reason power_hand "r2r/hand.tcl section 8 at its worst of the 45 points, fs 125 C 1.89 V: 8 OTAs (7 in the ladder + 1 replica) x 56.0 uA x 1.89 V = 0.847 mW plus the tuning loop's share 0.187 mW (tuning/hand.tcl's estimate: one integrating amplifier 15 uW, clock drivers for four 1 pF loads at the 12 MHz top clock 171 uW) = 1.034 mW (typical 0.969 mW). The hand Iq (square-law fold sources, lambda at |VDS| 0.9 V) sits 8 % above the simulated at typical (55.5 against 51.3 uA); the simulated OTAs with the same loop share draw 0.88-0.93 mW at the CI points (row r2r.power, view sch). Fix: reconcile the hand Iq with the simulated one (the fold sources' output conductance), and replace the clock drivers' estimate by the clock generator's simulated supply current when the ladder with its loops is simulated (a later issue)"
 unmet filter.ripple hand hand proto_margin
 unmet filter.stopband hand hand proto_margin
 unmet filter.stopband pex tt_27_1.80 proto_margin
 unmet filter.stopband pex ss_125_1.71 proto_margin
+unmet r2r.power hand hand power_hand

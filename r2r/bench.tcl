@@ -27,7 +27,10 @@
 # The out hold, the v2 tie and the C are switched by resistors (1 ohm on, 1e12 ohm off; proc
 # circuit), so one deck and one device (the same Monte Carlo draws) serve every part.
 # finish: eps_worst (max over CMs), gm_rout = gm/yout, gmcm_dev = max |gm_cm<i>/gm - 1| (both
-# over CMs only when every CM reported).
+# over CMs only when every CM reported); power (W, PVT points) = n_ota_power (r2r/hand.tcl: the
+# ladder's 7 OTAs + 1 replica) x iq x the point's VDD + the tuning loop's share at that point
+# from the hand analysis (run/r2r/hand/loop.res, p_loop); no power figure when iq or the share
+# is missing or not a finite number.
 # Usage: tclsh r2r/bench.tcl ?-set typ|ci|full? ?-seeds N? ?-view sch|pex?
 #          ?-netlist FILE (default, view sch only: the xschem netlist of r2r/r2r.sch)?
 #          ?-only {eps hold small swing thd}? (parts at the PVT points; default all)
@@ -206,10 +209,26 @@ proc r2r_bench::fftthd {vec ncyc kmax} {
     return $c
 }
 
-# Post-process: worst eps and Gm deviation over the CMs, Gm*Rout.
+# The hand analysis's per-point loop share and OTA count for the power figure: {n loopdict},
+# {} when either is missing.
+proc r2r_bench::powerhand {} {
+    set lf [file join $env::run r2r hand loop.res]
+    if {![file exists $lf] || [catch {ngspice::hand r2r n_ota_power} n]} { return {} }
+    return [list $n [ngspice::load $lf]]
+}
+
+# Post-process: worst eps and Gm deviation over the CMs, Gm*Rout, power.
 proc r2r_bench::finish {res} {
     variable cms
+    lassign [powerhand] nota loop
     dict for {pt f} $res {
+        if {![dict exists $f __error__] && ![catch {corners::parse $pt} pvt] && $nota ne ""
+                && [dict exists $f iq] && [dict exists $loop $pt p_loop]} {
+            set iq [dict get $f iq]; set pl [dict get $loop $pt p_loop]
+            if {[string is double -strict $iq] && $iq == $iq && abs($iq) < Inf && [string is double -strict $pl] && $pl == $pl && abs($pl) < Inf} {
+                dict set res $pt power [expr {$nota * $iq * [lindex $pvt 2] + $pl}]
+            }
+        }
         if {[dict exists $f __error__]} continue
         set e {}; set d {}
         for {set i 0} {$i < [llength $cms]} {incr i} {
@@ -256,7 +275,8 @@ proc r2r_bench::main {argv} {
         file delete [file join $env::run r2r $o(-view) r2r_mc.res]
     }
     ngspice::save $res $file
-    set keys {vt tune_lo tune_hi gm eps_worst gmcm_dev iq gm_rout phase_24 offset thd}
+    if {[powerhand] eq ""} { puts "r2r bench: no run/r2r/hand/loop.res or n_ota_power (run r2r/hand.tcl first): no power figure" }
+    set keys {vt tune_lo tune_hi gm eps_worst gmcm_dev iq gm_rout phase_24 offset thd power}
     puts [format "%-16s %s" point [join [lmap k $keys { format %10s $k }] ""]]
     dict for {pt f} $res {
         puts [format "%-16s %s" $pt [join [lmap k $keys { format %10s [expr {[dict exists $f $k] ? [format %.4g [dict get $f $k]] : "-"}] }] ""]]

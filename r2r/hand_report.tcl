@@ -222,22 +222,42 @@ proc r2r_hand::ac_report {tt all} {
         puts [format "   thesis OTA in filter/noise.tcl: %.1f nV/rtHz (NEF %.1f), DR %.1f dB -> this OTA %.1f dB (CM 0.9), %.1f dB (CM 0.2), white noise scaling" \
             [expr {$vth*1e9}] $nef $dr [expr {$dr - 10*log10($s09/$vth**2)}] [expr {$dr - 10*log10($s02/$vth**2)}]]
     }
-    # 8. power
+    # 8. power: the OTAs at each point's supply plus the loop's share at that point (tuning/hand.tcl's
+    #    integrating amplifier, a fixed bias current: x VDD; its clock drivers, C VDD^2 f: x VDD^2)
     set nota [fig filter gmc.n_ota]; if {$nota eq ""} { set nota 7 }
-    set pop [fig tuning p_op]; set pclk [fig tuning p_clk]
-    if {$pop ne "" && $pclk ne ""} {
-        set ploop [expr {$pop/2 + $pclk}]; set why "tuning/hand.tcl: one of its two integrating amplifiers (one control, vt) + its clock"
-    } else { set ploop 0.2e-3; set why "estimate: the tuning share of the 1.0 mW budget in ota/spec.tcl's iq row (no tuning/hand.res)" }
+    set pop [fig tuning p_op]; set pclk [fig tuning p_clk]; set vtun [fig tuning vdd]
+    set loopok [expr {$pop ne "" && $pclk ne "" && $vtun ne ""}]
+    if {$loopok} {
+        set ploop [expr {$pop/2 + $pclk}]; set why "tuning/hand.tcl at [format %.2f $vtun] V: one of its two integrating amplifiers (one control, vt) + its clock"
+    } else { set ploop 0.2e-3; set why "estimate: the tuning share of the 1.0 mW budget in ota/spec.tcl's iq row (no tuning/hand.res: no power figure written)" }
     set vdd 1.8; set n [expr {int($nota) + 1}]
     set ptot [expr {$n*$iq09*$vdd + $ploop}]; set ptot02 [expr {$n*$iq02*$vdd + $ploop}]
-    set pmax 0; dict for {p r} $all { if {[dict exists $r iq09]} { set v [expr {$n*[dict get $r iq09]*[lindex [corners::parse $p] 2] + $ploop}]; if {$v > $pmax} { set pmax $v; set pmaxp $p } } }
+    # every PVT point: n Iq(point) VDD(point) + the loop's share at VDD(point)
+    set pts {}; set pmax 0; set pmaxp -
+    dict for {p r} $all {
+        if {![dict exists $r iq09] || !$loopok} continue
+        set v [lindex [corners::parse $p] 2]
+        set pl [expr {$pop/2*$v/$vtun + $pclk*($v/$vtun)**2}]
+        set pw [expr {$n*[dict get $r iq09]*$v + $pl}]
+        dict set pts $p [dict create p_loop $pl power $pw iq [dict get $r iq09]]
+        if {$pw > $pmax} { set pmax $pw; set pmaxp $p }
+    }
     lassign [ext $all iq09 max] iqm iqmp
     puts "\n== 8. Power"
     puts [format "   Iq per OTA (fold 2 x %.1f uA, followers, bias branches, ib): %.1f uA at CM 0.9, %.1f uA at CM 0.2 (2 Ir = %.1f uA); worst %.1f uA (%s)" \
         [expr {$Ip*1e6}] [expr {$iq09*1e6}] [expr {$iq02*1e6}] [expr {2*$Ir02*1e6}] [expr {$iqm*1e6}] $iqmp]
     puts [format "   %d filter OTAs + 1 replica = %.3f mW; loops %.3f mW (%s)" [expr {$n - 1}] [expr {$n*$iq09*$vdd*1e3}] [expr {$ploop*1e3}] $why]
-    puts [format "   total %.3f mW at CM 0.9 (%.3f mW with every OTA at CM 0.2), worst %.3f mW (%s); budget 1.0 mW (thesis 0.75 mW)" [expr {$ptot*1e3}] [expr {$ptot02*1e3}] [expr {$pmax*1e3}] $pmaxp]
-    check "filter + tuning power <= 1.0 mW at every point (CM 0.9)" [expr {$pmax <= 1e-3}] [format "%.3f mW worst" [expr {$pmax*1e3}]]
+    if {[dict size $pts]} {
+        set w [dict get $pts $pmaxp]
+        puts [format "   total %.3f mW at typical, CM 0.9 (%.3f mW with every OTA at CM 0.2); worst over the %d PVT points %.3f mW (%s: %d x %.1f uA x %.2f V + loops %.3f mW); budget 1.0 mW (thesis 0.75 mW)" \
+            [expr {$ptot*1e3}] [expr {$ptot02*1e3}] [dict size $pts] [expr {$pmax*1e3}] $pmaxp $n [expr {[dict get $w iq]*1e6}] \
+            [lindex [corners::parse $pmaxp] 2] [expr {[dict get $w p_loop]*1e3}]]
+    } else { puts "   no power over PVT: no loop figures (run tuning/hand.tcl first)" }
+    check "filter + tuning power <= 1.0 mW at every point (CM 0.9)" [expr {[dict size $pts] > 0 && $pmax <= 1e-3}] [format "%.3f mW worst" [expr {$pmax*1e3}]]
+    # per point (r2r/bench.tcl's finish adds the loop share to the simulated OTAs): <run>/r2r/hand/loop.res,
+    # figures p_loop, power (W) and iq (A, CM 0.9)
+    set lf [file join $env::run r2r hand loop.res]; file mkdir [file dirname $lf]; file delete $lf
+    if {[dict size $pts]} { ngspice::save $pts $lf }
     # 9. topology
     set g5 [gm MA1 [expr {$It/2}]]; set gp5 [expr {2/((1 + $eta)*$R + 2/$g5)}]; set bump [expr {2*$gp5/$gmp}]
     puts "\n== 9. Topology"
@@ -250,5 +270,6 @@ proc r2r_hand::ac_report {tt all} {
     puts "     the single pair's (a degenerated pair's Gm does not scale with its tail); weak-inversion pairs: linear +/-8.5 mV,"
     puts "     -8 dB THD at 1.4 Vpp (issue); 25x input attenuation: 1.4-3 mW and 25x the noise and offset (issue)."
     list phase_24 $lag phase_24_shift [expr {$lag + $pvb}] noise_in [expr {sqrt($s09)}] noise_in_cm02 [expr {sqrt($s02)}] \
-        power_total [expr {$ptot}] power_total_mW [expr {$ptot*1e3}] power_max_mW [expr {$pmax*1e3}] power_cm02_mW [expr {$ptot02*1e3}] p_loop_mW [expr {$ploop*1e3}] handover_bump $bump cdg $C
+        power_total [expr {$ptot}] power_total_mW [expr {$ptot*1e3}] power_cm02_mW [expr {$ptot02*1e3}] p_loop_mW [expr {$ploop*1e3}] \
+        n_ota_power $n handover_bump $bump cdg $C {*}[expr {[dict size $pts] ? [list power_worst $pmax power_max_mW [expr {$pmax*1e3}] power_worst_point $pmaxp] : {}}]
 }

@@ -28,7 +28,8 @@ spec::row r2r.thd -unit dB -max -40 -strict {max} -brief "< -40 dB at 1.4 Vpp, 1
     -revised "new row: the filter's THD limit on one OTA closed as a lossy integrator (v2 = out, pole 2 MHz) at 1.4 Vpp, 100 kHz" \
     -at {sch:pvt} -meas {sch r2r.thd}
 spec::row r2r.power -unit mW -max 1.0 -scale 1e3 -brief "1.0 mW (thesis 0.75 mW)" \
-    -revised "" -at {hand:one} -meas {hand hand.power_total}
+    -revised "limit as the brief's, at every PVT point: hand, the worst of the 45 points; sch, what is built: the 8 OTAs (7 in the ladder + 1 replica) from the simulated supply current (r2r.iq, its 1 uA bias included) x VDD at each point, plus the tuning loop's share from the hand analysis at the same point (r2r/hand.tcl section 8: one integrating amplifier x VDD, its clock x VDD^2); the simulated ladder with its loops comes with the later ladder issues" \
+    -at {hand:one sch:pvt} -meas {hand hand.power_worst sch r2r.power}
 spec::row r2r.out_lo -unit V -max 0.35 -brief "(none; ladder nodes at 0.9 +/- 0.55 V)" \
     -revised "new row: the output range over which Gm stays within 2 % of its mid-rail value reaches down to 0.35 V, the low end of the ladder nodes' 0.9 +/- 0.55 V swing (the integrator output swing the thesis OTA's rows ota.vcn_headroom/vcp_headroom assume)" \
     -at {sch:pvt} -meas {sch r2r.out_lo}

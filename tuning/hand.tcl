@@ -65,7 +65,7 @@ proc tuning_hand::main {argv} {
     set f [open [file join $out hand.res] w]
     foreach {k v} [list vb $vb csc $csc fclk_nom $fclk fclk_16 $f16 fclk_24 $f24 ron_max $ron_max tau $tau \
         t_settle $tsettle phase_margin $pm ripple_vc $rip gm_ripple $dgm spur_dbc $spur_dbc p_ota $p_ota p_op $p_op \
-        p_clk $p_clk p_total $ptot] { puts $f [list hand $k $v] }
+        p_clk $p_clk p_total $ptot vdd $o(-vdd)] { puts $f [list hand $k $v] }
     close $f
 }
 

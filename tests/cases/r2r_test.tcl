@@ -12,9 +12,15 @@
 #     the shift never comes off and the shifted pair keeps the tails up to the top CM, where
 #     its followers run out of headroom: the Gm-vs-CM row fails, its worst CM in the top half
 #     of the range (Gm 0.7-7.7 uA/V at CM 1.0-1.4 V at typical);
-#  4. each fault's failing figure judged by the row's own limit (spec::margin), beside the
+#  4. each fault's failing figure judged by the row's own limit (spec::passes), beside the
 #     unfaulted run's passing figure at the same point, and the limit's own edge: a figure at
-#     the limit passes, one 0.1 % past it fails, on the side the row limits.
+#     the limit passes (fails on a strict side: r2r.thd, "below -40 dB"), one 0.1 % past it
+#     fails, 0.1 % inside passes, on the side the row limits;
+#  5. power (row r2r.power) recomputed here from its parts: sch, at each CI point, the 8 OTAs
+#     (filter/hand gmc.n_ota + 1 replica) x the bench's iq x the point's VDD + the loop's share
+#     from tuning/hand.tcl's figures (one integrating amplifier x VDD, the clock x VDD^2); hand,
+#     the worst of the 45 points the same way from the hand's per-point iq; and the bench's
+#     finish step writes no power when iq or the loop share is removed or garbled.
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
@@ -86,8 +92,8 @@ dict for {name fl} $faults {
     test::ok "$name: $fig reported" [dict exists $fpt $fig]
     if {![dict exists $fpt $fig]} continue
     set vf [expr {[dict get $fpt $fig] * $sc}]; set vg [expr {[dict get $good $fig] * $sc}]
-    test::ok "$name: $row fails on the fault" [expr {[spec::margin $r $vf] < 0}] "fault $vf, limit [spec::limit_text $r]"
-    test::ok "$name: $row passes without it" [expr {[spec::margin $r $vg] >= 0}] "good $vg"
+    test::ok "$name: $row fails on the fault" [expr {![spec::passes $r $vf]}] "fault $vf, limit [spec::limit_text $r]"
+    test::ok "$name: $row passes without it" [spec::passes $r $vg] "good $vg"
     if {$name eq "no_handover"} {
         # where: in the top half of the CM range (the shifted pair keeps the tails while its
         # followers run out of headroom); at the low end Gm moves too (vt is tuned at CM VDD/2, where
@@ -97,7 +103,7 @@ dict for {name fl} $faults {
             set d [expr {abs([dict get $fpt gm_cm$i] / [dict get $fpt gm] - 1) * $sc}]
             if {$d > $worst} { set worst $d; set wcm $cm }
         }
-        test::ok "$name: the Gm-vs-CM row fails at the top of the CM range" [expr {$wcm > 0.9 && [spec::margin $r $worst] < 0}] \
+        test::ok "$name: the Gm-vs-CM row fails at the top of the CM range" [expr {$wcm > 0.9 && ![spec::passes $r $worst]}] \
             "largest deviation $worst % at CM $wcm"
     }
 }
@@ -107,9 +113,62 @@ dict for {name r} $rows {
     foreach side {-min -max} dir {-1 1} {
         set lim [dict get $r $side]
         if {$lim eq ""} continue
-        set past [expr {$lim + $dir * max(abs($lim), 1e-9) * 1e-3}]
-        test::ok "$name $side: at the limit passes" [expr {[spec::margin $r $lim] >= 0}]
-        test::ok "$name $side: 0.1 % past it fails" [expr {[spec::margin $r $past] < 0}]
+        set d [expr {$dir * max(abs($lim), 1e-9) * 1e-3}]
+        if {[string range $side 1 end] in [dict get $r -strict]} {
+            test::ok "$name $side (strict): at the limit fails" [expr {![spec::passes $r $lim]}]
+        } else {
+            test::ok "$name $side: at the limit passes" [spec::passes $r $lim]
+        }
+        test::ok "$name $side: 0.1 % inside passes" [spec::passes $r [expr {$lim - $d}]]
+        test::ok "$name $side: 0.1 % past it fails" [expr {![spec::passes $r [expr {$lim + $d}]]}]
     }
 }
+
+# 5. power from its parts (not from r2r/hand.tcl's or the bench's arithmetic)
+set fh [ngspice::load [file join $env::run filter hand hand.res]]
+set th [ngspice::load [file join $env::run tuning hand hand.res]]
+set n [expr {int([dict get $fh hand gmc.n_ota]) + 1}]
+lassign [lmap k {p_op p_clk vdd} { dict get $th hand $k }] pop pclk vt
+proc share {v} { expr {$::pop/2 * $v/$::vt + $::pclk * ($v/$::vt)**2} }
+test::ok "the ladder's OTAs + 1 replica: $n" [expr {$n == 8}]
+foreach pt [corners::set_of ci] {
+    set v [lindex [corners::parse $pt] 2]
+    set f [dict get $res $pt]
+    if {![dict exists $f iq] || ![dict exists $f power]} { test::ok "$pt: sch iq and power reported" 0; continue }
+    set want [expr {$n * [dict get $f iq] * $v + [share $v]}]
+    test::ok [format "%s: sch power %.4f mW = %d x %.2f uA x %.2f V + loops %.4f mW (%.4f mW)" $pt [expr {[dict get $f power]*1e3}] \
+        $n [expr {[dict get $f iq]*1e6}] $v [expr {[share $v]*1e3}] [expr {$want*1e3}]] [expr {abs([dict get $f power]/$want - 1) < 1e-9}]
+}
+set loop [ngspice::load [file join $env::run r2r hand loop.res]]
+set worst 0; set wpt -
+dict for {pt f} $loop {
+    set p [expr {$n * [dict get $f iq] * [lindex [corners::parse $pt] 2] + [share [lindex [corners::parse $pt] 2]]}]
+    if {$p > $worst} { set worst $p; set wpt $pt }
+}
+test::ok "hand: the per-point file holds the 45 PVT points" [expr {[lsort [dict keys $loop]] eq [lsort [corners::set_of full]]}]
+test::ok [format "hand: power_worst %.4f mW = the worst of the 45 points recomputed (%.4f mW, %s)" [expr {[dict get $hand power_worst]*1e3}] \
+    [expr {$worst*1e3}] $wpt] [expr {abs([dict get $hand power_worst]/$worst - 1) < 1e-9 && [dict get $hand power_worst_point] eq $wpt}]
+test::ok "hand: the worst point is at least the typical figure" [expr {[dict get $hand power_worst] >= [dict get $hand power_total]}]
+# the finish step on written figures: present with iq and the share; removed or garbled -> none
+set typ $corners::typical
+foreach {what in has} [list \
+    "iq given" [dict create $typ {iq 50e-6}] 1 \
+    "iq removed" [dict create $typ {gm 1e-5}] 0 \
+    "iq nan" [dict create $typ {iq nan}] 0 \
+    "iq -INF" [dict create $typ {iq -INF}] 0 \
+    "iq text" [dict create $typ {iq abc}] 0 \
+    "a point without a loop share" [dict create xx_27_1.80 {iq 50e-6}] 0 \
+    "a Monte Carlo seed" [dict create $typ#s1 {iq 50e-6}] 0] {
+    set out [r2r_bench::finish $in]
+    set pt [lindex [dict keys $in] 0]
+    test::ok "finish, $what: power [expr {$has ? "written" : "not written"}]" [expr {[dict exists $out $pt power] == $has}]
+}
+set out [r2r_bench::finish [dict create $typ {iq 50e-6}]]
+test::ok "finish: 50 uA at typical -> [format %.4f [expr {[dict get $out $typ power]*1e3}]] mW" \
+    [expr {abs([dict get $out $typ power] - ($n * 50e-6 * 1.8 + [share 1.8])) < 1e-15}]
+set lf [file join $env::run r2r hand loop.res]
+file rename -force $lf $lf.away
+set out [r2r_bench::finish [dict create $typ {iq 50e-6}]]
+file rename -force $lf.away $lf
+test::ok "finish: without the hand's loop.res no power" [expr {![dict exists $out $typ power]}]
 test::done
