@@ -9,7 +9,12 @@
 # Figures (echo @@R): vcn_final vcp_final (mean over the last 5 us), ripple_vcn ripple_vcp
 #   (p-p, last 5 us), t_settle (from t = 0, the last time either control voltage is outside
 #   1 % of its final value), t_settle_vcn t_settle_vcp, gm_n gm_p (monitors), gm_target
-#   (fclk*Csc). Added here: settled (1 if t_settle is before the last 5 us), vcn_ota vcp_ota
+#   (fclk*Csc), t_run (the transient's length). A point not settled within -tstop (its last 1 %
+#   excursion inside the last 5 us) runs again to tlong (110 us: past the 100 us of row
+#   tuning.settle plus the 5 us window, tests/cases/tuning_sch_test.tcl checks that), and every
+#   figure comes from that run, so t_settle can show a miss of the row: a loop still moving
+#   at 105 us reports t_settle > 100 us. A settled point costs nothing more.
+#   Added here: settled (1 if t_settle is before the last 5 us of t_run), vcn_ota vcp_ota
 #   (run/ota/<view>/ota.res: the OTA bench's tuned values at the same point; its Gm is the
 #   chord over 0.25..0.45 V on the v1 side (ota/bench.tcl), the loop's over Vb on the v2 side).
 # Results: run/tuning/<view>/<name>.res (name loop by default; tuning/spec.tcl reads
@@ -24,6 +29,8 @@ namespace eval tuning_bench {
     # Vb of the loops' replicas (vbn/vbp = vref +/- Vb): the tuning hand analysis's
     variable vb [ngspice::hand tuning vb]
     variable csc 1e-12
+    # the long transient of an unsettled point (s): > the tuning.settle limit + the 5 us window
+    variable tlong 110e-6
 }
 
 proc tuning_bench::circuit {netlist fclk} {
@@ -64,20 +71,34 @@ Vmop mop 0 {vdd/2}
 "
 }
 
-proc tuning_bench::control {fclk tstop mondir} {
-    variable vb; variable csc
+# final values (mean over the last 5 us), ripple and settling time of a transient to TSTOP
+proc tuning_bench::settle_meas {tstop} {
     set t0 [expr {$tstop - 5e-6}]
-    set c "save v(vcn) v(vcp) v(xdut.xn.vi) v(xdut.xp.vi)\n"
-    append c "tran 1n $tstop 0 5n\n"
+    set c ""
     foreach v {vcn vcp} {
         append c "meas tran ${v}_f avg v($v) from=$t0 to=$tstop\n"
         append c "meas tran ${v}_pp pp v($v) from=$t0 to=$tstop\n"
-        append c "echo @@R ${v}_final \$&${v}_f\necho @@R ripple_$v \$&${v}_pp\n"
         # last instant outside 1 % of the final value
         append c "let out_$v = abs(v($v) - ${v}_f) gt 0.01*abs(${v}_f)\n"
-        append c "let ts_$v = vecmax(time * out_$v)\necho @@R t_settle_$v \$&ts_$v\n"
+        append c "let ts_$v = vecmax(time * out_$v)\n"
     }
-    append c "let tset = max(ts_vcn, ts_vcp)\necho @@R t_settle \$&tset\n"
+    append c "let tset = max(ts_vcn, ts_vcp)\nlet trun = $tstop\n"
+    return $c
+}
+
+proc tuning_bench::control {fclk tstop mondir} {
+    variable vb; variable csc; variable tlong
+    set c "save v(vcn) v(vcp) v(xdut.xn.vi) v(xdut.xp.vi)\n"
+    append c "tran 1n $tstop 0 5n\n[settle_meas $tstop]"
+    # not settled before the last 5 us: the same start again, to tlong
+    if {$tlong > $tstop} {
+        append c "if tset ge [expr {$tstop - 5e-6}]\necho unsettled at [expr {$tstop*1e6}] us: again to [expr {$tlong*1e6}] us\n"
+        append c "tran 1n $tlong 0 5n\n[settle_meas $tlong]end\n"
+    }
+    foreach v {vcn vcp} {
+        append c "echo @@R ${v}_final \$&${v}_f\necho @@R ripple_$v \$&${v}_pp\necho @@R t_settle_$v \$&ts_$v\n"
+    }
+    append c "echo @@R t_settle \$&tset\necho @@R t_run \$&trun\n"
     append c "let gmt = [expr {$fclk * $csc}]\necho @@R gm_target \$&gmt\n"
     append c "set vnf = \"\$&vcn_f\"\nset vpf = \"\$&vcp_f\"\n"
     append c "let vin = v(xdut.xn.vi)\nlet vip = v(xdut.xp.vi)\n"
@@ -126,10 +147,12 @@ proc tuning_bench::main {argv} {
         }
         puts [format "%-14s %s %s %8s %8s %s" $pt [lindex $cols 0] [lindex $cols 1] $on $op [join [lrange $cols 2 end]]]
         set ts [expr {[dict exists $f t_settle] ? [dict get $f t_settle] : 1e9}]
-        # settled: the last 1 % excursion ends before the averaging window
-        set st [expr {$ts < $o(-tstop) - 5e-6}]
+        set tr [expr {[dict exists $f t_run] ? [dict get $f t_run] : 0}]
+        # settled: the last 1 % excursion ends before the averaging window of the run that counts
+        set st [expr {$ts < $tr - 5e-6}]
         dict set res $pt settled $st
-        if {!$st} { puts "   $pt: NOT settled within [expr {$o(-tstop)*1e6 - 5}] us: final values are not steady state" }
+        if {$tr > $o(-tstop)} { puts [format "   %s: not settled within %.0f us: run again to %.0f us" $pt [expr {$o(-tstop)*1e6 - 5}] [expr {$tr*1e6}]] }
+        if {!$st} { puts [format "   %s: NOT settled within %.0f us: final values are not steady state" $pt [expr {$tr*1e6 - 5}]] }
         if {$on ne "-"} { dict set res $pt vcn_ota $on }
         if {$op ne "-"} { dict set res $pt vcp_ota $op }
     }

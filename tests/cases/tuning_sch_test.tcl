@@ -5,7 +5,13 @@
 # (ph1 and ph2 never both above vdd/2, dead time >= 1 ns on both edges) and the transmission
 # gate's Ron <= 6 kohm over 0.7..1.1 V (typical), with two planted faults in copies of the
 # clock generator that must fail that check (the NORs swapped for NANDs; the delay chains
-# removed); and the loop bench at the typical point reports every figure, settled.
+# removed); the loop bench at the typical point reports every figure, settled; and the row
+# tuning.settle can fail: tuning/bench.tcl runs a point not settled within its 40 us again to
+# tlong (past the row's limit + its 5 us window), shown on two stand-in loops (test fixtures,
+# not the design: two RC relaxations to Vcn 1.4 V / Vcp 0.4 V from the bench's rail start, in
+# place of tuning.sch, through the real bench and its control text): tau 60 us is still moving
+# at 110 us and FAILs the row (not settled), tau 10 us settles at ~59 us in the long run and
+# passes. Cost: two ngspice runs of a few nodes side by side, +25 s on this test (kit loading).
 set here [file dirname [info script]]
 set root [file normalize [file join $here .. ..]]
 source [file join $root lib testing.tcl]
@@ -137,6 +143,70 @@ if {![llength $miss]} {
             [expr {abs($gm_n/$gm_target - 1) < 0.05 && abs($gm_p/$gm_target - 1) < 0.05}]
         test::ok "ripple p-p below 2 mV (N [format %.2f [expr {$ripple_vcn*1e3}]], P [format %.2f [expr {$ripple_vcp*1e3}]] mV)" \
             [expr {$ripple_vcn < 2e-3 && $ripple_vcp < 2e-3}]
+    }
+}
+
+# ---------------------------------------------------------------- the settle row can fail
+source [file join $root lib spec.tcl]
+set srow [dict get [spec::load [file join $root tuning spec.tcl]] tuning.settle]
+source [file join $root tuning bench.tcl]
+set tlong $tuning_bench::tlong
+test::ok [format "tlong %.0f us - the 5 us window > the row's limit (%s us)" [expr {$tlong*1e6}] [spec::limit_text $srow]] \
+    [expr {($tlong - 5e-6) * [dict get $srow -scale] > [dict get $srow -max]}]
+if {![llength $miss]} {
+    test::ok "typical settled in the first run (t_run [dict get $L t_run] s = 40 us): no second transient" \
+        [expr {abs([dict get $L t_run] - 40e-6) < 1e-9}]
+}
+set sdir [test::dir tuning_settle]
+# both stand-ins run at once (each bench one ngspice job), then are judged
+set cases {slow 60e-6 medium 10e-6}
+set pipes {}
+foreach {name tau} $cases {
+    set net [file join $sdir standin_$name.spice]
+    set fh [open $net w]
+    puts $fh "* deliberate test stand-in for tuning.sch (not the design): each control voltage relaxes
+* to its lock value with time constant $tau from the bench's .ic (vcn 0, vcp vdd)
+.subckt relax out vref vss tgt=1 tau=1u
+Vt t vss {tgt}
+Rl t vi {tau/1n}
+Cl vi vss 1n
+Ro vi out 1
+Co out vss 1p
+Rx x vref 1k
+.ends
+.subckt tuning clk vref vbn vbp ibias vcn vcp vdd vss
+Xn vcn vref vss relax tgt=1.4 tau=$tau
+Xp vcp vref vss relax tgt=0.4 tau=$tau
+Rc clk vss 1meg
+Rb ibias vss 100k
+.ends
+.subckt ota v1 v2 a b c out vdd vss
+G1 out vss v1 v2 10u
+.ends"
+    close $fh
+    dict set pipes $name [open "|[list [env::tclsh] [file join $root tuning bench.tcl] -set typ -netlist $net -view tests_settle -name $name -jobs 1] 2>@1"]
+}
+foreach {name tau} $cases {
+    set ch [dict get $pipes $name]
+    set out [read $ch]
+    catch {close $ch}
+    set rf [file join $env::run tuning tests_settle $name.res]
+    set S [expr {[file exists $rf] && [dict exists [ngspice::load $rf] $corners::typical] ? [dict get [ngspice::load $rf] $corners::typical] : {}}]
+    if {![dict exists $S t_settle] || ![dict exists $S t_run] || ![dict exists $S settled]} {
+        test::ok "stand-in $name: bench reports t_settle, t_run, settled" 0 $out; continue
+    }
+    set ts [dict get $S t_settle]; set v [expr {$ts * [dict get $srow -scale]}]
+    test::ok [format "stand-in %s (tau %.0f us): not settled in 40 us, run again to %.0f us" $name [expr {$tau*1e6}] [expr {[dict get $S t_run]*1e6}]] \
+        [expr {abs([dict get $S t_run] - $tlong) < 1e-9 && [string match "*not settled within 35 us: run again*" $out]}] $out
+    if {$name eq "slow"} {
+        # vcp = 0.4 V + 1.4 V exp(-t/60 us) moves 19 mV over 105..110 us, more than twice 1 % of
+        # its mean there: outside the band at both ends of the window, t_settle = t_run
+        test::ok [format "stand-in slow: t_settle %.1f us, not settled: the row FAILs (%s)" [expr {$ts*1e6}] [spec::limit_text $srow]] \
+            [expr {[dict get $S settled] == 0 && $ts > 100e-6 && ![spec::passes $srow $v]}]
+    } else {
+        # vcp: 1.4 V exp(-t/tau) < 1 % of 0.4 V at tau ln(350) = 58.6 us
+        test::ok [format "stand-in medium: t_settle %.1f us (58.6 us), settled: the row passes" [expr {$ts*1e6}]] \
+            [expr {[dict get $S settled] == 1 && abs($ts - 58.6e-6) < 3e-6 && [spec::passes $srow $v]}]
     }
 }
 test::done
