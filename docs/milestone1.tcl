@@ -59,6 +59,101 @@ proc spec_table {block} {
     return $t
 }
 
+# What the runs showed for the brief's rows: the hand view (spec::check on run/<block>/hand,
+# the 45-point hand analyses) and the unmet list (unmet.tcl: every row x view x point that
+# fails at the CI points of `make test`, with its reason; UNMET.md: that run's values).
+source [file join [file dirname [info script]] .. lib unmet.tcl]
+proc hand_outcomes {} {
+    set spec::outcomes {}
+    set rows [dict create]
+    foreach b [unmet::blocks] {
+        set tab [file join $env::root $b spec.tcl]
+        set null [open /dev/null w]
+        spec::check $tab [file join $env::run $b] {hand} full $null
+        close $null
+        set rows [dict merge $rows [spec::load $tab]]
+    }
+    set out [dict create]
+    foreach o $spec::outcomes {
+        lassign $o row view kind pt st v
+        dict set out $row [list $st $v]
+    }
+    return [list $rows $out]
+}
+# UNMET.md: which run its values are from, and the list's entries it does not hold yet
+proc unmet_run {entries} {
+    set f [file join $env::root UNMET.md]
+    if {![file exists $f]} { return "The list has no UNMET.md yet (`make test`, then `make unmet`, writes it with a run's values)." }
+    set fh [open $f]; set t [read $fh]; close $fh
+    set have {}
+    foreach {- r v p} [regexp -all -inline -line {^\| (\S+) \| (\S+) \| (\S+) \| } $t] { lappend have [list $r $v $p] }
+    set new [lmap k [dict keys $entries] { expr {$k in $have ? [continue] : [join $k " "]} }]
+    set run [expr {[regexp {at commit (\S+) on (\S+);} $t -> c d] ? "the `make test` run at commit $c ($d)" : "a `make test` run"}]
+    set txt "UNMET.md holds the measured values of $run"
+    if {[llength $new]} { append txt "; [llength $new] entries were added after it and have their values there at the next `make unmet`: [join $new {, }]" }
+    return "$txt."
+}
+# one cell: the hand verdict of each row with a hand view, or the unmet entries of the rows
+proc hand_cell {rows hand names} {
+    set l {}
+    foreach n $names {
+        if {![dict exists $rows $n]} { lappend l "$n: no such row"; continue }
+        set r [dict get $rows $n]
+        if {"hand:one" ni [dict get $r -at]} continue
+        if {![dict exists $hand $n]} { lappend l "$n: no hand figure (run make hand)"; continue }
+        lassign [dict get $hand $n] st v
+        lappend l [format "%s %s %s (%s %s)" $n [spec::fmtv $r $v] [dict get $r -unit] $st "[spec::limit_text $r] [dict get $r -unit]"]
+    }
+    expr {[llength $l] ? [join $l "; "] : "no hand view"}
+}
+proc unmet_cell {rows entries names} {
+    set l {}
+    foreach n $names {
+        set by [dict create]
+        dict for {k why} $entries {
+            lassign $k row view pt
+            if {$row eq $n} { dict lappend by $view "$pt ($why)" }
+        }
+        set views [lsort -unique [lmap at [dict get [dict get $rows $n] -at] { lindex [split $at :] 0 }]]
+        if {![dict size $by]} { lappend l "$n: no entry ([join $views {, }])"; continue }
+        lappend l "$n fails: [join [lmap {v p} $by { string cat $v " " [join $p ", "] }] {; }]"
+    }
+    join $l ". "
+}
+# the brief's rows: {brief row} {brief's figure} {spec rows}
+proc brief_table {} {
+    lassign [hand_outcomes] rows hand
+    lassign [unmet::load [file join $env::root unmet.tcl]] entries reasons
+    set t "| brief row | brief's figure | hand analysis (`make hand`: each row's hand figure, verdict, limit) | `make test` at the CI points: entries of the unmet list (view point (reason)) |\n|---|---|---|---|\n"
+    # supply: the entries at each CI point
+    set sup {}
+    foreach pt [corners::set_of ci] {
+        set n [llength [lsearch -all -index 2 [dict keys $entries] $pt]]
+        lappend sup "$pt: $n"
+    }
+    lappend sup "Monte Carlo (mc): [llength [lsearch -all -index 2 [dict keys $entries] mc]]"
+    append t "| supply | 1.8 V | the hand analyses take their worst cases over 1.71, 1.80 and 1.89 V (ota/hand.tcl, r2r/hand.tcl tables) |\
+        every row is checked at 1.80 V (tt 27 C), 1.71 V (ss 125 C) and 1.89 V (ff -40 C); the list holds [dict size $entries] row x view x point entries: [join $sup {, }] |\n"
+    foreach {name fig rs} {
+        cutoff "tunable 1.6-2.4 MHz by fclk" {filter.f3db_nom filter.fc_min filter.fc_max}
+        "passband gain" "-6 dB" {filter.gain_pb}
+        "Gm linearity" "+/-4 % over CM 0.2-1.6 V" {ota.eps_worst r2r.eps_worst}
+        THD "< -40 dB at 1.4 Vpp diff, 100 kHz" {filter.thd r2r.thd}
+        "power, filter + tuning" "<= 1.0 mW (thesis 0.75 mW)" {tuning.power r2r.power}
+        "ripple, stopband" "(the prototype: Ap = 0.1 dB, As = 45 dB)" {filter.ripple filter.stopband}
+        "dynamic range" "(publish)" {filter.dr}
+    } {
+        set lim [join [lmap n $rs { string cat $n " " [spec::limit_text [dict get $rows $n]] " " [dict get [dict get $rows $n] -unit] }] ", "]
+        append t "| $name ($lim) | $fig | [hand_cell $rows $hand $rs] | [unmet_cell $rows $entries $rs] |\n"
+    }
+    append t "\nThe last column is the unmet list (unmet.tcl) with the views each row is checked in; the gate of\n"
+    append t "`make test` fails on a failing row x view x point that is not on the list and on a listed one that\n"
+    append t "passes, so while the gate passes, \"no entry\" means the row passes in those views at the CI\n"
+    append t "points. [unmet_run $entries] The reasons of the entries above:\n\n"
+    dict for {r tx} $reasons { if {[llength [lsearch -all [dict values $entries] $r]]} { append t "- **$r**: $tx\n" } }
+    return $t
+}
+
 proc check_log {block} {
     set f [file join $env::run $block hand check.log]
     catch {exec [env::tclsh] [file join $env::root lib check.tcl] -block $block -views hand -set full > $f 2>@1}
@@ -74,6 +169,7 @@ set body [string map [list \
     @TUNINGLOG@ [md_log [file join $env::run tuning hand hand.log]] \
     @SPEC_OTA@ [spec_table ota] @SPEC_FILTER@ [spec_table filter] @SPEC_TUNING@ [spec_table tuning] \
     @CHECK_OTA@ [check_log ota] @CHECK_FILTER@ [check_log filter] @CHECK_TUNING@ [check_log tuning] \
+    @SPEC_R2R@ [spec_table r2r] @CHECK_R2R@ [check_log r2r] @BRIEF@ [brief_table] \
     ] [read [open [file join [file dirname [info script]] milestone1.md.in] r]]]
 # Figures inline: @{block:bench:figure:format:scale} from run/<block>/hand/<bench>.res
 proc figure {block bench name fmt scale} {
