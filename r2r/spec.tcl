@@ -1,6 +1,6 @@
 # Rail-to-rail OTA (r2r) specification table: the thesis OTA's rows (ota/spec.tcl) that a
 # ladder OTA must meet, with the same limits where the brief or the filter sets them, plus the
-# rows of the second document's principle (Gm flat over CM, tuning range).
+# rows of the third-order thesis's principle (abstract: Gm flat over CM, tuning range).
 # Figures from r2r/bench.tcl (run/r2r/<view>/r2r.res) and r2r/hand.tcl (run/r2r/hand/hand.res).
 spec::row r2r.gm_typ -unit uA/V -min 9 -max 11 -scale 1e6 \
     -brief "10 uA/V (ota.gm_typ, the ladder's Gm)" \
@@ -8,7 +8,7 @@ spec::row r2r.gm_typ -unit uA/V -min 9 -max 11 -scale 1e6 \
     -at {sch:pvt sch:mc} -meas {sch r2r.gm}
 spec::row r2r.eps_worst -unit % -max 4 -brief "+/-4 % over CM 0.2-1.6 V" -revised "" \
     -at {sch:pvt sch:mc} -meas {sch r2r.eps_worst}
-spec::row r2r.gmcm_dev -unit % -max 4 -scale 100 -brief "(none; 2nd document: +/-3 % over CM 0-1.8 V)" \
+spec::row r2r.gmcm_dev -unit % -max 4 -scale 100 -brief "(none; the third-order thesis, abstract: +/-3 % over CM 0-1.8 V)" \
     -revised "new row: Gm(CM)/Gm(0.9 V) within +/-4 % at CM 0.2-1.6 V (the brief's eps tolerance), so the ladder's response does not move with the input CM" \
     -at {sch:pvt sch:mc} -meas {sch r2r.gmcm_dev}
 spec::row r2r.tune_lo -unit x -max 0.8 -brief "loops cover Gm 0.8-1.2 x nominal" -revised "" \
