@@ -58,7 +58,7 @@ proc row {r name fig} {
     set row [dict get $::rows $name]
     if {![dict exists $r $fig]} { return [list MISSING -] }
     set v [expr {[dict get $r $fig] * [dict get $row -scale]}]
-    return [list [expr {[spec::margin $row $v] >= 0 ? "PASS" : "FAIL"}] [format %.4g $v]]
+    return [list [expr {[spec::passes $row $v] ? "PASS" : "FAIL"}] [format %.4g $v]]
 }
 set all [ngspice::load [file join $env::run filter pex ac.res]]
 puts [format "   %-16s %-12s %10s %16s %s" row point measured limit result]
