@@ -1,12 +1,20 @@
-# The unmet list: every spec row x view x point that fails at the CI points today, with its
-# engineering reason (lib/unmet.tcl reads it; `make test` gates on it and prints it with the
-# run's values; `make release` refuses while it holds a row). Limits, brief figures and measured
-# values come from the spec tables and the run, never from here. Point "mc": the row's Monte
-# Carlo seeds (listed when any seed fails).
-#   reason NAME TEXT
-#   unmet ROW VIEW POINT REASON
-# No limit moves here; a row leaves the list when it passes (the gate then fails on the stale
-# entry until it is removed).
+# The unmet list: everything not built, not met or failing, each entry with its engineering reason
+# or what it waits for (lib/unmet.tcl reads it; `make test` gates on it and prints it with the
+# run's values and a count per kind; `make release` refuses while it holds any entry). Limits,
+# requirement figures and measured values come from the spec tables, the run and the full-run
+# datasheets, never from here. lib/unmet_list.tcl describes every kind of line:
+#   reason NAME TEXT                    blocks {BLOCK ...}       datasheet NAME FILE {SECTION ...}
+#   unmet ROW VIEW POINT REASON         a row failing at a CI point (POINT "mc": its CI seeds)
+#   fullrun ROW VIEW POINTS REASON      the full run's failing or missing figures off the CI points
+#   points NAME {POINT ...}             a named point set for fullrun entries
+#   noview ROW VIEW REASON              a row without that view
+#   case TEST ID REASON                 a failing test case (test::ok -id ID in TEST)
+#   unbuilt ID ISSUE UNTIL TEXT         a part of the requirement not built (ISSUE: the open issue
+#   hole ID ISSUE UNTIL TEXT            that builds it, or -), a sign-off hole; UNTIL: what makes
+#                                       the entry stale once it appears
+#   deviation ID {FILE TEXT} TEXT       a requirement not met by choice, with the analysis it cites
+# No limit moves here; an entry leaves the list when its item is built and passes (the gate
+# fails on a stale entry until it is removed).
 
 reason deadzone "thesis N/P OTA in sky130 at 1.8 V: 2VtN + 2|VtP| of the lvt pair (chord, W 5 L 1) is 2.20 V at tt -40 C, 2.41 V ss -40 C, 2.42 V sf -40 C, 1.81 V tt 27 C against VDD 1.8 V, so neither cell conducts at the 0.9 V signal ground: the OTA is class-B there, its V-I curve kinks at zero input (linearity, THD, CM flatness, small-signal response under mismatch); native nfet_03v3_nvt closes only the N side (docs/milestone1.md, ota/nvt_study.md); the ladder's second OTA is issue 13"
 reason vtfloor "same Vt sum as the dead zone: Vcn must exceed 2VtN + |VtP| before any Gm flows and Vcp must stay below VDD - 2|VtP| - VtN, so the controls leave the 0.15 V rail margin at cold and slow corners, and the linear windows 2VtN..2VtN+w, VDD-2|VtP|-w..VDD-2|VtP| (w 0.75 V) move with Vt off the brief's 0.2-1.6 V CM range; no sizing removes the floor (docs/milestone1.md section 2, finding 1)"
@@ -22,6 +30,134 @@ reason p_headroom "P loop headroom: at 15 MHz the P loop drives Vcp toward the r
 reason n_lock "the N loop does not lock at 6 MHz at ff -40 C: from its 1.47 V start vcn runs away to the ground rail (sch: 0.86 V and falling 47 mV/us after the 16 us of the CI bench, 0.016 V after 40 us; extracted tuning cells: 0.40 V after 16 us), and the filter's cutoff stops following vcn (1.255 MHz at both 0.86 and 0.016 V: the N cells are off), so the bottom of the tuning range is the cutoff at 10 MHz, the lowest fclk whose loops settle (core/bench.tcl proc range); cause not yet analysed (the N replica's measured Gm stays above the 6 MHz target as vcn falls: the thesis OTA's class-B crossover, deadzone/np_tune, is the first suspect)"
 reason r2r_swing "rail-to-rail OTA (r2r): the output stage (fold source, steering pair and PMOS cascode above; cascoded NMOS mirror below) keeps Gm within 2 % only up to out_hi (row r2r.out_hi: below the ladder's 1.45 V at ss 125 C 1.71 V, the top of the range shrinks with VDD and heat), while the lossy integrator of the THD bench (v2 = out, pole 2 MHz) swings its output with the 1.4 Vpp input over 0.2..1.6 V: the top of the sine clips (row r2r.thd), less at ff -40 C 1.89 V, where out_hi is highest. Not the input stage: eps stays within 4 % over the whole differential range (row r2r.eps_worst). Fix: a fully differential ladder halves each node's swing (the ladder on this OTA is a later issue), or a class-AB output; dropping the PMOS cascode gains about one Vdsat at the top but Gm*Rout falls below 357"
 reason spur_hand "tuning/hand.tcl bounds the clock spur by the Gm ripple's sideband at the integrator, without the ladder's stopband attenuation at fclk (the spur lands at 4-6x the cutoff): a pessimistic hand bound; the simulated spur with the loops running is judged by the sch rows"
+
+# ---------------------------------------------------------------- reasons of the kinds below
+reason ota_untuned "the OTA bench (ota/bench.tcl) sweeps Vcn from 0.8 V to VDD (and Vcp likewise) for the 10 uA/V target and finds no crossing at 13 PVT points of the full run: 12 cold or slow corners, where the hand analysis already puts Vcn above VDD - 0.15 V at nominal Gm (vtfloor; docs/milestone1.md section 2), and fs_125_1.89 (not analysed); the filter AC bench has no control values there, so the filter's AC rows have no figure (filter/bench.tcl: no vcn/vcp)"
+reason core_ci_only "the full run (filter/DATASHEET.md: make filter-sch core-sch; core/DATASHEET.md: make core-pex) ran the core benches (cutoff vs fclk, THD, CM, noise, stability, spur, loop settling) at the CI points only on the schematic and at typical only on the extracted core (the coverage tables of the datasheets): no figure at the other points. The thesis-OTA core leaves the tree with issue 23; its successor's benches run over the 45 points"
+reason phase_pex "extracted OTA off typical: the divider feed-forward capacitors CF1/CF4, sized at tt 27 C on the extracted cell, leave 1.2-2.9 deg of excess phase at 2.4 MHz at ss/ff 27 C and tt -40/125 C in the full run, against the 0.47 deg per-OTA budget (ota/phase_study.md, ota/DATASHEET.md)"
+reason r2r_hot "rail-to-rail OTA (r2r) at 125 C, above all at 1.71 V: eps 7.1 % at sf_125_1.71 and 4.6 % at ff_125_1.71, Gm over CM off by 4.1-6.3 % at sf/fs 125 C, Gm*Rout 297-338 at ff/sf 125 C, the output range's low end 0.357-0.359 V at ff/sf 125 C; seed 15 reads eps 11.8 % and 0.48 deg of phase at 2.4 MHz (the fold current runs short); sf -40 C 1.71 V -0.56 deg. Issue 22 revises the OTA for a shared vt, the (CM, input) window's corners and hot, low-supply linearity"
+reason r2r_nolayout "the rail-to-rail OTA (r2r, issue 13) has no layout, so no extracted netlist: none of its rows has a pex view. No open issue draws it yet (the ladder and loop on it, issues 22-24, are schematic-level first)"
+reason pex_notwired "the row is read on the schematic only: make test's extracted stages (pex_ota: the OTA bench on the extracted OTA; pex_core: cutoff vs fclk, power and THD on the extracted tuning cells) do not produce its figure (ota.np_match and ota.iq: the OTA bench's tuned-both-sides and Iq figures are not read from the pex run; filter.cm_dgain and filter.dr: the core CM and noise benches are not run extracted; tuning.spur and tuning.settle: the loop spur and settling are not read from the extracted loops). The thesis-OTA ladder and core leave the tree with issue 23; their successors carry an extracted view when their layout lands"
+
+# ---------------------------------------------------------------- what the gate reads
+# The blocks whose <block>/spec.tcl the gate checks: a listed table that is missing fails it, and
+# so does a */spec.tcl of a block not listed here.
+blocks {ota filter tuning r2r}
+# The committed datasheets of the full run and the sections holding their per-point lines (the
+# spec checker's own lines: check and side-by-side tables). Only r2r's sheet has an "Every point"
+# section; the others hold the same lines under their check and sch/pex sections.
+datasheet ota    ota/DATASHEET.md    {"Specification check" "Schematic (sch) vs extracted (pex)"}
+datasheet filter filter/DATASHEET.md {"Specification check" "Schematic (sch) vs extracted (pex)"}
+datasheet tuning tuning/DATASHEET.md {"Specification check"}
+datasheet r2r    r2r/DATASHEET.md    {"Every point"}
+datasheet core   core/DATASHEET.md   {"Schematic vs extracted: the spec rows"}
+
+# ---------------------------------------------------------------- parts of the requirement not built
+# Each stale once what it waits for appears: the block's spec table or file, or a test case with
+# the named id recorded by a test of the run (lib/testing.tcl), or the retirement of what it replaces.
+unbuilt pad.clamps 14 {file pad/spec.tcl} "the analog pad's diode clamps: diode_pw2nd_05v5 (pad to vss) and its n-well partner diode_pd2nw_05v5 (vdd to pad), primary at the pad, secondary at the core side; no pad block (pad/) exists"
+unbuilt pad.resistor 14 {file pad/spec.tcl} "the pad's res_high_po secondary resistor between the primary and the secondary clamps"
+unbuilt pad.guard_rings 14 {file pad/spec.tcl} "the pad's guard rings: a p+ tap ring around each n+/p-well clamp, an n+ tap ring around each p+/n-well clamp, a latch-up ring between the clamps and the core, closed and tied to their rails"
+unbuilt mux.tgate 16 {file mux/spec.tcl} "the transmission-gate test mux routing each integrator node, Vcn and Vcp to the test pad; no mux block (mux/) exists"
+unbuilt mux.test_pad 16 {file mux/spec.tcl} "the buffered test pad: a unity-gain buffer of kit devices driving the test pad and its stated load"
+unbuilt row.path_bw 16 {file mux/spec.tcl} "the path row: mux input to pad, -3 dB bandwidth at least 10x the top cutoff (2.4 MHz) into the stated pad load, every mux code"
+unbuilt row.path_thd 16 {file mux/spec.tcl} "the path row: no THD added above the filter's own figure at 1.4 Vpp"
+unbuilt scan.chain 17 {file scan/*.v} "the scan chain (mux select, tuning-loop override trim, fclk divider): Verilog, synthesised by Yosys to sky130_fd_sc_hd; no scan block (scan/) exists"
+unbuilt cosim.mux_codes - {file tests/cases/cosim_test.tcl} "the d_cosim co-simulation (Verilator) of the scan chain against the transistor-level filter, stepping every mux code; no open issue builds it (issue 17 leaves it to a later one)"
+unbuilt tile.top - {file tile/tile.mag} "the tile top: filter, loops, pads, test mux and scan chain placed, routed and signed off in one cell; no open issue builds it"
+unbuilt docs.measurement_plan - {file docs/measurement_plan.md} "the tile's measurement plan (what is measured on the bench, through which pads and mux codes, with what); no open issue writes it"
+unbuilt ladder3 - {file ladder3/spec.tcl} "phase 2: the third-order ladder with the rail-to-rail input common-mode range (the third-order thesis); no open issue builds it"
+unbuilt fault.mux_pfet_minw 16 {case fault.mux_pfet_minw} "planted fault of the requirement: the mux pfet shrunk to minimum width must fail the path-bandwidth row (a test records case fault.mux_pfet_minw)"
+unbuilt fault.clamp_via_open 14 {case fault.clamp_via_open} "planted fault of the requirement: one clamp diode's contact or via opened must fail LVS (a test records case fault.clamp_via_open)"
+unbuilt fault.pad_guard_ring 14 {case fault.pad_guard_ring} "planted fault of the requirement: one pad guard ring removed must fail the guard-ring check (a test records case fault.pad_guard_ring)"
+unbuilt fault.cut_spacing 25 {case fault.cut_spacing} "planted fault of the requirement: a cut (contact or via) spacing just under its rule must fail DRC; today only metal spacing (tests/cases/layout_test.tcl, met1) and MIM spacing (caparray_test.tcl) are planted (a test records case fault.cut_spacing)"
+unbuilt power.r2r_ladder 24 {gone core/bench.tcl} "the simulated power of the ladder and loop on the rail-to-rail OTA (seven OTAs, replica, loop, clock generator, biases) at every PVT point against 1.0 mW: the ladder (issue 23) and its loop (issue 24) are not built, so r2r.power holds the OTAs and a hand share for the loop only; stale when the thesis-OTA core (core/bench.tcl) leaves with issue 23"
+
+# ---------------------------------------------------------------- sign-off holes (damage on copies that passes)
+# Until issue 25 (gate edges) closes them; each stale once a test records its planted case.
+hole lvs.port_swap 25 {case lvs.port_swap} "two ports swapped in a cell's .subckt line (names kept) pass the cell's LVS: netgen matches top-level pins by name and the port check compares them as a set (ota/ncell: in<->ref, a<->b, vcn<->vss each passed); only a parent that instantiates the cell by position fails"
+hole lvs.finger_size 25 {case lvs.finger_size} "one finger of a parallel group mis-sized by 8.7 % passes LVS: netgen merges parallel devices and compares the summed W, which moved 0.87 %, inside its 1 % tolerance"
+hole caparray.mim_unit 25 {case caparray.mim_unit} "one MIM unit of filter/caparray.mag 0.75 % small passes LVS and both DRC decks, and caparray.mag is not compared with a fresh build"
+hole signoff.antenna 25 {file lib/signoff.tcl antennacheck} "the antenna rule is not checked in sign-off (lib/signoff.tcl): Magic antennacheck on core/core.mag reports 4 violations on met3 (ph1b 950.6, ph2b 951.7, ph1 865.9, ph2 868.1 against 400) at ntune's clock switches, 8 gates in all with ptune's, which Magic's one report per net hides"
+
+# ---------------------------------------------------------------- requirements not met by choice
+deviation ladder.grounded_caps {docs/milestone1.md "27 identical OTAs, 11 grounded caps"} "the requirement's seven identical OTAs and seven grounded capacitors: the ladder has seven identical OTAs and seven capacitors, of which C2 and C4 float. With grounded capacitors only, the node equations need the inverse of the capacitance matrix, whose weights identical OTAs cannot make; the all-grounded realisation built and solved in docs/milestone1.md section 3 (filter/hand.tcl, step d) needs 27 identical OTAs and 11 grounded capacitors, 138.7 pF: 3.9x the OTAs and their power, 25x the capacitance. The floating pair stays, as in the fifth-order thesis, section 4.3"
+
+# ---------------------------------------------------------------- rows without their extracted view
+noview ota.np_match pex pex_notwired
+noview ota.iq pex pex_notwired
+noview filter.cm_dgain pex pex_notwired
+noview filter.dr pex pex_notwired
+noview tuning.spur pex pex_notwired
+noview tuning.settle pex pex_notwired
+noview r2r.gm_typ pex r2r_nolayout
+noview r2r.eps_worst pex r2r_nolayout
+noview r2r.gmcm_dev pex r2r_nolayout
+noview r2r.tune_lo pex r2r_nolayout
+noview r2r.tune_hi pex r2r_nolayout
+noview r2r.iq pex r2r_nolayout
+noview r2r.gm_rout pex r2r_nolayout
+noview r2r.phase_24 pex r2r_nolayout
+noview r2r.thd pex r2r_nolayout
+noview r2r.power pex r2r_nolayout
+noview r2r.out_lo pex r2r_nolayout
+noview r2r.out_hi pex r2r_nolayout
+
+# ---------------------------------------------------------------- the full run's misses off the CI points
+# Judged again against today's tables from the datasheets named above; the first entry that takes
+# a figure covers it. untuned: the points where the full run's OTA bench found no Vcn/Vcp.
+points untuned {tt_-40_1.71 tt_-40_1.80 ss_-40_1.71 ss_-40_1.80 ss_-40_1.89 ss_27_1.71 sf_-40_1.71 sf_-40_1.80 sf_-40_1.89 sf_27_1.71 sf_27_1.80 fs_-40_1.71 fs_125_1.89}
+fullrun ota.gm_typ sch * gm_chord
+fullrun ota.gm_typ pex * gm_chord
+fullrun ota.eps_worst sch * deadzone
+fullrun ota.eps_worst pex * deadzone
+fullrun ota.np_match sch * np_tune
+fullrun ota.iq sch * iq_budget
+fullrun ota.gm_rout sch * rout
+fullrun ota.gm_rout pex * rout
+fullrun ota.phase_24 sch * phase_sch
+fullrun ota.phase_24 pex * phase_pex
+fullrun filter.gain_pb sch untuned ota_untuned
+fullrun filter.gain_pb sch pvt rout
+fullrun filter.gain_pb sch mc deadzone
+fullrun filter.gain_pb pex untuned ota_untuned
+fullrun filter.gain_pb pex pvt rout
+fullrun filter.gain_pb pex mc deadzone
+fullrun filter.ripple sch untuned ota_untuned
+fullrun filter.ripple sch pvt phase_sch
+fullrun filter.ripple pex untuned ota_untuned
+fullrun filter.ripple pex pvt rout
+fullrun filter.stopband sch untuned ota_untuned
+fullrun filter.stopband sch pvt phase_sch
+fullrun filter.stopband pex untuned ota_untuned
+fullrun filter.stopband pex pvt pexwiring
+fullrun filter.f3db_nom sch untuned ota_untuned
+fullrun filter.f3db_nom sch pvt gm_chord
+fullrun filter.f3db_nom sch mc deadzone
+fullrun filter.f3db_nom pex untuned ota_untuned
+fullrun filter.f3db_nom pex pvt pexwiring
+fullrun filter.f3db_nom pex mc deadzone
+fullrun filter.fc_min sch * core_ci_only
+fullrun filter.fc_min pex * core_ci_only
+fullrun filter.fc_max sch * core_ci_only
+fullrun filter.fc_max pex * core_ci_only
+fullrun filter.thd sch * core_ci_only
+fullrun filter.thd pex * core_ci_only
+fullrun filter.cm_dgain sch * core_ci_only
+fullrun filter.dr sch * core_ci_only
+fullrun filter.osc_pp sch * core_ci_only
+fullrun filter.osc_pp pex * core_ci_only
+fullrun tuning.spur sch * core_ci_only
+fullrun tuning.settle sch * core_ci_only
+fullrun tuning.power sch * iq_budget
+fullrun tuning.power pex * core_ci_only
+fullrun r2r.eps_worst sch * r2r_hot
+fullrun r2r.gmcm_dev sch * r2r_hot
+fullrun r2r.gm_rout sch * r2r_hot
+fullrun r2r.phase_24 sch * r2r_hot
+fullrun r2r.out_lo sch * r2r_hot
+fullrun r2r.out_hi sch * r2r_swing
+fullrun r2r.thd sch * r2r_swing
 
 # ---------------------------------------------------------------- ota (the thesis OTA)
 unmet ota.gm_typ sch tt_27_1.80 gm_chord

@@ -1,14 +1,38 @@
 # Minimal test helpers: each tests/cases/*_test.tcl sources this, calls test::ok, and
 # ends with test::done, which prints "N passed, M failed" and sets the exit code.
+#
+# Failing cases on the unmet list. A case checked with `test::ok -id ID NAME COND ?DETAIL?` has a
+# stable ID (never its message, which holds values). unmet.tcl lists a case that fails today as
+#     case TEST ID REASON          (TEST: the test file's name without .tcl, e.g. core_test)
+# Its outcome then is: failing and listed -> UNMET (printed, not counted as failed); passing and
+# listed -> STALE (counted as failed: remove the entry); listed but never reached by the test ->
+# counted as failed at test::done. A failing case is never weakened to leave the list: it stays
+# as written and listed until the design meets it. test::done records every case with an ID in
+# <run>/tests/cases/TEST.res (one Tcl list {ID STATUS NAME} a line; STATUS PASS, FAIL, UNMET,
+# STALE or NOTREACHED), which lib/unmet.tcl reads to print the listed cases and to fail on a
+# missing one. $HL_UNMET_LIST names another list file (tests of the mechanism).
 namespace eval test {
-    variable pass 0; variable fail 0
+    variable pass 0; variable fail 0; variable unmet 0
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable name [expr {[info exists ::argv0] ? [file rootname [file tail $::argv0]] : "test"}]
+    variable cases {}; variable seen {}; variable listerr ""
 }
 # Tests write under their own run root, never into the folders make fills: $HL_RUN (tests/run.tcl
 # sets it to a fresh run/test), or run/test for a test run alone. Their benches' results are
 # shared inside that root (tests/benches.tcl); a test's own files go to test::dir.
 if {![info exists ::env(HL_RUN)] || $::env(HL_RUN) eq ""} { set ::env(HL_RUN) [file join $test::root run test] }
 source [file join $test::root lib env.tcl]
+source [file join $test::root lib unmet_list.tcl]
+# this test's listed cases; a stale record of an earlier run of the test is removed first
+namespace eval test {
+    variable resfile [file join $env::run tests cases $name.res]
+    file delete -force $resfile
+    if {[catch {
+        set lf [expr {[info exists ::env(HL_UNMET_LIST)] && $::env(HL_UNMET_LIST) ne "" ? $::env(HL_UNMET_LIST) : [file join $root unmet.tcl]}]
+        unmet::load $lf
+        set cases [unmet::cases_of $name]
+    } listerr]} { set cases {} } else { set listerr "" }
+}
 
 # A fresh folder of the test's own: <run>/tests/NAME
 proc test::dir {name} {
@@ -18,9 +42,24 @@ proc test::dir {name} {
     return $d
 }
 
-proc test::ok {name cond {detail ""}} {
-    variable pass; variable fail
-    if {$cond} { incr pass; puts "  ok   $name" } else { incr fail; puts "  FAIL $name $detail" }
+# test::ok ?-id ID? NAME COND ?DETAIL?
+proc test::ok {args} {
+    variable pass; variable fail; variable unmet; variable cases; variable seen
+    set id ""
+    if {[lindex $args 0] eq "-id"} { set id [lindex $args 1]; set args [lrange $args 2 end] }
+    if {[llength $args] < 2 || [llength $args] > 3} { error "usage: test::ok ?-id ID? NAME COND ?DETAIL?" }
+    lassign $args name cond detail
+    if {$id eq ""} {
+        if {$cond} { incr pass; puts "  ok   $name" } else { incr fail; puts "  FAIL $name $detail" }
+        return
+    }
+    if {[dict exists $seen $id]} { incr fail; puts "  FAIL \[$id\] case id used twice in this test: $name"; return }
+    set listed [dict exists $cases $id]
+    if {$cond && !$listed} { set st PASS; incr pass; puts "  ok   $name" }
+    if {!$cond && !$listed} { set st FAIL; incr fail; puts "  FAIL $name $detail" }
+    if {$cond && $listed} { set st STALE; incr fail; puts "  STALE \[$id\] $name (listed in the unmet list as failing, passes now: remove the entry)" }
+    if {!$cond && $listed} { set st UNMET; incr unmet; puts "  UNMET \[$id\] $name $detail (listed: [dict get $cases $id])" }
+    dict set seen $id [list $st $name]
 }
 
 # Run a Tcl script in a fresh tclsh; return {exitcode output}.
@@ -150,7 +189,19 @@ proc test::magfault {base cell out name edit {paths {}}} {
 proc test::um {args} { return [lmap v $args {format %.3fum $v}] }
 
 proc test::done {} {
-    variable pass; variable fail
+    variable pass; variable fail; variable unmet; variable cases; variable seen; variable listerr; variable resfile; variable name
+    if {$listerr ne ""} { incr fail; puts "  FAIL the unmet list cannot be read, so no case of it is judged: $listerr" }
+    dict for {id r} $cases {
+        if {![dict exists $seen $id]} {
+            incr fail; puts "  FAIL \[$id\] listed in the unmet list ($r) but $name never reached it"
+            dict set seen $id [list NOTREACHED "listed, not reached"]
+        }
+    }
+    file mkdir [file dirname $resfile]
+    set fh [open $resfile w]
+    dict for {id sn} $seen { puts $fh [list $id {*}$sn] }
+    close $fh
+    if {$unmet} { puts "$unmet listed failing case(s) (UNMET: not counted as failed; the unmet gate prints them)" }
     puts "$pass passed, $fail failed"
     exit [expr {$fail > 0}]
 }
