@@ -38,6 +38,7 @@ reason phase_pex "extracted OTA off typical: the divider feed-forward capacitors
 reason r2r_hot "rail-to-rail OTA (r2r) at 125 C, above all at 1.71 V: eps 7.1 % at sf_125_1.71 and 4.6 % at ff_125_1.71, Gm over CM off by 4.1-6.3 % at sf/fs 125 C, Gm*Rout 297-338 at ff/sf 125 C, the output range's low end 0.357-0.359 V at ff/sf 125 C; seed 15 reads eps 11.8 % and 0.48 deg of phase at 2.4 MHz (the fold current runs short); sf -40 C 1.71 V -0.56 deg. Issue 22 revises the OTA for a shared vt, the (CM, input) window's corners and hot, low-supply linearity"
 reason r2r_nolayout "the rail-to-rail OTA (r2r, issue 13) has no layout, so no extracted netlist: none of its rows has a pex view. No open issue draws it yet (the ladder and loop on it, issues 22-24, are schematic-level first)"
 reason pex_notwired "the row is read on the schematic only: make test's extracted stages (pex_ota: the OTA bench on the extracted OTA; pex_core: cutoff vs fclk, power and THD on the extracted tuning cells) do not produce its figure (ota.np_match and ota.iq: the OTA bench's tuned-both-sides and Iq figures are not read from the pex run; filter.cm_dgain and filter.dr: the core CM and noise benches are not run extracted; tuning.spur and tuning.settle: the loop spur and settling are not read from the extracted loops). The thesis-OTA ladder and core leave the tree with issue 23; their successors carry an extracted view when their layout lands"
+reason clock_affine "the cutoff the thesis-OTA loops tune is affine, not proportional, in fclk: they force the chord Gm over 0..Vb, which crosses the OTA's rectifier dead band (deadzone), so fc(6 MHz)/fc(15 MHz) misses 6/15 = 0.4 +/- 20 %: 0.497 at typical in the CI bench (1.28 and 2.58 MHz; the full run's 1.28 -> 2.58 MHz), 0.550 at ss 125 C 1.71 V, where the P loop heads for its rail at 15 MHz (p_headroom); 0.430 at ff -40 C 1.89 V passes. The check leaves with the thesis core in issue 23"
 
 # ---------------------------------------------------------------- what the gate reads
 # The blocks whose <block>/spec.tcl the gate checks: a listed table that is missing fails it, and
@@ -102,6 +103,10 @@ noview r2r.thd pex r2r_nolayout
 noview r2r.power pex r2r_nolayout
 noview r2r.out_lo pex r2r_nolayout
 noview r2r.out_hi pex r2r_nolayout
+
+# ---------------------------------------------------------------- failing test cases
+case core_test fc_proportional.tt_27_1.80 clock_affine
+case core_test fc_proportional.ss_125_1.71 clock_affine
 
 # ---------------------------------------------------------------- the full run's misses off the CI points
 # Judged again against today's tables from the datasheets named above; the first entry that takes

@@ -7,7 +7,11 @@
 # the run at the CI points (stage sch_core of tests/benches.tcl: core/bench.tcl -short 1,
 # tune/power from the settling transients at 6, 10 and 15 MHz, thd/cm/noise/spur at the settled
 # 10 MHz values): every figure the spec tables read is reported at every CI point (values may
-# fail the spec: the unmet gate judges them), and the cutoff follows the clock.
+# fail the spec: the unmet gate judges them), and the cutoff is proportional to the clock: the
+# loops force Gm = fclk*C, so fc(6 MHz)/fc(15 MHz) must be 6/15 within 20 % (the relative
+# tolerance of this check's first form, f3db(5 MHz)/f3db(10 MHz) within 0.5 +/- 0.1), case id
+# fc_proportional.<point>; where it fails it is on the unmet list (case core_test ...), never
+# widened. (d) the proportionality check itself at its limits, each side, and on a missing figure.
 # Planted fault (a): the THD computation (core_bench::fftctl) on a synthetic B-source waveform
 #      sin + 0.01 sin(3x) gives -40 dB within 0.5 dB on a coherent record; the same
 #      analysis on a record that is not coherent (the input at 113 kHz, 2.26 cycles) is
@@ -141,6 +145,19 @@ set r [core_bench::range [dict merge $figs {settled_6 0 settled_10 0 settled_15 
 test::ok "(c) range with no fclk settled: no fc_min, no fc_max (MISSING in the gate)" \
     [expr {![dict exists $r fc_min] && ![dict exists $r fc_max]}] $r
 
+# ---------------------------------------------------------------- (d) the proportionality check
+# fc at fclk KA against fc at fclk KB: |fa/fb - KA/KB| <= TOL * KA/KB (products, no division);
+# a figure that is not a finite positive number fails
+proc proportional {fa fb ka kb {tol 0.2}} {
+    foreach x [list $fa $fb] { if {![string is double -strict $x] || $x != $x || $x <= 0 || $x > 1e300} { return 0 } }
+    expr {abs($fa * $kb - $fb * $ka) <= $tol * $fb * $ka}
+}
+foreach {fa want why} {2.4 1 "at +20 %" 2.401 0 "just past +20 %" 1.6 1 "at -20 %" 1.599 0 "just past -20 %" 2.0 1 "exact"
+        nan 0 "nan" inf 0 "inf" - 0 "no figure"} {
+    test::ok "(d) proportional: fc(6)/fc(15) = $fa/5.0 MHz against 6/15 +/- 20 % ($why) -> $want" [expr {[proportional $fa 5.0 6 15] == $want}]
+}
+test::ok "(d) proportional: fc(15) inf fails" [expr {![proportional 2.0 inf 6 15]}]
+
 # ---------------------------------------------------------------- the benches of the run
 test::need sch_core
 proc resfile {args} { set f [file join $::env::run {*}$args]; expr {[file exists $f] ? [ngspice::load $f] : {}} }
@@ -159,14 +176,17 @@ foreach pt [corners::set_of ci] {
     }
     set T [resfile filter $view thd.res]
     test::ok "$pt thd: the record was coherent (coherent 1)" [expr {[dict exists $T $pt coherent] && [dict get $T $pt coherent] == 1}]
-    # the loop follows the clock: the cutoff rises with fclk (an affine, not a proportional,
-    # function: the loops force the chord Gm over 0..Vb, which crosses the OTA's rectifier
-    # dead band; the full run measured 1.28 -> 2.58 MHz for 6 -> 15 MHz at typical)
+    # the loops make the cutoff proportional to fclk (Gm = fclk*C): fc(6)/fc(15) within 6/15
+    # +/- 20 %. Listed while it fails: with the thesis OTA the tuned cutoff is affine in fclk (the
+    # chord Gm over 0..Vb crosses the rectifier dead band; the full run measured 1.28 -> 2.58 MHz
+    # for 6 -> 15 MHz at typical, 0.496 against 0.4)
     set T [resfile filter $view tune.res]
-    set fc [lmap f {6 10 15} { expr {[dict exists $T $pt fc_$f] ? [dict get $T $pt fc_$f] / 1e6 : "nan"} }]
+    set fc [lmap f {6 10 15} { expr {[dict exists $T $pt fc_$f] ? [dict get $T $pt fc_$f] / 1e6 : "-"} }]
     lassign $fc a b c
-    test::ok "$pt the cutoff follows the clock: fclk 6, 10, 15 MHz -> [join $fc {, }] MHz (rising, 15 MHz / 6 MHz > 1.5)" \
-        [expr {"nan" ni $fc && $a < $b && $b < $c && $c / $a > 1.5}]
+    set q -
+    if {[string is double -strict $a] && [string is double -strict $c]} { catch { set q [format %.3f [expr {$a / $c}]] } }
+    test::ok -id fc_proportional.$pt "$pt the cutoff is proportional to the clock: fclk 6, 10, 15 MHz -> [join $fc {, }] MHz, fc(6)/fc(15) = $q (6/15 +/- 20 %: 0.32..0.48)" \
+        [proportional $a $c 6 15]
     # the tuning range the spec rows read comes from fclks whose loops hold
     set vdd [lindex [corners::parse $pt] 2]
     foreach k {min max} {

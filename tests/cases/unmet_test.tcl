@@ -211,6 +211,6 @@ source [file join $test::root lib unmet_list.tcl]
 set ok [expr {![catch {unmet::load [file join $test::root unmet.tcl]} err]}]
 test::ok "unmet.tcl loads without a malformed entry" [expr {$ok && ![llength $unmet::problems]}] [expr {$ok ? $unmet::problems : $err}]
 set n [lmap k $unmet::kinds { llength [dict get $unmet::items $k] }]
-test::ok "unmet.tcl holds entries of every kind but case ([join [lmap k $unmet::kinds c $n {string cat "$k $c"}] {, }])" [expr {0 ni [lreplace $n 3 3]}]
+test::ok "unmet.tcl holds entries of every kind ([join [lmap k $unmet::kinds c $n {string cat "$k $c"}] {, }])" [expr {0 ni $n}]
 test::ok "unmet.tcl names the blocks and the five datasheets" [expr {$unmet::blocklist eq {ota filter tuning r2r} && [llength $unmet::sheets] == 5}]
 test::done
