@@ -180,7 +180,8 @@ foreach {n setup re} [list \
     nan "ufix::edit $sh {ss_27_1.80                  40 } {ss_27_1.80                 nan }" {unparsed line} \
     cut "set f \[open $sh\]; set t \[read \$f\]; close \$f; regsub -line {^t.gm +sch +sf_27_1.71 .*\n} \$t {} t; set f \[open $sh w\]; puts -nonewline \$f \$t; close \$f" {but the table holds} \
     nosummary "ufix::edit $sh {spec check: } {spec chek: }" {unparsed line|without its summary} \
-    oldrow "ufix::edit $sh {t.gm                     sch   sf_27_1.71} {t.old                    sch   sf_27_1.71}" {row t.old .* no spec table}] {
+    oldrow "ufix::edit $sh {t.gm                     sch   sf_27_1.71} {t.old                    sch   sf_27_1.71}" {row t.old .* no spec table} \
+    unit "ufix::edit \$root/t/spec.tcl {-unit uA/V -min 36} {-unit nA/V -min 36000}" {unit is not today's nA/V}] {
     set r [gate f_$n "" $setup]
     chk "fullrun: datasheet $n: MISSING" [fails $r "^GATE MISSING: datasheet t/DATASHEET.md: .*($re)"] $r
 }
