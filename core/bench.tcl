@@ -858,10 +858,7 @@ proc core_bench::main {argv} {
     array set o [list -set typ -view sch -only {tune thd cm noise power} -fclks {6 8 10 12 15} -short 0 \
         -vc {} -nospur 0 -reuse 0 -start guess -jobs [env::ncores] -netlist "" -fclk 10 -settle 0 -loops core \
         -loopsnet ""]
-    foreach {k v} $argv {
-        if {![info exists o($k)]} { puts stderr "core/bench.tcl: unknown option $k"; exit 2 }
-        set o($k) $v
-    }
+    array set o [env::opts [array get o] $argv]
     if {$o(-netlist) eq ""} { set o(-netlist) [viewnetlist $o(-view)] }
     set o(-netlist) [file normalize $o(-netlist)]
     set pts [corners::set_of $o(-set)]

@@ -6,8 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] .. lib env.tcl]
 source [file join $env::root lib spec.tcl]
 source [file join $env::root lib datasheet.tcl]
-array set o {-set typ}
-array set o $argv
+array set o [env::opts {-set typ} $argv]
 
 proc readtxt {f} {
     if {![file exists $f]} { return "(missing: $f; run make core-layout)\n" }

@@ -304,8 +304,7 @@ proc sqlaw::bench {name pts seeds} {
 }
 
 proc sqlaw::main {argv} {
-    array set o {-set full -seeds 0}
-    array set o $argv
+    array set o [env::opts {-set full -seeds 0} $argv]
     set pts [corners::set_of $o(-set)]
     set t0 [env::now]
     set res [bench sqlaw $pts {}]

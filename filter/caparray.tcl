@@ -598,10 +598,7 @@ proc cap::signoff {b dir pexfile} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set opt [dict create -mag [file join $root filter caparray.mag] -dir [file join $env::run filter layout] -signoff 1]
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { puts stderr "usage: tclsh filter/caparray.tcl ?-mag F? ?-dir D? ?-signoff 0|1?"; exit 2 }
-        dict set opt $k $v
-    }
+    set opt [env::opts $opt $argv]
     set t0 [clock milliseconds]
     if {[catch {cap::build [dict get $opt -mag] [dict get $opt -dir]} b]} { puts stderr $b; exit 1 }
     set txt [cap::summary $b]

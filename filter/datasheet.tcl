@@ -3,8 +3,7 @@
 source [file join [file dirname [info script]] .. lib datasheet.tcl]
 source [file join [file dirname [info script]] .. lib plot.tcl]
 source [file join [file dirname [info script]] .. lib ngspice.tcl]
-array set o {-set full}
-array set o $argv
+array set o [env::opts {-set full} $argv]
 # Bode plot of one view's AC bench (run/filter/<view>/ac/<point>_ac.txt) at the points of PTS
 # it holds: appends {png caption} to plots when drawn
 proc bode {view pts png title caption} {

@@ -359,12 +359,7 @@ proc hand::table_note {} {
 # ------------------------------------------------------------------ main
 proc hand::main {argv} {
     variable pi; variable n; variable Ap; variable As_target; variable nfail; variable res
-    array set o {-gm 10e-6 -out "" -fc 2e6 -unit 16e-15 -plant "" -plantfrac 0.05 -point "" -cin 68e-15 -cout 69e-15}
-    if {[llength $argv] % 2} { puts stderr "usage: tclsh filter/hand.tcl ?-gm G? ?-out FILE? ..."; exit 2 }
-    foreach {k v} $argv {
-        if {![info exists o($k)]} { puts stderr "hand.tcl: unknown option $k"; exit 2 }
-        set o($k) $v
-    }
+    array set o [env::opts {-gm 10e-6 -out "" -fc 2e6 -unit 16e-15 -plant "" -plantfrac 0.05 -point "" -cin 68e-15 -cout 69e-15} $argv]
     if {$o(-out) eq ""} {
         set o(-out) [file join [file dirname [file normalize [info script]]] .. run hand filter.res]
     }
@@ -701,5 +696,6 @@ proc hand::write_res {file point} {
 
 # run main only when executed directly (filter/noise.tcl sources this file for its procs)
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join $here .. lib env.tcl]
     hand::main $argv
 }

@@ -114,11 +114,7 @@ proc noise::main {argv} {
     array set o [list -gm [dict get $dflt gm] -fc 2e6 -s [expr {$adef/(1.0-$adef)}] -nef "" -gamma [expr {2.0/3.0}] -T 300.0 \
         -power [dict get $dflt p_total] -vpp 1.4 -ppd 100 -out [file join $env::run filter hand noise.res] \
         -point hand -plant_grid 0]
-    if {[llength $argv] % 2} { puts stderr "usage: tclsh filter/noise.tcl ?-option value ...?"; exit 2 }
-    foreach {kk v} $argv {
-        if {![info exists o($kk)]} { puts stderr "noise.tcl: unknown option $kk"; exit 2 }
-        set o($kk) $v
-    }
+    array set o [env::opts [array get o] $argv]
     set Gm [expr {double($o(-gm))}]; set fc [expr {double($o(-fc))}]; set T [expr {double($o(-T))}]
     set gamma [expr {double($o(-gamma))}]
     set a [expr {$o(-s)/(1.0+$o(-s))}]

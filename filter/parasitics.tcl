@@ -59,8 +59,7 @@ proc fpar::text {d src} {
 }
 
 proc fpar::main {argv} {
-    array set o [list -netlist [file join $env::run filter pex filter.spice] -out [file join $env::run filter parasitics.txt]]
-    array set o $argv
+    array set o [env::opts [list -netlist [file join $env::run filter pex filter.spice] -out [file join $env::run filter parasitics.txt]] $argv]
     if {![file exists $o(-netlist)]} { puts stderr "filter/parasitics.tcl: $o(-netlist) missing (make filter-layout)"; exit 2 }
     set src [string map [list $env::root/ ""] [file normalize $o(-netlist)]]
     set s [text [sums $o(-netlist)] $src]

@@ -331,10 +331,7 @@ proc asm::main {blk top build paths argv thesis} {
     set root $env::root
     set opt [dict create -mag [file join $root $blk $top.mag] -dir [file join $env::run $blk layout] -signoff 1 \
         -pex [file join $env::run $blk pex $top.spice]]
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { puts stderr "usage: tclsh $blk/layout.tcl ?-mag F? ?-dir D? ?-signoff 0|1? ?-pex F?"; return 2 }
-        dict set opt $k $v
-    }
+    set opt [env::opts $opt $argv]
     set dir [file normalize [dict get $opt -dir]]
     file mkdir $dir
     set t0 [clock milliseconds]

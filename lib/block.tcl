@@ -16,7 +16,11 @@ proc block::main {blk cells argv args} {
     set L [file join $env::run $blk layout]
     file mkdir $L
     set stage [lindex $argv 0]
-    if {[set i [lsearch $argv -cells]] >= 0} { set cells [lindex $argv [expr {$i + 1}]] }
+    # refused before any work: an unknown stage, an unknown option, an option without its value
+    if {$stage ni {layout drc lvs pex area png}} {
+        puts stderr "usage: tclsh $blk/layout.tcl layout|drc|lvs|pex|area|png ?-cells {..}?"; return 2
+    }
+    set cells [dict get [env::opts [list -cells $cells] [lrange $argv 1 end]] -cells]
     set rccells [dict get $opt -rc]
     if {$rccells eq "all"} { set rccells $cells }
     set areas {}

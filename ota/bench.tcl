@@ -145,8 +145,7 @@ proc ota_bench::finish {res} {
 }
 
 proc ota_bench::main {argv} {
-    array set o {-set ci -seeds 0 -view sch -netlist ""}
-    array set o $argv
+    array set o [env::opts {-set ci -seeds 0 -view sch -netlist ""} $argv]
     # the schematic view is the xschem netlist of ota/ota.sch (top as a .subckt)
     if {$o(-netlist) eq ""} { set o(-netlist) [xschem::netlist [file join $env::root ota ota.sch] [file join $env::run netlist sub] sub] }
     set o(-netlist) [file normalize $o(-netlist)]

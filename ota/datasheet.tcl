@@ -3,8 +3,7 @@
 source [file join [file dirname [info script]] .. lib datasheet.tcl]
 source [file join [file dirname [info script]] .. lib plot.tcl]
 source [file join [file dirname [info script]] bench.tcl]
-array set o {-set full}
-array set o $argv
+array set o [env::opts {-set full} $argv]
 set d [file join $env::run ota sch ota]
 set here [file join $env::root ota plots]
 set cms $ota_bench::cms

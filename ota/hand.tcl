@@ -122,7 +122,8 @@ proc ota_hand::rout {res pt tr} {
 
 proc ota_hand::main {argv} {
     variable o
-    array set o $argv
+    # the study options and -out have no default here: absent unless given (proc opt)
+    array set o [env::opts [array get o] $argv {} {-devd -devnp -Ln -Ld -Lp -Lnp -wn -out}]
     # study mode: a device/length/window option other than the default run's (extra output)
     set study 0
     foreach k {-devd -devnp -Ln -Ld -Lp -Lnp -wn} { if {[info exists o($k)]} { set study 1 } }

@@ -227,11 +227,7 @@ proc r2r_bench::finish {res} {
 
 proc r2r_bench::main {argv} {
     variable parts
-    array set o [list -set ci -seeds 0 -view sch -netlist "" -only $parts -mconly {eps small}]
-    foreach {k v} $argv {
-        if {![info exists o($k)]} { puts stderr "r2r/bench.tcl: unknown option $k"; exit 2 }
-        set o($k) $v
-    }
+    array set o [env::opts [list -set ci -seeds 0 -view sch -netlist "" -only $parts -mconly {eps small}] $argv]
     foreach p [concat $o(-only) $o(-mconly)] { if {$p ni $parts} { puts stderr "r2r/bench.tcl: unknown part $p (want $parts)"; exit 2 } }
     if {$o(-netlist) eq "" && $o(-view) ne "sch"} { puts stderr "r2r/bench.tcl: -view $o(-view) needs -netlist FILE"; exit 2 }
     if {$o(-netlist) eq ""} {

@@ -8,8 +8,7 @@ source [file join [file dirname [file normalize [info script]]] .. lib plot.tcl]
 source [file join [file dirname [file normalize [info script]]] .. lib unmet.tcl]
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] sizes.tcl]
-array set o {-set ci}
-array set o $argv
+array set o [env::opts {-set ci} $argv]
 set t0 [clock milliseconds]
 set resf [file join $env::run r2r sch r2r.res]
 if {![file exists $resf]} { puts stderr "r2r/datasheet.tcl: no $resf: run r2r/bench.tcl -set $o(-set)"; exit 1 }

@@ -216,7 +216,7 @@ proc r2r_hand::point {p} {
 }
 proc r2r_hand::main {argv} {
     variable o; variable res; variable nfail; variable pt; variable T; variable fetd
-    array set o $argv
+    array set o [env::opts [array get o] $argv]
     set t0 [clock milliseconds]; set sw $o(-swing); set typ $corners::typical
     set res [ngspice::load [file join $env::run devices sch sqlaw.res]]
     puts [format "== r2r OTA hand analysis: Gm target %.1f uS, +/-%.2f V per input (vd %.2f V), 45 PVT points" [expr {$o(-gm)*1e6}] $sw [expr {2*$sw}]]

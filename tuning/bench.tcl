@@ -92,8 +92,7 @@ proc tuning_bench::control {fclk tstop mondir} {
 }
 
 proc tuning_bench::main {argv} {
-    array set o [list -set typ -fclk 10e6 -view sch -tstop 40e-6 -name loop -netlist "" -jobs [env::ncores]]
-    array set o $argv
+    array set o [env::opts [list -set typ -fclk 10e6 -view sch -tstop 40e-6 -name loop -netlist "" -jobs [env::ncores]] $argv]
     set t0 [env::now]
     if {$o(-netlist) eq ""} {
         set o(-netlist) [xschem::netlist [file join $env::root tuning tuning.sch] [file join $env::run netlist sub] sub]

@@ -19,7 +19,7 @@ proc tuning_hand::fig {block name} { ngspice::hand $block $name }
 
 proc tuning_hand::main {argv} {
     variable o
-    array set o $argv
+    array set o [env::opts [array get o] $argv]
     set gm   [fig ota gm];    set kd [fig ota kd_n];  set iq [fig ota iq_typ]; set a [fig ota a]
     set nota [fig filter gmc.n_ota]
     set fc   [fig filter resp.f3db_Hz]
