@@ -5,11 +5,15 @@
 #   circuit  - netlist lines (no .lib, no .control); may use the parameter {vdd}.
 #   control  - ngspice control commands run at every point; they report figures with
 #              `echo @@R name $&vector` and may use %POINT%, %DIR% (the job's folder),
-#              %VDD% and %TEMP% (the point's supply and temperature).
+#              %VDD% and %TEMP% (the point's supply and temperature); `echo @@E name text`
+#              says that figure NAME could not be measured at this point, and why.
 # The driver writes one deck per job: `.lib <kit> <section>`, `.param vdd=...`, the circuit
 # and a control block that visits its points (alterparam vdd; reset; option temp) or its
 # seeds (setseed k; mc_source). Results: run/<block>/<view>/<bench>.res, one line per
 # figure: "<point> <name> <value>"; a point that produced nothing gets "<point> __error__ {why}".
+# A value is a figure only when it is a finite number: nan, inf, -INF, an empty or missing
+# value, or an @@E line leave the figure out and give the point an __error__ naming the figure
+# and its text (the spec check then reports the row MISSING with that reason).
 source [file join [file dirname [info script]] env.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 
@@ -88,8 +92,10 @@ proc ngspice::run {args} {
     variable total; variable seen; variable t0; variable label; variable cpu
     array set o [list -points [corners::set_of typ] -seeds {} -timeout 3600 -chunk 0 \
         -jobs [env::ncores] -view sch -control "" -circuit ""]
+    # an unknown option (a misspelled -seeds, -points...) is refused, never ignored
+    set err [env::optcheck [array get o] $args {-block -name}]
+    if {$err ne ""} { error "ngspice::run: $err" }
     array set o $args
-    foreach k {-block -name} { if {![info exists o($k)]} { error "ngspice::run needs $k" } }
     env::require ngspice timeout
     set dir [file join $env::run $o(-block) $o(-view) $o(-name)]
     file delete -force $dir
@@ -173,7 +179,18 @@ proc ngspice::readjob {i dir} {
     if {$left == 0} { set ::ngspice::_done 1 }
 }
 
+# The reason a figure's text is no figure (the text is never passed through expr: "nan" is a
+# domain error there).
+proc ngspice::notfinite {name val} {
+    if {$val eq ""} { set val "no value" }
+    return "$name is not a finite number ($val)"
+}
+
 # Parse the logs of all jobs into point -> {name value}; points with no figure get __error__.
+# Refused as figures (each named in the point's __error__): a value that is not a finite number
+# (nan, inf, -INF, empty) and a figure reported unmeasurable by an @@E line. A job cut short
+# (timeout, crash, non-zero exit) keeps no figure of the point it was running: that point's
+# figures are dropped and its __error__ is the job's status.
 proc ngspice::collect {plan} {
     variable jobs
     set res [dict create]
@@ -184,22 +201,33 @@ proc ngspice::collect {plan} {
         foreach pt $pts {
             if {[llength $sds]} { foreach k $sds { lappend expect "${pt}#s$k" } } else { lappend expect $pt }
         }
-        set cur ""; set errs [dict create]
+        set cur ""; set errs [dict create]; set bad [dict create]
         foreach line $jobs($i,lines) {
-            if {[string match "@@P *" $line]} { set cur [lindex $line 1]; dict set res $cur [dict create]; continue }
-            if {[string match "@@R *" $line] && $cur ne ""} {
-                set name [lindex $line 1]; set val [lindex $line 2]
-                if {[string is double -strict $val]} { dict set res $cur $name $val }
+            if {[regexp {^@@P (\S+)} $line -> cur]} { dict set res $cur [dict create]; continue }
+            if {$cur ne "" && [regexp {^@@R (\S+) ?(\S*)} $line -> name val]} {
+                if {[env::finite $val]} {
+                    dict set res $cur $name $val
+                } else {
+                    dict lappend bad $cur [notfinite $name $val]
+                }
+                continue
+            }
+            if {$cur ne "" && [regexp {^@@E (\S+) ?(.*)$} $line -> name why]} {
+                dict lappend bad $cur "$name not measured: [string trim $why]"
                 continue
             }
             if {$cur ne "" && [regexp -nocase {error|too small|singular|aborted} $line]} {
                 dict lappend errs $cur [string trim $line]
             }
         }
-        # a job cut short (timeout, crash) leaves its last point partial: say why there
-        if {$jobs($i,status) ne "ok" && $cur ne "" && [dict size [dict get $res $cur]] > 0} {
-            dict set res $cur __error__ $jobs($i,status)
+        # the cut point: no partial figures, the job's status as its reason
+        if {$jobs($i,status) ne "ok" && $cur ne ""} {
+            set why $jobs($i,status)
+            if {[dict exists $errs $cur]} { append why ": " [lindex [dict get $errs $cur] 0] }
+            dict set res $cur [dict create __error__ $why]
+            dict unset bad $cur
         }
+        dict for {pt msgs} $bad { dict set res $pt __error__ [join $msgs "; "] }
         foreach pt $expect {
             if {![dict exists $res $pt] || [dict size [dict get $res $pt]] == 0} {
                 set why $jobs($i,status)
@@ -220,12 +248,26 @@ proc ngspice::save {res file} {
     close $f
 }
 
-# Read a results file back: dict point -> dict name -> value.
+# Read a results file back: dict point -> dict name -> value. A line that is not
+# "point name value" nor blank is an error naming the file and line; a value that is not a finite number
+# is no figure: the point's __error__ names it (__error__ lines are the driver's own).
 proc ngspice::load {file} {
     set res [dict create]
     set f [open $file r]
+    set n 0
     while {[gets $f line] >= 0} {
-        if {[llength $line] == 3} { dict set res [lindex $line 0] [lindex $line 1] [lindex $line 2] }
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line} len] || $len != 3} { close $f; error "$file:$n: not 'point figure value': $line" }
+        lassign $line pt name val
+        if {$name eq "__error__" || [env::finite $val]} {
+            if {$name eq "__error__" && [dict exists $res $pt __error__]} { set val "[dict get $res $pt __error__]; $val" }
+            dict set res $pt $name $val
+        } else {
+            set why [notfinite $name $val]
+            if {[dict exists $res $pt __error__]} { set why "[dict get $res $pt __error__]; $why" }
+            dict set res $pt __error__ $why
+        }
     }
     close $f
     return $res

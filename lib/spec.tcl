@@ -31,14 +31,39 @@ proc spec::load {file} {
     return $rows
 }
 
-# Results of one view: dict bench -> point -> figure -> value.
+# Results of one view: dict bench -> point -> figure -> value. Refused: a line that is not
+# "point figure value" nor blank (an error naming the file and line: the results cannot be judged), and
+# a value that is not a finite number (nan, inf, -INF, text): that figure is left out and the
+# point's __error__ names it, so its rows are MISSING with the reason. "point __error__ {why}"
+# lines are the driver's own.
 proc spec::results {dir} {
     set out [dict create]
     foreach f [glob -nocomplain -directory $dir *.res] {
         set bench [file rootname [file tail $f]]
         set fh [open $f r]
+        set n 0
         while {[gets $fh line] >= 0} {
-            if {[llength $line] == 3} { dict set out $bench {*}$line }
+            incr n
+            # a blank line holds no figure (its rows are MISSING: no figure); anything else that
+            # is not three words is refused
+            if {[string trim $line] eq ""} continue
+            if {[catch {llength $line} len] || $len != 3} {
+                close $fh; error "spec::results: $f:$n: not 'point figure value': $line"
+            }
+            lassign $line pt fig v
+            set why ""
+            if {$fig eq "__error__"} {
+                set why $v
+            } elseif {[string is double -strict $v] && ![catch {expr {double($v)}} d] && abs($d) < Inf} {
+                dict set out $bench $pt $fig $v
+            } else {
+                if {$v eq ""} { set v "no value" }
+                set why "$fig is not a finite number ($v)"
+            }
+            if {$why ne ""} {
+                if {[dict exists $out $bench $pt __error__]} { set why "[dict get $out $bench $pt __error__]; $why" }
+                dict set out $bench $pt __error__ $why
+            }
         }
         close $fh
     }
