@@ -8,6 +8,7 @@
 #    f3db     first frequency where |H| falls 3 dB below gain_pb (Hz)
 #    ripple   max - min of |H| (dB) from the sweep start (1 kHz) to fp = f3db * resp.fp_Hz/resp.f3db_Hz
 #    stop     min attenuation relative to gain_pb above fs = f3db * resp.fs_Hz/resp.f3db_Hz, up to 20 MHz
+#             (each only when its window holds a sweep point; an empty window: @@E, no figure)
 #    fp, fs   the edges used (Hz)
 #  and wrdata <point>_ac.txt (frequency, |H| dB, phase deg) in run/filter/<view>/ac/.
 # Results: run/filter/<view>/ac.res (filter/spec.tcl reads ac.gain_pb ac.ripple ac.stop ac.f3db).
@@ -83,7 +84,18 @@ proc filter_bench::control {tune rfp rfs} {
     append c "let rip = hmx - hmn\n"
     append c "let smx = vecmax(hdb*ins - 1000*(1-ins))\nlet stp = gpb - smx\n"
     append c "echo @@R gain_pb \$&gpb\necho @@R phase_pb \$&ppb\necho @@R f3db \$&f3\n"
-    append c "echo @@R ripple \$&rip\necho @@R stop \$&stp\necho @@R fp \$&fpe\necho @@R fs \$&fse\n"
+    # an empty window (no sweep point from the sweep start to fp, or from fs to fmax) gives no
+    # ripple or stopband figure: the +-1000 dB masks would read -2000 dB ripple and gpb + 1000 dB
+    # attenuation there. Refused as @@E (the row is MISSING with this reason); one point passes.
+    # (-1: no window at all, f3db not measured)
+    append c "let npb = -1\nlet nsb = -1\nlet npb = vecmax(inp)\nlet nsb = vecmax(ins)\n"
+    foreach {n w fig val what} [list npb passband ripple rip "from 1 kHz to fp \$&fpe Hz" \
+            nsb stopband stop stp "from fs \$&fse Hz to [format %g $fmax] Hz"] {
+        append c "if $n > 0\necho @@R $fig \$&$val\nelse\nif $n eq 0\n"
+        append c "echo @@E $fig empty $w window: no sweep point $what\nelse\n"
+        append c "echo @@E $fig no $w window: no -3 dB frequency\nend\nend\n"
+    }
+    append c "echo @@R fp \$&fpe\necho @@R fs \$&fse\n"
     append c "echo @@R vcn \$&vcnt\necho @@R vcp \$&vcpt\n"
     append c "wrdata %DIR%/%POINT%_ac.txt hdb hph\n"
     append c "end\n"
@@ -110,8 +122,7 @@ proc filter_bench::bench {name netlist pts seeds tune rfp rfs view offset} {
 }
 
 proc filter_bench::main {argv} {
-    array set o {-set ci -seeds 0 -view sch -netlist "" -offset 0}
-    array set o $argv
+    array set o [env::opts {-set ci -seeds 0 -view sch -netlist "" -offset 0} $argv]
     set t0 [env::now]
     if {$o(-netlist) eq ""} {
         set o(-netlist) [xschem::netlist [file join $env::root filter filter.sch] [file join $env::run netlist sub] sub]
