@@ -4,9 +4,13 @@
 #   signoff::groups                        matched groups of all blocks (BLOCK/match.tcl)
 #   signoff::drc_magic MAG                 -> dict count N why {..}     (drc(full))
 #   signoff::drc_klayout GDS TOP REPORT    -> dict count N why {..}     (kit sky130A_mr.drc)
+#   signoff::drc_parse OUT WHAT, signoff::lyrdb_parse XML WHAT: the two DRC reports' parsers
 #   signoff::lvs MAG SCHSPICE CELL OUTDIR  -> dict ok 0|1 why {..} report FILE
 #   signoff::pex MAG SCHSPICE CELL OUTFILE -> dict ok 0|1 why {..} file FILE
-# Every proc returns a result dict and raises an error only when a tool could not run.
+# Every proc returns a result dict and raises an error only when a tool could not run. Not a
+# run: a non-zero Magic exit, a missing .mag (Magic would load a new, empty cell of that name),
+# a DRC report without a count that parses; outputs of an earlier run are deleted first, so a
+# tool that writes nothing never leaves a stale file to be read.
 source [file join [file dirname [file normalize [info script]]] xschem.tcl]
 
 namespace eval signoff {
@@ -32,6 +36,8 @@ proc signoff::magic {script {log ""}} {
     lassign [exe magic -dnull -noconsole -rcfile $rc $f] code out
     if {$log ne ""} { set fh [open $log w]; puts $fh $out; close $fh }
     if {[regexp -line {^MAGIC-SCRIPT-ERROR: .*$} $out err]} { error "signoff::magic: $err (see [expr {$log ne "" ? $log : $f}])" }
+    # refused: a non-zero exit (a crash, a script that exits with an error code), whatever it printed
+    if {$code} { error "signoff::magic: magic exit $code (see [expr {$log ne "" ? $log : $f}])" }
     return $out
 }
 
@@ -73,23 +79,33 @@ proc signoff::build {cell sch mag args} {
 # Magic DRC, style drc(full), on the flat cell of MAG.
 proc signoff::drc_magic {mag {log ""}} {
     set mag [file normalize $mag]
+    # Magic loads a missing cell as a new, empty one: 0 errors on nothing
+    if {![file exists $mag]} { error "signoff::drc_magic: no $mag" }
     set cell [file rootname [file tail $mag]]
     set s "cd [list [file dirname $mag]]\nload [list $cell]\nselect top cell\ndrc style drc(full)\ndrc check\ndrc catchup\n"
     append s "set n \[drc list count total\]\nputs \"DRC-COUNT: \$n\"\n"
     append s "foreach {why boxes} \[drc listall why\] { puts \"DRC-WHY: \[llength \$boxes\] \$why\" }\n"
-    set out [magic $s $log]
-    if {![regexp -line {^DRC-COUNT: (.*)$} $out -> n]} { error "signoff::drc_magic: no count for $mag" }
-    # "drc list count total" prints per-cell lines; the total is the last number
-    set n [lindex [regexp -all -inline {\d+} $n] end]
-    if {$n eq ""} { set n 0 }
-    set why [lmap {- l} [regexp -all -line -inline {^DRC-WHY: (.*)$} $out] {set l}]
-    # a child cell that could not be read would leave its area unchecked
-    if {[regexp -line {couldn't be read|Failure to read} $out line]} { error "signoff::drc_magic: $mag: $line" }
+    return [drc_parse [magic $s $log] $mag]
+}
+
+# Magic's output of drc_magic's script -> dict count N why {{n rule} ..}. Refused (an error):
+# no DRC-COUNT line, a count that does not end in a number (never read as 0), a cell that was
+# not read or was created empty.
+proc signoff::drc_parse {out what} {
+    # a cell (or a child) that could not be read would leave its area unchecked
+    if {[regexp -line {couldn't be read|Failure to read|Creating new cell} $out line]} { error "signoff::drc_magic: $what: $line" }
+    if {![regexp -line {^DRC-COUNT: (.*)$} $out -> n]} { error "signoff::drc_magic: no count for $what" }
+    # "drc list count total" returns the total (per-cell lines on some builds): the last number
+    if {![regexp {(\d+)\s*$} $n -> total]} { error "signoff::drc_magic: unparsed DRC count '$n' for $what" }
+    set why {}
+    foreach {- l} [regexp -all -line -inline {^DRC-WHY: (.*)$} $out] {
+        if {![string is integer -strict [lindex $l 0]]} { error "signoff::drc_magic: unparsed DRC line '$l' for $what" }
+        lappend why $l
+    }
     # the listed boxes count too (the total line can miss errors found in the hierarchy)
     set listed 0
     foreach w $why { incr listed [lindex $w 0] }
-    set n [expr {max($n, $listed)}]
-    return [dict create count $n why $why]
+    return [dict create count [expr {max($total, $listed)}] why $why]
 }
 
 # KLayout with the kit's sky130A_mr.drc (feol, beol, offgrid on). REPORT must be absolute.
@@ -103,6 +119,16 @@ proc signoff::drc_klayout {gds top report} {
     set fh [open [file rootname $report].log w]; puts $fh $out; close $fh
     if {$code || ![file exists $report]} { error "signoff::drc_klayout: klayout exit $code, no $report:\n[string range $out end-2000 end]" }
     set fh [open $report]; set x [read $fh]; close $fh
+    return [lyrdb_parse $x $report]
+}
+
+# A KLayout report database -> dict count N why {{n category} ..}. Refused (an error): a
+# report that is not a whole <report-database> with its <items> section (an empty or cut
+# report counts no <item>: never read as 0 errors).
+proc signoff::lyrdb_parse {x what} {
+    if {![regexp {<report-database>.*</report-database>\s*$} $x] || ![regexp {<items>.*</items>|<items/>} $x]} {
+        error "signoff::drc_klayout: $what is not a whole report database (no <items> section)"
+    }
     set n [regexp -all {<item>} $x]
     # categories with items
     set why [dict create]
@@ -113,9 +139,13 @@ proc signoff::drc_klayout {gds top report} {
 # Extract MAG flat into a SPICE netlist; mode lvs (ext2spice lvs) or pex (C + coupling).
 proc signoff::extract {mag outdir mode {log ""}} {
     set mag [file normalize $mag]
+    if {![file exists $mag]} { error "signoff::extract: no $mag" }
     set cell [file rootname [file tail $mag]]
     file mkdir $outdir
     set outdir [file normalize $outdir]
+    # an earlier run's netlist and .ext files go first: a Magic run that writes nothing must
+    # fail here, not hand on the stale netlist
+    file delete -force [file join $outdir $cell.spice] {*}[glob -nocomplain -directory $outdir *.ext *.sim *.nodes]
     set s "cd [list $outdir]\naddpath [list [file dirname $mag]]\nload [list $cell]\nselect top cell\n"
     if {$mode eq "lvs"} {
         append s "extract path [list $outdir]\nextract do local\nextract all\next2spice lvs\next2spice -p [list $outdir] -o [list [file join $outdir $cell.spice]]\n"
@@ -128,7 +158,8 @@ proc signoff::extract {mag outdir mode {log ""}} {
         append s "extract path [list $outdir]\nextract do local\nextract do capacitance\nextract do coupling\nextract no resistance\nextract all\n"
         append s "ext2spice hierarchy off\next2spice scale off\next2spice cthresh 0\next2spice subcircuit top on\next2spice -p [list $outdir] -o [list [file join $outdir $cell.spice]]\n"
     }
-    magic $s $log
+    set out [magic $s $log]
+    if {[regexp -line {couldn't be read|Failure to read|Creating new cell} $out line]} { error "signoff::extract: $mag: $line" }
     set f [file join $outdir $cell.spice]
     if {![file exists $f]} { error "signoff::extract: $f not written" }
     return $f
@@ -171,6 +202,8 @@ proc signoff::lvs {mag schspice cell outdir} {
 # cthresh 0, as .subckt CELL with the schematic's port order.
 proc signoff::pex {mag schspice cell outfile {mode pex}} {
     set outfile [file normalize $outfile]
+    # no earlier run's netlist left behind when this one fails
+    file delete -force $outfile
     set dir [file join [file dirname $outfile] ext_${cell}_$mode]
     set raw [extract $mag $dir $mode [file join [file dirname $outfile] $cell.$mode.log]]
     set want [dict get [xschem::subckts $schspice] $cell ports]
