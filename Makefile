@@ -14,7 +14,11 @@ hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand
 	st=$$?; cat run/$(1)/hand/$(2).log; exit $$st
 
 .PHONY: r2r-hand r2r-sch release unmet layout drc lvs pex caparray filter-layout core-layout core-pex signoff ota-pex all preflight plotdeps hand devices ota-hand filter-hand tuning-hand check report ota-sch filter-sch tuning-sch core-sch test clean
+# the spec checks of the stages below only report (their `-` lets the datasheets finish); the
+# last, fatal step is the unmet gate on every row of this run: make exits non-zero on a failing
+# row that is not on the unmet list, a listed row that passes and a row without a figure
 all: check report ota-sch r2r-sch filter-sch tuning-sch core-sch signoff ota-pex core-pex
+	$(TCLSH) lib/unmet.tcl -set $(SET) -results run
 
 preflight:
 	@$(TCLSH) lib/preflight.tcl
@@ -155,14 +159,16 @@ test: preflight
 	$(TCLSH) tests/run.tcl
 
 # UNMET.md from the last make test's results (run/test): the list with that run's values
-# (tests/cases/checker_test.tcl checks that it names the rows of unmet.tcl)
+# (tests/cases/checker_test.tcl checks that it names the rows of unmet.tcl); UNMET.md is
+# written whatever the verdict, then make exits with the gate's status (never hidden)
 unmet:
-	HL_RUN=run/test $(TCLSH) lib/unmet.tcl -set ci -md UNMET.md > run/test/unmet.log || true
-	@tail -1 run/test/unmet.log
+	@mkdir -p run/test
+	HL_RUN=run/test $(TCLSH) lib/unmet.tcl -set ci -md UNMET.md > run/test/unmet.log; \
+		st=$$?; tail -1 run/test/unmet.log; exit $$st
 
-# no release while the unmet list holds a row
+# no release while the unmet list holds a row or the gate fails on the last make test's results
 release:
-	@$(TCLSH) lib/unmet.tcl -release 1
+	@$(TCLSH) lib/unmet.tcl -set ci -results run/test -release 1
 	git tag -a v$$(date +%Y.%m.%d) -m "hive-ladder release"
 
 clean:
