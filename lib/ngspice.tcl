@@ -249,8 +249,8 @@ proc ngspice::save {res file} {
 }
 
 # Read a results file back: dict point -> dict name -> value. A line that is not
-# "point name value" nor blank is an error naming the file and line; a value that is not a finite number
-# is no figure: the point's __error__ names it (__error__ lines are the driver's own).
+# "point name value" nor blank is an error naming the file and line; a value that is not a
+# finite number is no figure: the point's __error__ names it (__error__ lines are the driver's).
 proc ngspice::load {file} {
     set res [dict create]
     set f [open $file r]

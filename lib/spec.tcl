@@ -32,10 +32,10 @@ proc spec::load {file} {
 }
 
 # Results of one view: dict bench -> point -> figure -> value. Refused: a line that is not
-# "point figure value" nor blank (an error naming the file and line: the results cannot be judged), and
-# a value that is not a finite number (nan, inf, -INF, text): that figure is left out and the
-# point's __error__ names it, so its rows are MISSING with the reason. "point __error__ {why}"
-# lines are the driver's own.
+# "point figure value" nor blank (an error naming the file and line: the results cannot be
+# judged), and a value that is not a finite number (nan, inf, -INF, text): that figure is left
+# out and the point's __error__ names it, so its rows are MISSING with the reason.
+# "point __error__ {why}" lines are the driver's own.
 proc spec::results {dir} {
     set out [dict create]
     foreach f [glob -nocomplain -directory $dir *.res] {
