@@ -122,7 +122,8 @@ proc ota_hand::rout {res pt tr} {
 
 proc ota_hand::main {argv} {
     variable o
-    array set o $argv
+    # the study options and -out have no default here: absent unless given (proc opt)
+    array set o [env::opts [array get o] $argv {} {-devd -devnp -Ln -Ld -Lp -Lnp -wn -out}]
     stamp::write [stamp::of [opt -out [file join $env::run ota hand hand.res]]] hand
     # study mode: a device/length/window option other than the default run's (extra output)
     set study 0

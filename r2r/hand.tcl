@@ -216,7 +216,7 @@ proc r2r_hand::point {p} {
 }
 proc r2r_hand::main {argv} {
     variable o; variable res; variable nfail; variable pt; variable T; variable fetd
-    array set o $argv
+    array set o [env::opts [array get o] $argv]
     stamp::write [file join $env::run r2r hand hand.stamp] hand
     set t0 [clock milliseconds]; set sw $o(-swing); set typ $corners::typical
     set res [ngspice::load [file join $env::run devices sch sqlaw.res]]
