@@ -17,8 +17,11 @@ hand_run = mkdir -p run/$(1)/hand && $(TCLSH) $(1)/$(2).tcl $(3) > run/$(1)/hand
 # the spec checks of the stages below only report (their `-` lets the datasheets finish); the
 # last, fatal step is the unmet gate on every row of this run: make exits non-zero on a failing
 # row that is not on the unmet list, a listed row that passes and a row without a figure
-all: check report ota-sch r2r-sch filter-sch tuning-sch core-sch signoff ota-pex core-pex
-	$(TCLSH) lib/unmet.tcl -set $(SET) -results run
+# The gate judges the schematic and hand rows at the run's set and the extracted rows at the
+# post-layout set they ran at; the test cases come from a make test run after the benches.
+all: check report ota-sch r2r-sch filter-sch tuning-sch core-sch signoff ota-pex core-pex test
+	$(TCLSH) lib/unmet.tcl -set $(SET) -views "hand sch" -results run -cases run/test/tests/cases
+	$(TCLSH) lib/unmet.tcl -set $(PEXSET) -views pex -results run -cases run/test/tests/cases
 
 preflight:
 	@$(TCLSH) lib/preflight.tcl
@@ -45,7 +48,7 @@ tuning-hand: ota-hand filter-hand
 	@$(call hand_run,filter,noise)
 
 # the rail-to-rail OTA of issue 13 (r2r/): hand analysis on the device table
-r2r-hand: devices
+r2r-hand: devices tuning-hand
 	@$(call hand_run,r2r,hand)
 
 hand: ota-hand filter-hand tuning-hand r2r-hand

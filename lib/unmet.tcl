@@ -23,6 +23,8 @@
 # Usage: tclsh lib/unmet.tcl ?-set ci? ?-views {hand sch pex}? ?-results ROOT (default the run
 #          root; test cases are read from ROOT/tests/cases)? ?-list FILE (default unmet.tcl)?
 #          ?-root DIR (the project tree: tables, datasheets, awaited files; default this one)?
+#          ?-cases DIR (the test cases' results; default ROOT/tests/cases: `make`'s full run
+#          reads those of the last `make test`, run/test/tests/cases)?
 #          ?-md FILE? ?-release 1? ?-draft 1? (also print an `unmet` line, reason TODO, for each
 #          UNLISTED row: a start for the list, whose reasons a designer then writes)
 #   Prints each block's spec check, the gate's verdicts (GATE ...), then the list by kind with
@@ -85,7 +87,7 @@ proc unmet::line {rows k val reason} {
 proc unmet::main {argv} {
     variable items; variable blocklist; variable hasblocks; variable sheets; variable problems; variable kinds
     array set o [list -set ci -views {hand sch pex} -results $env::run -list [file join $env::root unmet.tcl] \
-        -root $env::root -md "" -release 0 -draft 0]
+        -root $env::root -md "" -release 0 -draft 0 -cases ""]
     if {[llength $argv] % 2} { puts stderr "lib/unmet.tcl: options come in pairs ($argv)"; return 2 }
     foreach {k val} $argv {
         if {![info exists o($k)]} { puts stderr "lib/unmet.tcl: unknown option $k"; return 2 }
@@ -124,7 +126,8 @@ proc unmet::main {argv} {
             lappend bad [list $what "unmet [join $k { }]" "$why ([expr {$val eq "-" ? $st : [g4 $val]}])"]
         }
     }
-    set res [case_results [file join $o(-results) tests cases]]
+    if {$o(-cases) eq ""} { set o(-cases) [file join $o(-results) tests cases] }
+    set res [case_results $o(-cases)]
     set acc [dict create]
     lassign [fullrun $o(-root) $rows $sheets [dict get $items fullrun] $reasons $live] l b; dict set acc fullrun $l; lappend bad {*}$b
     lassign [check_noview $rows [dict get $items noview] $reasons] l b; dict set acc noview $l; lappend bad {*}$b
