@@ -59,7 +59,7 @@ foreach v {sch pex} {
 if {$rows ne ""} {
     append md "## Schematic vs extracted core, loops running (fclk 10 MHz)\n\n"
     append md "The loops settle on each view's own netlist (C + coupling for pex); the filter's AC response is then taken\n"
-    append md "at the settled vcn/vcp (core/bench.tcl tune, the extracted filter for pex). Brief: cutoff 1.6-2.4 MHz by fclk,\n"
+    append md "at the settled vcn/vcp (core/bench.tcl tune, the extracted filter for pex). Requirement: cutoff 1.6-2.4 MHz by fclk,\n"
     append md "power <= 1.0 mW (thesis 0.75 mW). T: the settling transient (retry: a second one from where it ended).\n\n"
     append md "```\nview point          vcn V   vcp V  f3db MHz  gain dB     P mW  set retry  T us\n$rows```\n\n"
 }

@@ -47,19 +47,19 @@ proc device_table {} {
     return $t
 }
 
-# The frozen table of a block: row, limit, brief, revised/reason, where checked.
+# The frozen table of a block: row, limit, requirement, revised/reason, where checked.
 proc spec_table {block} {
     set rows [spec::load [file join $env::root $block spec.tcl]]
-    set t "| row | limit | brief | revised at milestone one (reason) | checked at |\n|---|---|---|---|---|\n"
+    set t "| row | limit | requirement | revised at milestone one (reason) | checked at |\n|---|---|---|---|---|\n"
     dict for {name r} $rows {
         set rev [dict get $r -revised]
-        append t "| $name | [spec::limit_text $r] [dict get $r -unit] | [dict get $r -brief] |\
-            [expr {$rev eq "" ? "no (brief's limit)" : "yes: $rev"}] | [join [dict get $r -at] {, }] |\n"
+        append t "| $name | [spec::limit_text $r] [dict get $r -unit] | [dict get $r -requirement] |\
+            [expr {$rev eq "" ? "no (requirement's limit)" : "yes: $rev"}] | [join [dict get $r -at] {, }] |\n"
     }
     return $t
 }
 
-# What the runs showed for the brief's rows: the hand view (spec::check on run/<block>/hand,
+# What the runs showed for the requirement's rows: the hand view (spec::check on run/<block>/hand,
 # the 45-point hand analyses) and the unmet list (unmet.tcl: every row x view x point that
 # fails at the CI points of `make test`, with its reason; UNMET.md: that run's values).
 source [file join [file dirname [info script]] .. lib unmet.tcl]
@@ -120,11 +120,11 @@ proc unmet_cell {rows entries names} {
     }
     join $l ". "
 }
-# the brief's rows: {brief row} {brief's figure} {spec rows}
-proc brief_table {} {
+# the requirement's rows: {requirement row} {requirement's figure} {spec rows}
+proc requirement_table {} {
     lassign [hand_outcomes] rows hand
     lassign [unmet::load [file join $env::root unmet.tcl]] entries reasons
-    set t "| brief row | brief's figure | hand analysis (`make hand`: each row's hand figure, verdict, limit) | `make test` at the CI points: entries of the unmet list (view point (reason)) |\n|---|---|---|---|\n"
+    set t "| requirement row | requirement's figure | hand analysis (`make hand`: each row's hand figure, verdict, limit) | `make test` at the CI points: entries of the unmet list (view point (reason)) |\n|---|---|---|---|\n"
     # supply: the entries at each CI point
     set sup {}
     foreach pt [corners::set_of ci] {
@@ -169,7 +169,7 @@ set body [string map [list \
     @TUNINGLOG@ [md_log [file join $env::run tuning hand hand.log]] \
     @SPEC_OTA@ [spec_table ota] @SPEC_FILTER@ [spec_table filter] @SPEC_TUNING@ [spec_table tuning] \
     @CHECK_OTA@ [check_log ota] @CHECK_FILTER@ [check_log filter] @CHECK_TUNING@ [check_log tuning] \
-    @SPEC_R2R@ [spec_table r2r] @CHECK_R2R@ [check_log r2r] @BRIEF@ [brief_table] \
+    @SPEC_R2R@ [spec_table r2r] @CHECK_R2R@ [check_log r2r] @REQUIREMENT@ [requirement_table] \
     ] [read [open [file join [file dirname [info script]] milestone1.md.in] r]]]
 # Figures inline: @{block:bench:figure:format:scale} from run/<block>/hand/<bench>.res
 proc figure {block bench name fmt scale} {

@@ -44,7 +44,7 @@ if {[file exists $tune]} {
 set tv [file join $env::run filter sch thd thd_vs_amp.txt]
 if {[plot::xy [file join $env::root filter plots thd_amp.png] "THD vs input amplitude, 100 kHz, typical" "input (mVpp diff)" \
         "THD (dB)" [list [list $tv 1 2 $corners::typical]] "set arrow from graph 0, first -40 to graph 1, first -40 nohead dt 2"] ne ""} {
-    lappend plots {plots/thd_amp.png "THD vs amplitude (brief -40 dB dashed)"}
+    lappend plots {plots/thd_amp.png "THD vs amplitude (requirement -40 dB dashed)"}
 }
 # loop settling from the core bench's start-up transient at fclk 10 MHz: Vcn and Vcp
 set series {}

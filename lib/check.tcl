@@ -1,6 +1,6 @@
 # Spec checker: tclsh lib/check.tcl -block B ?-views {hand sch}? ?-set ci|full? ?-results DIR? ?-table FILE?
 #   ?-compare {sch pex}? (rows checked in both views, side by side; exit status from the second)
-# Prints measured, limit, brief, margin, PASS/FAIL per row x view x point; exits 1 on any
+# Prints measured, limit, requirement, margin, PASS/FAIL per row x view x point; exits 1 on any
 # FAIL or missing figure, and on results it cannot read (a line that is not "point figure
 # value"); exits 2 on an unknown or misspelled option (env::opts), never checking a default
 # view in its place.

@@ -1,10 +1,11 @@
 # Specification tables and the spec checker.
 #
 # A block's table is <block>/spec.tcl, a list of calls
-#   spec::row NAME -unit U ?-min X? ?-max Y? -brief TEXT -revised TEXT -at {VIEW:SET ...}
+#   spec::row NAME -unit U ?-min X? ?-max Y? -requirement TEXT -revised TEXT -at {VIEW:SET ...}
 #                  -meas {VIEW BENCH.FIGURE ...} ?-scale S?
-# -brief    the brief's (or thesis's) figure, printed beside the limit on every report
-# -revised  "" when the limit is the brief's; else the written engineering reason
+# -requirement  what the customer's requirement writes for the row (the thesis's figure where the
+#           requirement is silent), printed beside the specification's limit on every report
+# -revised  "" when the limit is the requirement's figure; else the written engineering reason
 # -at       where the row is checked: view (hand, sch, pex) and point set: one (hand
 #           analysis), pvt (the run's corner set: ci or full) or mc (Monte Carlo seeds at typical)
 # -meas     per view, the figure that measures it, from run/<block>/<view>/<bench>.res
@@ -27,7 +28,7 @@ namespace eval spec { variable rows {}; variable outcomes {} }
 
 proc spec::row {name args} {
     variable rows
-    array set r {-min "" -max "" -scale 1 -revised "" -brief "" -unit "" -strict {}}
+    array set r {-min "" -max "" -scale 1 -revised "" -requirement "" -unit "" -strict {}}
     set known [array names r]
     if {[llength $args] % 2} { error "spec row $name: options come in pairs" }
     foreach {k v} $args {
@@ -157,7 +158,7 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
     set rows [load $tablefile]
     set npass 0; set nfail 0; set nmiss 0
     set fmt "%-24s %-5s %-18s %12s %14s %-22s %10s %s"
-    puts $out [format $fmt row view point measured limit brief margin result]
+    puts $out [format $fmt row view point measured limit requirement margin result]
     foreach view $views { set res($view) [results [file join $resultsroot $view]] }
     dict for {name r} $rows {
         foreach at [dict get $r -at] {
@@ -183,7 +184,7 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
                     lappend vals $v
                     lappend outcomes [list $name $view $kind $pt $ok $v]
                     puts $out [format $fmt $name $view $pt [fmtv $r $v] "[limit_text $r] $unit" \
-                        [string range [dict get $r -brief] 0 21] [format %.3g $m] $ok]
+                        [string range [dict get $r -requirement] 0 21] [format %.3g $m] $ok]
                 } else {
                     if {$why eq "no figure" && [dict exists $res($view) $bench $pt __error__]} {
                         set why [dict get $res($view) $bench $pt __error__]
@@ -191,7 +192,7 @@ proc spec::check {tablefile resultsroot views set {out stdout}} {
                     incr nmiss
                     lappend outcomes [list $name $view $kind $pt MISSING -]
                     puts $out [format $fmt $name $view $pt - "[limit_text $r] $unit" \
-                        [string range [dict get $r -brief] 0 21] - "MISSING ($why)"]
+                        [string range [dict get $r -requirement] 0 21] - "MISSING ($why)"]
                 }
             }
             if {$kind eq "mc"} { mcstats $out $name $view $r $vals }
@@ -220,14 +221,14 @@ proc spec::_bymargin {r a b} {
 }
 
 # Side by side: for every row checked over PVT in both views A and B (e.g. sch and pex),
-# one line per point: A's figure, B's figure, limit, brief, B's margin and result; then, for a
+# one line per point: A's figure, B's figure, limit, requirement, B's margin and result; then, for a
 # row with Monte Carlo in view B (B:mc), one line per seed the same way and each view's MC
 # statistics. Returns {npass nfail nmissing} counted on view B.
 proc spec::compare {tablefile resultsroot a b set {out stdout}} {
     set rows [load $tablefile]
     set res($a) [results [file join $resultsroot $a]]; set res($b) [results [file join $resultsroot $b]]
     set fmt "%-24s %-18s %11s %11s %14s %-22s %10s %s"
-    puts $out [format $fmt row point $a $b limit brief margin "result ($b)"]
+    puts $out [format $fmt row point $a $b limit requirement margin "result ($b)"]
     set np 0; set nf 0; set nm 0
     dict for {name r} $rows {
         if {"$a:pvt" ni [dict get $r -at] || "$b:pvt" ni [dict get $r -at]} continue
@@ -253,7 +254,7 @@ proc spec::compare {tablefile resultsroot a b set {out stdout}} {
             }
             foreach x {va vb} { if {[set $x] ne "-"} { set $x [fmtv $r [set $x]] } }
             puts $out [format $fmt $name $pt $va $vb \
-                "[limit_text $r] [dict get $r -unit]" [string range [dict get $r -brief] 0 21] $mg $ok]
+                "[limit_text $r] [dict get $r -unit]" [string range [dict get $r -requirement] 0 21] $mg $ok]
         }
         foreach view [list $a $b] { mcstats $out $name $view $r [dict get $mcv $view] }
     }

@@ -75,13 +75,13 @@ proc unmet::gate {out entries reasons} {
     return $v
 }
 
-# One line of the list: row view point measured limit brief margin reason.
+# One line of the list: row view point measured limit requirement margin reason.
 proc unmet::line {rows k val reason} {
     lassign $k row view pt
     set r [dict get $rows $row]
     set m [expr {$val eq "-" ? "-" : [format %.3g [spec::margin $r $val]]}]
     set vv [g4 $val]
-    return [list $row $view $pt $vv "[spec::limit_text $r] [dict get $r -unit]" [dict get $r -brief] $m $reason]
+    return [list $row $view $pt $vv "[spec::limit_text $r] [dict get $r -unit]" [dict get $r -requirement] $m $reason]
 }
 
 proc unmet::main {argv} {
@@ -173,8 +173,8 @@ proc unmet::main {argv} {
 proc unmet::report {file rows entries unmet acc} {
     set fmt "%-20s %-4s %-13s %10s %16s %-34s %9s %s"
     set txt "\n== unmet list ($file)\n\n-- unmet: [llength $unmet] row(s) failing at the CI points, each with its reason\n"
-    append txt [format $fmt row view point measured limit brief margin reason]\n
-    set md "## Rows failing at the CI points ([llength $unmet])\n\n| row | view | point | measured | limit | brief | margin | reason |\n|---|---|---|---|---|---|---|---|\n"
+    append txt [format $fmt row view point measured limit requirement margin reason]\n
+    set md "## Rows failing at the CI points ([llength $unmet])\n\n| row | view | point | measured | limit | requirement | margin | reason |\n|---|---|---|---|---|---|---|---|\n"
     foreach e $unmet {
         lassign $e k st val
         lassign [line $rows $k $val [dict get $entries $k]] row view pt vv lim br m rn

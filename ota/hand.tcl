@@ -178,7 +178,7 @@ proc ota_hand::main {argv} {
                 if "$v $cmp [dict get $worst $k]" { dict set worst $k $v; dict set worst ${k}_at $pt }
             }
             if {min($uqn, $uqp) < [dict get $worst uq_min]} { dict set worst uq_min [expr {min($uqn, $uqp)}]; dict set worst uq_min_at $pt }
-            # study figures: the window edges, Keq/Kd, and the parts of the brief's input range on
+            # study figures: the window edges, Keq/Kd, and the parts of the requirement's input range on
             # each side of the signal ground that the cell owning that side does not cover linearly
             # (the rectifiers pass the N cell above VDD/2 and the P cell below it)
             set gap_n [expr {max(0, $n_on - $vdd/2.0) + max(0, 1.6 - max($n_top, $vdd/2.0))}]
@@ -214,7 +214,7 @@ proc ota_hand::main {argv} {
     puts [format "   divider overdrive at the signal ground u_q = a (VDD/2 - 2VtN), a (VDD/2 - 2|VtP|): typical %+.3f / %+.3f V, worst %+.3f V (%s)" \
         [dict get $ctyp uqn] [dict get $ctyp uqp] [dict get $worst uq_min] [dict get $worst uq_min_at]]
     puts "   (u_q <= 0: the quiescent point sits at the edge of both cells' windows, 2VtN + 2|VtP| >= VDD; the divider\n    nodes then carry only subthreshold current and the OTA is class-B at the signal ground)"
-    puts [format "   input range covered by the linear windows, worst corner: %.2f..%.2f V (brief 0.2..1.6 V)" \
+    puts [format "   input range covered by the linear windows, worst corner: %.2f..%.2f V (requirement 0.2..1.6 V)" \
         [dict get $worst cm_lo_max] [dict get $worst cm_hi_min]]
     puts [format "   rectifier trickle T (MT %s/%s, gate on VDD/2): %.2f uA typical; the N rectifiers turn on at T/Gm = %.3f V" \
         $o(-wt) $o(-lt) [expr {$trtyp*1e6}] [expr {$trtyp/$gm}]]
@@ -226,7 +226,7 @@ proc ota_hand::main {argv} {
         puts [format "   study: N window %.3f..%.3f V worst edges (max N on at %s, min N top at %s); P window %.3f..%.3f V (max P bottom at %s, min P on at %s)" \
             [dict get $worst n_on_max] [dict get $worst n_top_min] [dict get $worst n_on_max_at] [dict get $worst n_top_min_at] \
             [dict get $worst p_bot_max] [dict get $worst p_on_min] [dict get $worst p_bot_max_at] [dict get $worst p_on_min_at]]
-        puts [format "   study: input range not covered linearly on its own side of VDD/2 (brief 0.2..1.6 V): N side worst %.3f V (%s), P side worst %.3f V (%s)" \
+        puts [format "   study: input range not covered linearly on its own side of VDD/2 (requirement 0.2..1.6 V): N side worst %.3f V (%s), P side worst %.3f V (%s)" \
             [dict get $worst gap_n_max] [dict get $worst gap_n_max_at] [dict get $worst gap_p_max] [dict get $worst gap_p_max_at]]
         puts [format "   study: composite Keq/Kd over the corners (1 at typical; (2.17)-(2.18) cancel only at 1): %.3f (%s) .. %.3f (%s)" \
             [dict get $worst keqr_min] [dict get $worst keqr_min_at] [dict get $worst keqr_max] [dict get $worst keqr_max_at]]

@@ -32,7 +32,7 @@ set fh [open $log]; set checktxt [string trimright [read $fh]]; close $fh
 set rows $spec::rows
 set sum [dict create]
 foreach oc $spec::outcomes { lassign $oc row view kind pt st v; dict lappend sum "$row $view" [list $kind $pt $st $v] }
-set md "| row | limit | brief | view | min | typical | max | MC mean / sigma / worst (n) | PASS / FAIL / MISSING | worst margin |\n"
+set md "| row | limit | requirement | view | min | typical | max | MC mean / sigma / worst (n) | PASS / FAIL / MISSING | worst margin |\n"
 append md "|---|---|---|---|---|---|---|---|---|---|\n"
 dict for {name r} $rows {
     foreach at [dict get $r -at] {
@@ -58,11 +58,11 @@ dict for {name r} $rows {
             set mc "[g4 $mu] / [format %.3g [expr {sqrt($s/($n-1))}]] / [g4 $worst] ($n)"
         }
         if {[llength $wm]} { set m [format %.3g [tcl::mathfunc::min {*}$wm]] }
-        append md "| $name | [spec::limit_text $r] [dict get $r -unit] | [dict get $r -brief] | $view | $mn | [g4 $ty] | $mx | $mc |\
+        append md "| $name | [spec::limit_text $r] [dict get $r -unit] | [dict get $r -requirement] | $view | $mn | [g4 $ty] | $mx | $mc |\
             [join [dict values $c] { / }] | $m |\n"
     }
 }
-append md "\nRevised limits (the brief's figure is in the table):\n\n"
+append md "\nRevised limits (the requirement's figure is in the table):\n\n"
 dict for {name r} $rows { if {[dict get $r -revised] ne ""} { append md "- `$name`: [dict get $r -revised]\n" } }
 # ---- 1. header
 lassign [r2r_bench::target] gt gsrc

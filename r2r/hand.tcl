@@ -35,7 +35,7 @@ source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 source [file join [file dirname [file normalize [info script]]] hand_report.tcl]
 
 namespace eval r2r_hand {
-    # -cm: the brief's input CM range (the shifted path's Gm is taken at its bottom)
+    # -cm: the requirement's input CM range (the shifted path's Gm is taken at its bottom)
     variable o; array set o {-gm 10e-6 -swing 0.35 -cm {0.2 1.6} -simop 1}
     variable res; variable pt; variable T; variable nfail 0
     # who mirrors whom (the netlist's bias tree): NMOS copies of MN0 (ib), PMOS copies of MP0

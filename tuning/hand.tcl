@@ -60,7 +60,7 @@ proc tuning_hand::main {argv} {
         $vb [expr {$cint*1e12}] [expr {$kvc*1e6}] [expr {$tau*1e6}] [expr {$tau2*1e6}] $pm [expr {$tsettle*1e6}]]
     puts [format "   ripple on Vc: %.2f mV after the integrator, %.3f mV after the RC hold at fclk/%d; Gm ripple %.3g %% -> spur %.1f dBc at fclk" \
         [expr {$rip_int*1e3}] [expr {$rip*1e3}] $o(-fhold_ratio) [expr {$dgm*100}] $spur_dbc]
-    puts [format "   power: %d OTAs x %.1f uA = %.3f mW, integrators %.3f mW, clock %.3f mW; total %.3f mW (brief <= 1.0 mW, thesis 0.75 mW)" \
+    puts [format "   power: %d OTAs x %.1f uA = %.3f mW, integrators %.3f mW, clock %.3f mW; total %.3f mW (requirement <= 1.0 mW, thesis 0.75 mW)" \
         [expr {int($nota + $o(-n_replica))}] [expr {$iq*1e6}] [expr {$p_ota*1e3}] [expr {$p_op*1e3}] [expr {$p_clk*1e3}] [expr {$ptot*1e3}]]
     set out [file join $env::run tuning hand]; file mkdir $out
     set f [open [file join $out hand.res] w]

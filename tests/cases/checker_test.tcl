@@ -11,7 +11,7 @@ lassign [run_check $good] code out
 test::ok "all values inside limits pass" [expr {$code == 0}] $out
 test::ok "summary line counts 12 passes" [string match "*spec check: 12 PASS, 0 FAIL, 0 MISSING*" $out] $out
 test::ok "MC statistics printed" [regexp {MC n=5 mean 43} $out] $out
-test::ok "brief figure printed beside the limit" [regexp {t.gain.*-6.5..-5.5 dB\s+-6 dB} $out] $out
+test::ok "requirement figure printed beside the limit" [regexp {t.gain.*-6.5..-5.5 dB\s+-6 dB} $out] $out
 
 # Planted faults on copies of the passing set.
 proc plant {name file from to} {

@@ -102,7 +102,7 @@ test::ok "window: an empty stopband window gives no stop (reason named), ripple 
 test::ok "ngspice -INF and -NAN are no figures, named" [expr {![dict exists $w tt_27_1.80 db0] && ![dict exists $w tt_27_1.80 nan] && \
     [regexp {db0 is not a finite number \(-INF\).*nan is not a finite number \(-?NAN\)} [why $w tt_27_1.80]]}] [pt $w tt_27_1.80]
 # and the spec check of the bench's figures: MISSING with the window's reason
-put $D/win/spec.tcl "spec::row t.ripple -unit dB -max 1 -brief 1 -at {sch:pvt} -meas {sch win.ripple}\n"
+put $D/win/spec.tcl "spec::row t.ripple -unit dB -max 1 -requirement 1 -at {sch:pvt} -meas {sch win.ripple}\n"
 lassign [test::run [file join $root lib check.tcl] -block t -table $D/win/spec.tcl -results $D -views sch] code out
 test::ok "spec check: ripple PASS at tt, MISSING (empty passband window) at ff: exit 1" [expr {$code == 1 && \
     [regexp {t.ripple\s+sch\s+tt_27_1.80\s.*PASS} $out] && [regexp {ff_-40_1.89.*MISSING \(.*empty passband window} $out]}] $out

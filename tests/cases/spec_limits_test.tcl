@@ -5,7 +5,7 @@
 #  2. spec::row refuses an unknown -strict side, a strict side without its limit, an unknown
 #     option; limit_text prints a strict side as "<" / ">";
 #  3. every row of every block's table at each limit (passes unless the side is strict), just
-#     inside (passes) and just past it (fails); the rows the brief writes "below" (filter.thd,
+#     inside (passes) and just past it (fails); the rows the requirement writes "below" (filter.thd,
 #     r2r.thd) are strict, and the restored prototype figures of filter.ripple/filter.stopband;
 #  4. the judging places on written results: spec::check, spec::compare, the MC statistics and
 #     the unmet gate (lib/unmet.tcl) all fail a strict row at its limit; a removed or garbled
@@ -98,8 +98,8 @@ test::ok "strict rows are exactly filter.thd and r2r.thd" [expr {$strictrows eq 
 set dir [test::dir spec_limits]
 set tab [file join $dir spec.tcl]
 set fh [open $tab w]
-puts $fh {spec::row t.thd -unit dB -max -40 -strict {max} -brief "< -40 dB" -revised "" -at {sch:pvt sch:mc pex:pvt} -meas {sch b.thd pex b.thd}
-spec::row t.att -unit dB -min 45 -brief ">= 45 dB" -revised "" -at {sch:pvt pex:pvt} -meas {sch b.att pex b.att}}
+puts $fh {spec::row t.thd -unit dB -max -40 -strict {max} -requirement "< -40 dB" -revised "" -at {sch:pvt sch:mc pex:pvt} -meas {sch b.thd pex b.thd}
+spec::row t.att -unit dB -min 45 -requirement ">= 45 dB" -revised "" -at {sch:pvt pex:pvt} -meas {sch b.att pex b.att}}
 close $fh
 # results: typical just inside, ss at the limit, ff per case; seeds at -41 except #s3
 proc results {d ff {s3 -41} {attff 45}} {

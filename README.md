@@ -35,7 +35,7 @@ beyond the machine; plain Tcl 8.6, no tcllib).
    `tclsh tests/cases/NAME_test.tcl`, runs the stages it needs);
 3. the unmet gate, lib/unmet.tcl: every row of every block's spec table at those points against
    the unmet list, [unmet.tcl](unmet.tcl). The list holds each (row, view, point or `mc`) that
-   fails today with its engineering reason; limits, brief figures and measured values come from
+   fails today with its engineering reason; limits, requirement figures and measured values come from
    the spec tables and the run. The gate fails on a failing row that is not on the list, on a
    listed row that now passes (remove the entry), and on a row without a figure. It prints the
    list, with this run's values and its count, just before the closing `N passed, M failed`

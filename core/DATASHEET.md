@@ -42,7 +42,7 @@ filter 652.58 x 529.43 um = 0.3455 mm2 (thesis: 1.16 x 0.93 mm2 = 1.0788 mm2)
 ## Schematic vs extracted core, loops running (fclk 10 MHz)
 
 The loops settle on each view's own netlist (C + coupling for pex); the filter's AC response is then taken
-at the settled vcn/vcp (core/bench.tcl tune, the extracted filter for pex). Brief: cutoff 1.6-2.4 MHz by fclk,
+at the settled vcn/vcp (core/bench.tcl tune, the extracted filter for pex). Requirement: cutoff 1.6-2.4 MHz by fclk,
 power <= 1.0 mW (thesis 0.75 mW). T: the settling transient (retry: a second one from where it ended).
 
 ```
@@ -61,7 +61,7 @@ The filter's AC rows at the OTA bench's tuning of each view (filter/bench.tcl), 
 stability from core/bench.tcl; `make core-pex` (SET=full: the layout set) regenerates them.
 
 ```
-row                      point                      sch         pex          limit brief                      margin result (pex)
+row                      point                      sch         pex          limit requirement                      margin result (pex)
 filter.gain_pb           tt_27_1.80              -6.488      -6.487 -6.32..-5.72 dB -6 dB (equal terminati     -0.167 FAIL
 filter.gain_pb           ss_27_1.80              -6.422       -6.41 -6.32..-5.72 dB -6 dB (equal terminati    -0.0902 FAIL
 filter.gain_pb           ff_27_1.80              -6.736      -6.742 -6.32..-5.72 dB -6 dB (equal terminati     -0.422 FAIL
@@ -167,7 +167,7 @@ filter.osc_pp            ff_27_1.80                   -           -        <= 1 
 filter.osc_pp            tt_-40_1.80                  -           -        <= 1 mV (none: a filter must b          - MISSING
 filter.osc_pp            tt_125_1.80                  -           -        <= 1 mV (none: a filter must b          - MISSING
 compare sch/pex: 22 PASS, 58 FAIL, 20 MISSING (pex)
-row                      point                      sch         pex          limit brief                      margin result (pex)
+row                      point                      sch         pex          limit requirement                      margin result (pex)
 tuning.power             tt_27_1.80               1.444       1.684      <= 1.0 mW <= 1.0 mW (thesis 0.75     -0.684 FAIL
 tuning.power             ss_27_1.80               1.539           -      <= 1.0 mW <= 1.0 mW (thesis 0.75          - MISSING
 tuning.power             ff_27_1.80               1.325           -      <= 1.0 mW <= 1.0 mW (thesis 0.75          - MISSING

@@ -46,7 +46,7 @@ devices/sqlaw: 30 Monte Carlo seeds in 32.2 s
 
 What follows from the table: `pfet_01v8` has |Vt| of about 0.98 V at typical. The P-gm
 cell conducts only for inputs below VDD - 2|VtP|, which is -0.15 V with it: the P-gm cell
-of the brief could never turn on at 1.8 V. The gm cells therefore use `nfet_01v8_lvt` and
+of the requirement could never turn on at 1.8 V. The gm cells therefore use `nfet_01v8_lvt` and
 `pfet_01v8_lvt` (both `sky130_fd_pr` devices in the same model library), with their bodies
 tied to their sources (the PMOS in their own n-wells; the N-cell NMOS in deep-n-well
 isolated p-wells: the measured body effect at VSB = 0.45 V is in the table's dVt column, which would move
@@ -117,7 +117,7 @@ fs_125_1.89    0.419  0.108  0.946  1.219  0.958  0.838  1.674 -0.836 0.48..1.89
    divider overdrive at the signal ground u_q = a (VDD/2 - 2VtN), a (VDD/2 - 2|VtP|): typical -0.003 / +0.008 V, worst -0.139 V (sf_-40_1.71)
    (u_q <= 0: the quiescent point sits at the edge of both cells' windows, 2VtN + 2|VtP| >= VDD; the divider
     nodes then carry only subthreshold current and the OTA is class-B at the signal ground)
-   input range covered by the linear windows, worst corner: 0.48..1.49 V (brief 0.2..1.6 V)
+   input range covered by the linear windows, worst corner: 0.48..1.49 V (requirement 0.2..1.6 V)
    rectifier trickle T (MT 0.42/2.5, gate on VDD/2): 2.51 uA typical; the N rectifiers turn on at T/Gm = 0.251 V
    quiescent current per OTA: 54.1 uA typical, 99.4 uA worst (sf_-40_1.71)
    Gm*Rout at the signal ground (mirrors nfet_01v8/pfet_01v8, L = 1 um): 37.4 typical, 21.8 worst (sf_-40_1.89)
@@ -128,7 +128,7 @@ Design decisions at milestone one:
 
 - **Gm = 10 uA/V** (thesis 37.5 uA/V). At the signal ground every composite transistor
   idles at Gm*w/2 whatever its sizing (w = the linear input window of one cell, 0.75 V for
-  the brief's 0.2-1.6 V common mode); four cells, each with two composites and a mirror
+  the requirement's 0.2-1.6 V common mode); four cells, each with two composites and a mirror
   copy, make 6*Gm*w per OTA. Nine OTAs (seven in the filter, two replicas) inside 1.0 mW
   allow Gm of about 10 uA/V; the estimate is 54.1 uA per OTA at typical.
 - **Divider ratio s = sqrt(K1/Kd) = 0.33** (the thesis has equal devices, s = 1). The
@@ -140,7 +140,7 @@ Findings that the OTA issue must answer in simulation (limits are **not** relaxe
 
 1. **Control-voltage floor.** Vcn must exceed 2*VtN + |VtP| before any Gm flows; that floor
    is independent of sizing and reaches 1.716 V (worst corner in the log). With the window the
-   brief's common-mode range needs, Vcn runs above VDD - 0.15 V, and Vcp below 0.15 V, at
+   requirement's common-mode range needs, Vcn runs above VDD - 0.15 V, and Vcp below 0.15 V, at
    the cold and the slow corners listed in the log.
 2. **Dead zone.** The N cell turns on above 2*VtN, the P cell below VDD - 2*|VtP|. At cold
    corners these do not meet (worst gap 0.667 V): near the signal ground only
@@ -356,17 +356,17 @@ noise.tcl: PASS
    switch Ron <= 5952 ohm (C_sc settles 7 tau in a half period at 12.00 MHz)
    loop: Vb = 0.40 V, C_int = 20.0 pF, dGm/dVc = 53.7 uA/V2 -> tau = 0.93 us; hold pole tau2 = 0.48 us; phase margin 65 deg; settle ~ 9.9 us
    ripple on Vc: 20.00 mV after the integrator, 0.666 mV after the RC hold at fclk/30; Gm ripple 0.358 % -> spur -54.9 dBc at fclk
-   power: 9 OTAs x 54.1 uA = 0.876 mW, integrators 0.029 mW, clock 0.156 mW; total 1.061 mW (brief <= 1.0 mW, thesis 0.75 mW)
+   power: 9 OTAs x 54.1 uA = 0.876 mW, integrators 0.029 mW, clock 0.156 mW; total 1.061 mW (requirement <= 1.0 mW, thesis 0.75 mW)
 ```
 
 
-## 6. The brief's rows: what the hand analysis and `make test` showed
+## 6. The requirement's rows: what the hand analysis and `make test` showed
 
-Each brief row against its spec rows (section 7): the hand view of each row (`make`, the hand
+Each requirement row against its spec rows (section 7): the hand view of each row (`make`, the hand
 analyses over the 45 PVT points, section 8 prints the same check) and the unmet list, which
 holds every row x view x point that fails at the CI points of `make test`.
 
-| brief row | brief's figure | hand analysis (`make hand`: each row's hand figure, verdict, limit) | `make test` at the CI points: entries of the unmet list (view point (reason)) |
+| requirement row | requirement's figure | hand analysis (`make hand`: each row's hand figure, verdict, limit) | `make test` at the CI points: entries of the unmet list (view point (reason)) |
 |---|---|---|---|
 | supply | 1.8 V | the hand analyses take their worst cases over 1.71, 1.80 and 1.89 V (ota/hand.tcl, r2r/hand.tcl tables) | every row is checked at 1.80 V (tt 27 C), 1.71 V (ss 125 C) and 1.89 V (ff -40 C); the list holds 92 row x view x point entries: tt_27_1.80: 22, ss_125_1.71: 28, ff_-40_1.89: 25, Monte Carlo (mc): 6 |
 | cutoff (filter.f3db_nom 1.9..2.1 MHz, filter.fc_min <= 1.6 MHz, filter.fc_max >= 2.4 MHz) | tunable 1.6-2.4 MHz by fclk | filter.f3db_nom 1.989 MHz (PASS 1.9..2.1 MHz) | filter.f3db_nom fails: sch ss_125_1.71 (gm_chord), ff_-40_1.89 (gm_chord), mc (deadzone); pex ss_125_1.71 (pexwiring), ff_-40_1.89 (pexwiring), mc (deadzone). filter.fc_min fails: sch ff_-40_1.89 (n_lock); pex ff_-40_1.89 (n_lock). filter.fc_max fails: sch ss_125_1.71 (p_headroom); pex ss_125_1.71 (p_headroom), tt_27_1.80 (p_headroom) |
@@ -383,7 +383,7 @@ passes, so while the gate passes, "no entry" means the row passes in those views
 points. UNMET.md holds the measured values of the `make test` run at commit c322ec5 (2026-12-17); 5 entries were added after it and have their values there at the next `make unmet`: filter.ripple hand hand, filter.stopband hand hand, filter.stopband pex tt_27_1.80, filter.stopband pex ss_125_1.71, r2r.power hand hand. The reasons of the entries above:
 
 - **deadzone**: thesis N/P OTA in sky130 at 1.8 V: 2VtN + 2|VtP| of the lvt pair (chord, W 5 L 1) is 2.20 V at tt -40 C, 2.41 V ss -40 C, 2.42 V sf -40 C, 1.81 V tt 27 C against VDD 1.8 V, so neither cell conducts at the 0.9 V signal ground: the OTA is class-B there, its V-I curve kinks at zero input (linearity, THD, CM flatness, small-signal response under mismatch); native nfet_03v3_nvt closes only the N side (docs/milestone1.md, ota/nvt_study.md); the ladder's second OTA is issue 13
-- **vtfloor**: same Vt sum as the dead zone: Vcn must exceed 2VtN + |VtP| before any Gm flows and Vcp must stay below VDD - 2|VtP| - VtN, so the controls leave the 0.15 V rail margin at cold and slow corners, and the linear windows 2VtN..2VtN+w, VDD-2|VtP|-w..VDD-2|VtP| (w 0.75 V) move with Vt off the brief's 0.2-1.6 V CM range; no sizing removes the floor (docs/milestone1.md section 2, finding 1)
+- **vtfloor**: same Vt sum as the dead zone: Vcn must exceed 2VtN + |VtP| before any Gm flows and Vcp must stay below VDD - 2|VtP| - VtN, so the controls leave the 0.15 V rail margin at cold and slow corners, and the linear windows 2VtN..2VtN+w, VDD-2|VtP|-w..VDD-2|VtP| (w 0.75 V) move with Vt off the requirement's 0.2-1.6 V CM range; no sizing removes the floor (docs/milestone1.md section 2, finding 1)
 - **gm_chord**: the loops tune the chord Gm over 0..Vb to fclk*Csc (10 uA/V); across the class-B crossover of the thesis OTA (deadzone) the small-signal Gm(0) at the signal ground, which the gm row reads and the ladder integrates with, sits 25-35 % above that chord and the ratio moves with the corner (filter/parasitic_study.md section 2)
 - **iq_budget**: each composite of the thesis OTA idles at Gm*w/2 with w = 0.75 V for the CM range, plus the dividers and the rectifier trickle; four cells with mirror copies exceed the 45 uA per OTA (1.0 mW over 10 OTAs) already in the hand analysis, more in simulation where the class-B bias point leaves the divider currents corner-dependent (docs/milestone1.md section 2)
 - **rout**: simple nfet_01v8/pfet_01v8 output mirrors give Gm*Rout of tens against the 357 the ladder needs (filter/hand.tcl sens.min_gmrout: ripple <= Ap + 0.1 dB, gain within 0.1 dB); a cascode does not fit the thesis OTA's output headroom at 1.8 V (docs/milestone1.md section 2, finding 3); the passband gain loses ~0.5 dB to it
@@ -403,20 +403,20 @@ points. UNMET.md holds the measured values of the `make test` run at commit c322
 ## 7. The frozen specification tables
 
 From here on a limit changes only with a written engineering reason in the commit that
-changes it; the brief's figure stays beside every row.
+changes it; the requirement's figure stays beside every row.
 
 ### OTA (ota/spec.tcl)
 
-| row | limit | brief | revised at milestone one (reason) | checked at |
+| row | limit | requirement | revised at milestone one (reason) | checked at |
 |---|---|---|---|---|
 | ota.gm_typ | 9..11 uA/V | 37.5 uA/V (thesis tt) | yes: 10 uA/V +/-10 %: each composite idles at Gm*w/2 (hand), so 1.0 mW over 10 OTAs with w = 0.75 V allows Gm <= ~10 uA/V | sch:pvt, pex:pvt |
-| ota.eps_worst | <= 4 % | +/-4 % over CM 0.2-1.6 V | no (brief's limit) | sch:pvt, sch:mc, pex:pvt, pex:mc |
-| ota.np_match | <= 1 % | GmN = GmP (eq. 2.26) | no (brief's limit) | hand:one, sch:pvt |
+| ota.eps_worst | <= 4 % | +/-4 % over CM 0.2-1.6 V | no (requirement's limit) | sch:pvt, sch:mc, pex:pvt, pex:mc |
+| ota.np_match | <= 1 % | GmN = GmP (eq. 2.26) | no (requirement's limit) | hand:one, sch:pvt |
 | ota.vcn_headroom | >= 0.15 V | Vcn inside the 1.8 V rails | yes: new row: Vcn_max <= VDDmin - 0.15 V (integrator output swing) | hand:one |
 | ota.vcp_headroom | >= 0.15 V | Vcp inside the 1.8 V rails | yes: new row: Vcp_min >= 0.15 V (integrator output swing) | hand:one |
 | ota.dead_zone | <= 0 V | N and P cells overlap (fig. 2.11) | yes: new row: 2VtN - (VDD - 2|VtP|) <= 0 or the V-I curve has a gap at the signal ground | hand:one |
-| ota.cm_lo | <= 0.2 V | CM 0.2 V (brief) | no (brief's limit) | hand:one |
-| ota.cm_hi | >= 1.6 V | CM 1.6 V (brief) | no (brief's limit) | hand:one |
+| ota.cm_lo | <= 0.2 V | CM 0.2 V (requirement) | no (requirement's limit) | hand:one |
+| ota.cm_hi | >= 1.6 V | CM 1.6 V (requirement) | no (requirement's limit) | hand:one |
 | ota.iq | <= 45 uA | 0.75 mW/7 OTAs (thesis) | yes: from the 1.0 mW budget: (1.0 mW - 0.2 mW tuning) / 1.8 V / 10 OTAs | hand:one, sch:pvt |
 | ota.gm_rout | >= 357 V/V | (none) | yes: new row: filter/hand sens.min_gmrout = 357 keeps ripple <= Ap + 0.1 dB and gain within 0.1 dB | sch:pvt, pex:pvt |
 | ota.phase_24 | -0.47..0.47 deg | (none) | yes: new row: filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the cutoff; checked at the top cutoff. Two-sided since the divider feed-forward capacitors (ota/draw.tcl CF1/CF4) can overshoot into a lead: a lead lowers each integrator's Q as a lag raises it (Q_int = -1/tan(phase)), so the same tolerance holds on |phase| | sch:pvt, pex:pvt |
@@ -424,15 +424,15 @@ changes it; the brief's figure stays beside every row.
 
 ### Filter (filter/spec.tcl)
 
-| row | limit | brief | revised at milestone one (reason) | checked at |
+| row | limit | requirement | revised at milestone one (reason) | checked at |
 |---|---|---|---|---|
 | filter.gain_pb | -6.32..-5.72 dB | -6 dB (equal terminations) | yes: tolerance +/-0.3 dB added: one OTA 5 % off moves it 0.21 dB, Gm*Rout at its minimum 0.09 dB | sch:pvt, sch:mc, pex:pvt, pex:mc |
-| filter.ripple | <= 0.1 dB | prototype Ap = 0.1 dB | no (brief's limit) | hand:one, sch:pvt, pex:pvt |
-| filter.stopband | >= 45 dB | prototype As = 45 dB | no (brief's limit) | hand:one, sch:pvt, pex:pvt |
+| filter.ripple | <= 0.1 dB | prototype Ap = 0.1 dB | no (requirement's limit) | hand:one, sch:pvt, pex:pvt |
+| filter.stopband | >= 45 dB | prototype As = 45 dB | no (requirement's limit) | hand:one, sch:pvt, pex:pvt |
 | filter.f3db_nom | 1.9..2.1 MHz | 2 MHz (thesis), tunable 1.6-2.4 MHz | yes: new row: cutoff accuracy +/-5 % at the nominal fclk (replica match 1 %, C_sc/C 0.5 %, excess phase 1.2 %, Rout 0.2 %) | hand:one, sch:pvt, sch:mc, pex:pvt, pex:mc |
-| filter.fc_min | <= 1.6 MHz | tunable down to 1.6 MHz by fclk | no (brief's limit) | sch:pvt, pex:pvt |
-| filter.fc_max | >= 2.4 MHz | tunable up to 2.4 MHz by fclk | no (brief's limit) | sch:pvt, pex:pvt |
-| filter.thd | < -40 dB | < -40 dB at 1.4 Vpp diff, 100 kHz | no (brief's limit) | sch:pvt, pex:pvt |
+| filter.fc_min | <= 1.6 MHz | tunable down to 1.6 MHz by fclk | no (requirement's limit) | sch:pvt, pex:pvt |
+| filter.fc_max | >= 2.4 MHz | tunable up to 2.4 MHz by fclk | no (requirement's limit) | sch:pvt, pex:pvt |
+| filter.thd | < -40 dB | < -40 dB at 1.4 Vpp diff, 100 kHz | no (requirement's limit) | sch:pvt, pex:pvt |
 | filter.cm_dgain | <= 0.5 dB | gain flat over CM (thesis fig. 4.15) | yes: new row: passband gain change over input CM 0.2-1.6 V | sch:pvt |
 | filter.dr | >= 50 dB | 1.4 Vpp input range (publish DR) | yes: new row: DR at 1.4 Vpp over the passband noise; limit from filter/noise.tcl less margin | hand:one, sch:pvt |
 | filter.osc_pp | <= 1 mV | (none: a filter must be stable) | yes: new row: no input, a 100 nA x 100 ns current kick into out at 1 us must decay: p-p of out over 15..20 us (core/bench.tcl thd), 1 mV = well under the smallest test signal | sch:pvt, pex:pvt |
@@ -440,27 +440,27 @@ changes it; the brief's figure stays beside every row.
 
 ### Tuning and power (tuning/spec.tcl)
 
-| row | limit | brief | revised at milestone one (reason) | checked at |
+| row | limit | requirement | revised at milestone one (reason) | checked at |
 |---|---|---|---|---|
 | tuning.spur | <= -60 dBc | (none) | yes: new row: clock spur at fclk on the filter output, from Vc ripple | hand:one, sch:pvt |
 | tuning.settle | <= 100 us | (thesis fig. 3.10: settles) | yes: new row: start-up settling of Vcn/Vcp to 1 %; tuning/bench.tcl runs a point not settled within its 40 us transient again to 110 us, so a loop still moving past 100 us reports more than 100 us | hand:one, sch:pvt |
-| tuning.power | <= 1.0 mW | <= 1.0 mW (thesis 0.75 mW) | no (brief's limit) | hand:one, sch:pvt, pex:pvt |
+| tuning.power | <= 1.0 mW | <= 1.0 mW (thesis 0.75 mW) | no (requirement's limit) | hand:one, sch:pvt, pex:pvt |
 
 
 ### The ladder's second OTA (r2r/spec.tcl)
 
-| row | limit | brief | revised at milestone one (reason) | checked at |
+| row | limit | requirement | revised at milestone one (reason) | checked at |
 |---|---|---|---|---|
 | r2r.gm_typ | 9..11 uA/V | 10 uA/V (ota.gm_typ, the ladder's Gm) | yes: same Gm and tolerance as the thesis OTA (ota/spec.tcl): the ladder's capacitors stay; Gm at CM 0.9 V with vt tuned for 10 uA/V at CM VDD/2 | sch:pvt, sch:mc |
-| r2r.eps_worst | <= 4 % | +/-4 % over CM 0.2-1.6 V | no (brief's limit) | sch:pvt, sch:mc |
-| r2r.gmcm_dev | <= 4 % | (none; 2nd document: +/-3 % over CM 0-1.8 V) | yes: new row: Gm(CM)/Gm(0.9 V) within +/-4 % at CM 0.2-1.6 V (the brief's eps tolerance), so the ladder's response does not move with the input CM | sch:pvt, sch:mc |
-| r2r.tune_lo | <= 0.8 x | loops cover Gm 0.8-1.2 x nominal | no (brief's limit) | sch:pvt |
-| r2r.tune_hi | >= 1.2 x | loops cover Gm 0.8-1.2 x nominal | no (brief's limit) | sch:pvt |
+| r2r.eps_worst | <= 4 % | +/-4 % over CM 0.2-1.6 V | no (requirement's limit) | sch:pvt, sch:mc |
+| r2r.gmcm_dev | <= 4 % | (none; 2nd document: +/-3 % over CM 0-1.8 V) | yes: new row: Gm(CM)/Gm(0.9 V) within +/-4 % at CM 0.2-1.6 V (the requirement's eps tolerance), so the ladder's response does not move with the input CM | sch:pvt, sch:mc |
+| r2r.tune_lo | <= 0.8 x | loops cover Gm 0.8-1.2 x nominal | no (requirement's limit) | sch:pvt |
+| r2r.tune_hi | >= 1.2 x | loops cover Gm 0.8-1.2 x nominal | no (requirement's limit) | sch:pvt |
 | r2r.iq | <= 55.6 uA | 0.75 mW/7 OTAs (thesis) | yes: from the 1.0 mW budget: (1.0 mW - 0.2 mW tuning) / 1.8 V / 8 OTAs (7 in the ladder + 1 replica: one tuning control, vt) | hand:one, sch:pvt |
 | r2r.gm_rout | >= 357 V/V | (none) | yes: new row (as ota.gm_rout): filter/hand sens.min_gmrout = 357 keeps ripple <= Ap + 0.1 dB and gain within 0.1 dB | sch:pvt, sch:mc |
 | r2r.phase_24 | -0.47..0.47 deg | (none) | yes: new row (as ota.phase_24): filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the top cutoff; two-sided (the lead capacitor CDG can overshoot) | sch:pvt, sch:mc |
 | r2r.thd | < -40 dB | < -40 dB at 1.4 Vpp, 100 kHz (filter) | yes: new row: the filter's THD limit on one OTA closed as a lossy integrator (v2 = out, pole 2 MHz) at 1.4 Vpp, 100 kHz | sch:pvt |
-| r2r.power | <= 1.0 mW | 1.0 mW (thesis 0.75 mW) | yes: limit as the brief's, at every PVT point: hand, the worst of the 45 points; sch, what is built: the 8 OTAs (7 in the ladder + 1 replica) from the simulated supply current (r2r.iq, its 1 uA bias included) x VDD at each point, plus the tuning loop's share from the hand analysis at the same point (r2r/hand.tcl section 8: one integrating amplifier x VDD, its clock x VDD^2); the simulated ladder with its loops comes with the later ladder issues | hand:one, sch:pvt |
+| r2r.power | <= 1.0 mW | 1.0 mW (thesis 0.75 mW) | yes: limit as the requirement's, at every PVT point: hand, the worst of the 45 points; sch, what is built: the 8 OTAs (7 in the ladder + 1 replica) from the simulated supply current (r2r.iq, its 1 uA bias included) x VDD at each point, plus the tuning loop's share from the hand analysis at the same point (r2r/hand.tcl section 8: one integrating amplifier x VDD, its clock x VDD^2); the simulated ladder with its loops comes with the later ladder issues | hand:one, sch:pvt |
 | r2r.out_lo | <= 0.35 V | (none; ladder nodes at 0.9 +/- 0.55 V) | yes: new row: the output range over which Gm stays within 2 % of its mid-rail value reaches down to 0.35 V, the low end of the ladder nodes' 0.9 +/- 0.55 V swing (the integrator output swing the thesis OTA's rows ota.vcn_headroom/vcp_headroom assume) | sch:pvt |
 | r2r.out_hi | >= 1.45 V | (none; ladder nodes at 0.9 +/- 0.55 V) | yes: new row: as r2r.out_lo, the top of the ladder nodes' swing, 1.45 V | sch:pvt |
 
@@ -468,20 +468,20 @@ changes it; the brief's figure stays beside every row.
 ## 8. Spec check of the hand view (`lib/check.tcl -views hand -set full`)
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 ota.np_match             hand  hand                  1.694e-14         <= 1 % GmN = GmP (eq. 2.26)            1 PASS
 ota.vcn_headroom         hand  hand                    -0.1667      >= 0.15 V Vcn inside the 1.8 V r     -0.317 FAIL
 ota.vcp_headroom         hand  hand                    -0.3289      >= 0.15 V Vcp inside the 1.8 V r     -0.479 FAIL
 ota.dead_zone            hand  hand                     0.6666         <= 0 V N and P cells overlap      -0.667 FAIL
-ota.cm_lo                hand  hand                     0.4781       <= 0.2 V CM 0.2 V (brief)           -0.278 FAIL
-ota.cm_hi                hand  hand                      1.487       >= 1.6 V CM 1.6 V (brief)           -0.113 FAIL
+ota.cm_lo                hand  hand                     0.4781       <= 0.2 V CM 0.2 V (requirement)           -0.278 FAIL
+ota.cm_hi                hand  hand                      1.487       >= 1.6 V CM 1.6 V (requirement)           -0.113 FAIL
 ota.iq                   hand  hand                      54.09       <= 45 uA 0.75 mW/7 OTAs (thesis      -9.09 FAIL
 spec check: 1 PASS, 6 FAIL, 0 MISSING
 ```
 
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 filter.ripple            hand  hand                       0.15      <= 0.1 dB prototype Ap = 0.1 dB       -0.05 FAIL
 filter.stopband          hand  hand                      44.62       >= 45 dB prototype As = 45 dB       -0.382 FAIL
 filter.f3db_nom          hand  hand                      1.989   1.9..2.1 MHz 2 MHz (thesis), tunabl     0.0885 PASS
@@ -491,7 +491,7 @@ spec check: 2 PASS, 2 FAIL, 0 MISSING
 
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 tuning.spur              hand  hand                     -54.94     <= -60 dBc (none)                      -5.06 FAIL
 tuning.settle            hand  hand                      9.855      <= 100 us (thesis fig. 3.10: set       90.1 PASS
 tuning.power             hand  hand                      1.061      <= 1.0 mW <= 1.0 mW (thesis 0.75    -0.0606 FAIL
@@ -500,7 +500,7 @@ spec check: 1 PASS, 2 FAIL, 0 MISSING
 
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 r2r.iq                   hand  hand                       55.5     <= 55.6 uA 0.75 mW/7 OTAs (thesis     0.0954 PASS
 r2r.power                hand  hand                      1.034      <= 1.0 mW 1.0 mW (thesis 0.75 mW    -0.0338 FAIL
 spec check: 1 PASS, 1 FAIL, 0 MISSING

@@ -16,7 +16,7 @@ coverage table below says which benches this run holds, and at how many points a
 ## Specification check (47 PASS, 163 FAIL, 305 MISSING)
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 filter.gain_pb           hand  hand                     -6.021 -6.32..-5.72 dB -6 dB (equal terminati      0.299 PASS
 filter.gain_pb           sch   tt_-40_1.71                   - -6.32..-5.72 dB -6 dB (equal terminati          - MISSING (no vcn/vcp for tt_-40_1.71 in run/ota/sch/ota.res (run tclsh ota/bench.tcl))
 filter.gain_pb           sch   tt_-40_1.80                   - -6.32..-5.72 dB -6 dB (equal terminati          - MISSING (no vcn/vcp for tt_-40_1.80 in run/ota/sch/ota.res (run tclsh ota/bench.tcl))
@@ -552,7 +552,7 @@ spec check: 47 PASS, 163 FAIL, 305 MISSING
 ## Schematic (sch) vs extracted (pex), corner set `layout` (22 PASS, 58 FAIL, 20 MISSING on pex)
 
 ```
-row                      point                      sch         pex          limit brief                      margin result (pex)
+row                      point                      sch         pex          limit requirement                      margin result (pex)
 filter.gain_pb           tt_27_1.80              -6.488      -6.487 -6.32..-5.72 dB -6 dB (equal terminati     -0.167 FAIL
 filter.gain_pb           ss_27_1.80              -6.422       -6.41 -6.32..-5.72 dB -6 dB (equal terminati    -0.0902 FAIL
 filter.gain_pb           ff_27_1.80              -6.736      -6.742 -6.32..-5.72 dB -6 dB (equal terminati     -0.422 FAIL
@@ -675,9 +675,9 @@ compare sch/pex: 22 PASS, 58 FAIL, 20 MISSING (pex)
 
 ![Cutoff vs fclk (1.6 and 2.4 MHz dashed)](plots/fc_fclk.png)
 
-### THD vs amplitude (brief -40 dB dashed)
+### THD vs amplitude (requirement -40 dB dashed)
 
-![THD vs amplitude (brief -40 dB dashed)](plots/thd_amp.png)
+![THD vs amplitude (requirement -40 dB dashed)](plots/thd_amp.png)
 
 ### Vcn / Vcp settling from the start values (thesis figs. 3.10/3.11)
 

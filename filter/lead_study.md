@@ -49,7 +49,7 @@ Study netlists: `mk_lead.tcl` puts an ideal R = tau/C between the driving node a
 
 tt_-40_1.80 (schematic): the OTA bench finds no Vcn (GmN never reaches the target in 0.8..VDD),
 so the filter bench cannot run that point ("no vcn/vcp"). **Not covered.**
-The extracted OTA made here from the committed .mag gives phase_24 = 11.1 deg at tt (the brief quotes ~15 deg).
+The extracted OTA made here from the committed .mag gives phase_24 = 11.1 deg at tt (the requirement quotes ~15 deg).
 
 ## Filter AC figures vs tau (filter/bench.tcl; spec: ripple <= 0.3 dB, stop >= 40 dB, f3db 1.9..2.1 MHz, gain_pb -6.32..-5.72 dB)
 
@@ -217,7 +217,7 @@ Observations:
   over-compensated (ripple 2.3 dB, stop ~10 dB, f3db -35 %). The schematic optimum (5 ns) and the
   extracted optimum (15-18 ns) are a factor ~3.5 apart, so a value chosen on the schematic would
   leave the extracted filter unstable at tt. phase_24 over the full PVT set spans 1.7..30 deg
-  (brief), i.e. ~2..35 ns: a fixed passive lead can't track it. Either the lead has to be made to track
+  (requirement), i.e. ~2..35 ns: a fixed passive lead can't track it. Either the lead has to be made to track
   the OTA (e.g. an R made from a MOS in triode controlled with Vcn/Vcp), or the OTA's excess phase
   has to be made smaller and steadier first.
 * Over-compensation costs stopband quickly (stop falls below 40 dB about 1-3 ns past the optimum) and

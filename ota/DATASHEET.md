@@ -22,7 +22,7 @@ loops' chord over 0..Vb crosses it.
 ## Specification check (22 PASS, 285 FAIL, 0 MISSING)
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 ota.gm_typ               sch   tt_-40_1.71               15.93     9..11 uA/V 37.5 uA/V (thesis tt)       -4.93 FAIL
 ota.gm_typ               sch   tt_-40_1.80               16.37     9..11 uA/V 37.5 uA/V (thesis tt)       -5.37 FAIL
 ota.gm_typ               sch   tt_-40_1.89               14.84     9..11 uA/V 37.5 uA/V (thesis tt)       -3.84 FAIL
@@ -193,8 +193,8 @@ ota.np_match             sch   fs_125_1.89               45.28         <= 1 % Gm
 ota.vcn_headroom         hand  hand                    -0.1667      >= 0.15 V Vcn inside the 1.8 V r     -0.317 FAIL
 ota.vcp_headroom         hand  hand                    -0.3289      >= 0.15 V Vcp inside the 1.8 V r     -0.479 FAIL
 ota.dead_zone            hand  hand                     0.6666         <= 0 V N and P cells overlap      -0.667 FAIL
-ota.cm_lo                hand  hand                     0.4781       <= 0.2 V CM 0.2 V (brief)           -0.278 FAIL
-ota.cm_hi                hand  hand                      1.487       >= 1.6 V CM 1.6 V (brief)           -0.113 FAIL
+ota.cm_lo                hand  hand                     0.4781       <= 0.2 V CM 0.2 V (requirement)           -0.278 FAIL
+ota.cm_hi                hand  hand                      1.487       >= 1.6 V CM 1.6 V (requirement)           -0.113 FAIL
 ota.iq                   hand  hand                      54.09       <= 45 uA 0.75 mW/7 OTAs (thesis      -9.09 FAIL
 ota.iq                   sch   tt_-40_1.71               58.02       <= 45 uA 0.75 mW/7 OTAs (thesis        -13 FAIL
 ota.iq                   sch   tt_-40_1.80               55.64       <= 45 uA 0.75 mW/7 OTAs (thesis      -10.6 FAIL
@@ -344,7 +344,7 @@ spec check: 22 PASS, 285 FAIL, 0 MISSING
 ## Schematic (sch) vs extracted (pex), corner set `layout` (2 PASS, 48 FAIL, 0 MISSING on pex)
 
 ```
-row                      point                      sch         pex          limit brief                      margin result (pex)
+row                      point                      sch         pex          limit requirement                      margin result (pex)
 ota.gm_typ               tt_27_1.80               13.29        13.3     9..11 uA/V 37.5 uA/V (thesis tt)        -2.3 FAIL
 ota.gm_typ               ss_27_1.80               14.72       14.74     9..11 uA/V 37.5 uA/V (thesis tt)       -3.74 FAIL
 ota.gm_typ               ff_27_1.80               11.11        11.1     9..11 uA/V 37.5 uA/V (thesis tt)      -0.097 FAIL

@@ -154,7 +154,7 @@ give its body as `pwell,space/w`.
 - A native NMOS in the N cell removes the Vcn headroom problem (floor 0.822 V, max Vcn
   1.355 V at wn = 2.5 V). It does not remove the dead zone of the N/P architecture: the gap
   moves to the P side (0.562 V below VDD/2 at sf_-40_1.71), and Vcp still goes negative unless
-  the P cell's composite NMOS is native too. Even then Vcp min is 0.144 V. The brief's
+  the P cell's composite NMOS is native too. Even then Vcp min is 0.144 V. The requirement's
   linearity row stays out of reach in the hand analysis.
 - A native N window reaching from near 0 V to 1.7 V would let one N cell cover the whole input
   range, so the rectified N/P split that exists only because of 2VtN would no longer be needed.

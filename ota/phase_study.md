@@ -16,7 +16,7 @@ Every figure below comes from the command given with it; the study's scripts and
 | pex (C+cc) | tt_-40_1.80 | *not found* | 0.130323 | 16.40 | **42.65** | same |
 | pex RC (`ota_rc.spice`) | tt_27_1.80 | 1.49392 | 0.312444 | 13.30 | 9.56 | bench timed out (300 s) after tuning; phase from `run/study/grp.sh` at the bench's Vcn/Vcp |
 
-The extracted typ figure here is 11.15 deg, not the ~15 deg in the brief (the C values of this extraction
+The extracted typ figure here is 11.15 deg, not the ~15 deg in the requirement (the C values of this extraction
 are identical, net by net, to those of run/ota/pex/ota.spice from `make` at the same commit). At tt_-40_1.80 the bench cannot tune Vcn
 (`meas vcn_t ... out of interval`), so the N side stays at the default 1.5 V (np_err 0.62).
 

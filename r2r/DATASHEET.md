@@ -31,7 +31,7 @@ Pins: `.subckt r2r v1 v2 out vt ib vdd vss`
 
 ## Specification check (566 PASS, 81 FAIL, 0 MISSING)
 
-| row | limit | brief | view | min | typical | max | MC mean / sigma / worst (n) | PASS / FAIL / MISSING | worst margin |
+| row | limit | requirement | view | min | typical | max | MC mean / sigma / worst (n) | PASS / FAIL / MISSING | worst margin |
 |---|---|---|---|---|---|---|---|---|---|
 | r2r.gm_typ | 9..11 uA/V | 10 uA/V (ota.gm_typ, the ladder's Gm) | sch | 9.978 | 9.995 | 10.03 | 9.996 / 0.00153 / 9.992 (30) | 75 / 0 / 0 | 0.974 |
 | r2r.eps_worst | <= 4 % | +/-4 % over CM 0.2-1.6 V | sch | 0.9139 | 0.937 | 7.106 | 2.19 / 1.89 / 11.78 (30) | 72 / 3 / 0 | -7.78 |
@@ -47,10 +47,10 @@ Pins: `.subckt r2r v1 v2 out vt ib vdd vss`
 | r2r.out_lo | <= 0.35 V | (none; ladder nodes at 0.9 +/- 0.55 V) | sch | 0.1948 | 0.2589 | 0.3589 | - | 39 / 6 / 0 | -0.00888 |
 | r2r.out_hi | >= 1.45 V | (none; ladder nodes at 0.9 +/- 0.55 V) | sch | 1.268 | 1.454 | 1.611 | - | 22 / 23 / 0 | -0.182 |
 
-Revised limits (the brief's figure is in the table):
+Revised limits (the requirement's figure is in the table):
 
 - `r2r.gm_typ`: same Gm and tolerance as the thesis OTA (ota/spec.tcl): the ladder's capacitors stay; Gm at CM 0.9 V with vt tuned for 10 uA/V at CM VDD/2
-- `r2r.gmcm_dev`: new row: Gm(CM)/Gm(0.9 V) within +/-4 % at CM 0.2-1.6 V (the brief's eps tolerance), so the ladder's response does not move with the input CM
+- `r2r.gmcm_dev`: new row: Gm(CM)/Gm(0.9 V) within +/-4 % at CM 0.2-1.6 V (the requirement's eps tolerance), so the ladder's response does not move with the input CM
 - `r2r.iq`: from the 1.0 mW budget: (1.0 mW - 0.2 mW tuning) / 1.8 V / 8 OTAs (7 in the ladder + 1 replica: one tuning control, vt)
 - `r2r.gm_rout`: new row (as ota.gm_rout): filter/hand sens.min_gmrout = 357 keeps ripple <= Ap + 0.1 dB and gain within 0.1 dB
 - `r2r.phase_24`: new row (as ota.phase_24): filter/hand sens.max_tau_s = 0.658 ns (+0.5 dB peaking) is 0.47 deg per OTA at the top cutoff; two-sided (the lead capacitor CDG can overshoot)
@@ -61,7 +61,7 @@ Revised limits (the brief's figure is in the table):
 ### Every point
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 r2r.gm_typ               sch   tt_-40_1.71                  10     9..11 uA/V 10 uA/V (ota.gm_typ, t      0.998 PASS
 r2r.gm_typ               sch   tt_-40_1.80               9.995     9..11 uA/V 10 uA/V (ota.gm_typ, t      0.995 PASS
 r2r.gm_typ               sch   tt_-40_1.89               9.986     9..11 uA/V 10 uA/V (ota.gm_typ, t      0.986 PASS

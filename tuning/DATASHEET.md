@@ -14,7 +14,7 @@ every other line is the run's.
 ## Specification check (10 PASS, 42 FAIL, 86 MISSING)
 
 ```
-row                      view  point                  measured          limit brief                      margin result
+row                      view  point                  measured          limit requirement                      margin result
 tuning.spur              hand  hand                     -54.94     <= -60 dBc (none)                      -5.06 FAIL
 tuning.spur              sch   tt_-40_1.71                   -     <= -60 dBc (none)                          - MISSING (no figure)
 tuning.spur              sch   tt_-40_1.80                   -     <= -60 dBc (none)                          - MISSING (no figure)
