@@ -132,10 +132,14 @@ namespace eval core_bench {
 }
 
 # fclk (MHz) as a figure suffix: 10 -> 10, 7.5 -> 7p5
-# ngspice::save into a folder that may not exist yet
+# ngspice::save into a folder that may not exist yet, with the results' stamp (lib/stamp.tcl) the
+# first time this process writes the file (tune.res and power.res are written from what the
+# settle children ran, so the stamp is taken when the parent writes them)
 proc core_bench::save {res args} {
+    variable o
     set f [file join $env::run {*}$args]
     file mkdir [file dirname $f]
+    stamp::once [stamp::of $f] [stamp::setname [corners::set_of $o(-set)]]
     ngspice::save $res $f
 }
 

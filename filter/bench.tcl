@@ -139,6 +139,7 @@ proc filter_bench::main {argv} {
         set mc [bench ac_mc $o(-netlist) [corners::set_of typ] $s $tune $rfp $rfs $o(-view) $o(-offset)]
         ngspice::save [dict merge $res $mc] $out
         file delete [file join $env::run filter $o(-view) ac_mc.res]
+        stamp::merge [file join $env::run filter $o(-view) ac.stamp] [file join $env::run filter $o(-view) ac_mc.stamp]
         set res [dict merge $res $mc]
     }
     dict for {pt f} $res {

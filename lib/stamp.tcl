@@ -112,5 +112,18 @@ proc stamp::read {file} {
     return $d
 }
 
+# A bench that merges a second run's results (its Monte Carlo seeds) into its main results file:
+# the main stamp's set gains the other's ("ci, typ seeds 1..5", with the other's commit when it
+# differs), commit, command and date stay the main run's, and the other's stamp goes with its file.
+proc stamp::merge {main other} {
+    set a [read $main]; set b [read $other]
+    set extra [expr {[dict get $a commit] eq [dict get $b commit] ? "" : " (at commit [dict get $b commit])"}]
+    dict set a set "[dict get $a set], [dict get $b set]$extra"
+    set fh [open $main.[pid].tmp w]; puts $fh $a; close $fh
+    file rename -force $main.[pid].tmp $main
+    file delete $other
+    return $a
+}
+
 # The stamp file of a results file: <bench>.res -> <bench>.stamp
 proc stamp::of {resfile} { return [file rootname $resfile].stamp }

@@ -73,11 +73,19 @@ proc test::run {args} {
 }
 
 # A results file as a dict name -> value; takes "name value" and "point name value" lines.
+# A number that is not finite (nan, inf, -INF: Tcl's `string is double` takes them, and `expr`
+# would then compare the text) is refused with the file and line, as is a line of another shape.
 proc test::readres {file} {
     set d [dict create]
     set fh [open $file r]
+    set n 0
     while {[gets $fh line] >= 0} {
-        if {[llength $line] == 2 || [llength $line] == 3} { dict set d [lindex $line end-1] [lindex $line end] }
+        incr n
+        if {[string trim $line] eq ""} continue
+        if {![string is list $line] || [llength $line] ni {2 3}} { close $fh; error "$file line $n: not 'name value' or 'point name value': $line" }
+        set v [lindex $line end]
+        if {[string is double -strict $v] && ![env::finite $v]} { close $fh; error "$file line $n: [lindex $line end-1] is not a finite number ($v)" }
+        dict set d [lindex $line end-1] $v
     }
     close $fh
     return $d

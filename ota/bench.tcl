@@ -160,6 +160,7 @@ proc ota_bench::main {argv} {
         # one results file per bench: PVT points and seeds side by side for the checker
         ngspice::save [dict merge $res $mc] [file join $env::run ota $o(-view) ota.res]
         file delete [file join $env::run ota $o(-view) ota_mc.res]
+        stamp::merge [file join $env::run ota $o(-view) ota.stamp] [file join $env::run ota $o(-view) ota_mc.stamp]
     }
 }
 

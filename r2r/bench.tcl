@@ -286,6 +286,7 @@ proc r2r_bench::main {argv} {
         # one results file per bench: PVT points and seeds side by side for the checker
         set res [dict merge $res $mc]
         file delete [file join $env::run r2r $o(-view) r2r_mc.res]
+        stamp::merge [file join $env::run r2r $o(-view) r2r.stamp] [file join $env::run r2r $o(-view) r2r_mc.stamp]
     }
     ngspice::save $res $file
     if {[powerhand] eq ""} { puts "r2r bench: no run/r2r/hand/loop.res or n_ota_power (run r2r/hand.tcl first): no power figure" }

@@ -154,4 +154,15 @@ lassign [test::run [file join $root ota bench.tcl] -set] code out
 test::ok "ota/bench.tcl -set (no value): exit 2" [expr {$code == 2 && [string match "*odd option count*" $out]}] $out
 
 source [file join $here gates tools.tcl]
+# test::readres (what tests read hand results with): a finite number is taken, a non-finite one
+# or a line of another shape is refused with the file and line
+foreach {txt ok what} {
+    "a 1.5\np x 2\n" 1 "finite values, both line forms"
+    "a nan\n" 0 "nan" "a -INF\n" 0 "-INF" "p a inf\n" 0 "inf" "a 1e999\n" 0 "1e999"
+    "a\n" 0 "a lone name" "p a b c\n" 0 "four fields"} {
+    put $D/readres.res $txt
+    set good [expr {![catch {test::readres $D/readres.res} e]}]
+    test::ok "test::readres: $what [expr {$ok ? "taken" : "refused"}]" [expr {$good == $ok}] $e
+}
+
 test::done

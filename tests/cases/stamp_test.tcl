@@ -129,4 +129,20 @@ test::ok "only unstamped results: commit unknown, HEAD ($head) not put in its pl
     [expr {[string match "No results read carry a stamp*" [dict get $r head]] && [string first [string map {+local ""} $head] [dict get $r head]] < 0}] [dict get $r head]
 test::ok "no results (none given, or none of them exists): said" [expr {[dict get [datasheet::runs {}] head] eq "No results were read."
     && [dict get [datasheet::runs [list [file join $rd absent.res]]] head] eq "No results were read."}]
+# stamp::merge: a bench's Monte Carlo stamp folded into its main results' stamp
+set m [file join $dir m.stamp]; set mc [file join $dir m_mc.stamp]
+put $m [with set ci]; put $mc [with set "typ seeds 1..5"]
+stamp::merge $m $mc
+set r [stamp::read $m]
+test::ok "merge: the set gains the seeds ([dict get $r set])" [expr {[dict get $r set] eq "ci, typ seeds 1..5"}]
+test::ok "merge: commit, command and date are the main run's" [expr {[dict get $r commit] eq [dict get $good commit]
+    && [dict get $r command] eq [dict get $good command] && [dict get $r date] eq [dict get $good date]}]
+test::ok "merge: the seeds' own stamp is gone with its results file" [expr {![file exists $mc]}]
+put $m [with set ci]; put $mc [with commit abcdef1]
+stamp::merge $m $mc
+test::ok "merge: a second run at another commit is named ([dict get [stamp::read $m] set])" \
+    [string match "*(at commit abcdef1)" [dict get [stamp::read $m] set]]
+put $mc "garbled\n"
+test::ok "merge: a garbled stamp is refused" [expr {[catch {stamp::merge $m $mc}] == 1}]
+
 test::done

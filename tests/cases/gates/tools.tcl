@@ -106,10 +106,14 @@ proc mk {rc args} {
 }
 regexp -line {^all:(.*)$} [get $mk/Makefile] -> pre
 set old [concat {*}[lmap p $pre {list -o $p}]]
+# the gate judges hand and sch rows at the run's set, then the pex rows at the post-layout set,
+# each with the test cases of the last make test
+set g1 "-set full -views {hand sch} -results run -cases run/test/tests/cases"
+set g2 "-set layout -views pex -results run -cases run/test/tests/cases"
 lassign [mk 1 {*}$old all] code out args
-test::ok "make all: a failing gate as the last step fails make (-set full -results run)" [expr {$code && $args eq "-set full -results run"}] "$out / $args"
+test::ok "make all: a failing gate as the last step fails make ($g1)" [expr {$code && $args eq $g1}] "$out / $args"
 lassign [mk 0 {*}$old all] code out args
-test::ok "make all: a passing gate passes" [expr {!$code && $args eq "-set full -results run"}] "$out / $args"
+test::ok "make all: a passing gate passes, sch and pex both judged" [expr {!$code && $args eq "$g1\n$g2"}] "$out / $args"
 lassign [mk 1 unmet] code out args
 test::ok "make unmet: UNMET.md written, the gate's failure kept" [expr {$code && [file exists $mk/UNMET.md]}] $out
 lassign [mk 0 unmet] code out args
