@@ -267,3 +267,5 @@ unmet filter.stopband hand hand proto_margin
 unmet filter.stopband pex tt_27_1.80 proto_margin
 unmet filter.stopband pex ss_125_1.71 proto_margin
 unmet r2r.power hand hand power_hand
+reason power_hot "rail-to-rail OTA power at sf 125 C 1.89 V in the full run (r2r/DATASHEET.md, r2r/bench.tcl -set full -seeds 30 at 9e43158): 8 OTAs x 54.34 uA (simulated) x 1.89 V = 0.822 mW plus the tuning loop's hand share 0.186 mW = 1.008 mW. The per-OTA row r2r.iq passes there (its 55.6 uA budget is (1.0 - 0.2 mW)/1.8 V/8), but at 1.89 V the OTAs and the loop share both scale with the supply, and the loop share is the hand estimate of the clock drivers (171 uW of it) for the 12 MHz top clock. Fix: the clock generator's simulated supply current in place of the estimate when the ladder with its loop is simulated (issue 24), or the OTA's fold current trimmed by 1 % at the hot corners"
+fullrun r2r.power sch * power_hot

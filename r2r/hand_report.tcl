@@ -257,7 +257,7 @@ proc r2r_hand::ac_report {tt all} {
     # per point (r2r/bench.tcl's finish adds the loop share to the simulated OTAs): <run>/r2r/hand/loop.res,
     # figures p_loop, power (W) and iq (A, CM 0.9)
     set lf [file join $env::run r2r hand loop.res]; file mkdir [file dirname $lf]; file delete $lf
-    if {[dict size $pts]} { ngspice::save $pts $lf }
+    if {[dict size $pts]} { stamp::write [stamp::of $lf] full; ngspice::save $pts $lf }
     # 9. topology
     set g5 [gm MA1 [expr {$It/2}]]; set gp5 [expr {2/((1 + $eta)*$R + 2/$g5)}]; set bump [expr {2*$gp5/$gmp}]
     puts "\n== 9. Topology"
