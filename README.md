@@ -33,14 +33,32 @@ beyond the machine; plain Tcl 8.6, no tcllib).
    10 MHz moves the cutoff by +4.9 % and the power by +5.7 %;
 2. every tests/cases/*_test.tcl, reading those results (a test run alone,
    `tclsh tests/cases/NAME_test.tcl`, runs the stages it needs);
-3. the unmet gate, lib/unmet.tcl: every row of every block's spec table at those points against
-   the unmet list, [unmet.tcl](unmet.tcl). The list holds each (row, view, point or `mc`) that
-   fails today with its engineering reason; limits, requirement figures and measured values come from
-   the spec tables and the run. The gate fails on a failing row that is not on the list, on a
-   listed row that now passes (remove the entry), and on a row without a figure. It prints the
-   list, with this run's values and its count, just before the closing `N passed, M failed`
-   line; `make unmet` writes it as [UNMET.md](UNMET.md). `make release` refuses while the list
-   holds a row.
+3. the unmet gate, lib/unmet.tcl (with lib/unmet_list.tcl, unmet_items.tcl, unmet_full.tcl):
+   every row of every listed block's spec table at those points against the ONE unmet list,
+   [unmet.tcl](unmet.tcl), which holds everything not built, not met or failing, each entry with
+   its reason or what it waits for: rows failing at the CI points (`unmet`), the full run's misses
+   off them, read from the committed datasheets and judged again against today's tables
+   (`fullrun`), rows without their extracted view (`noview`), failing test cases (`case`, a
+   listed case prints `UNMET` and does not fail the run), parts of the requirement not built yet
+   with the issue that builds them (`unbuilt`), damages the sign-off does not catch yet (`hole`),
+   and requirements not met by choice, with their analysis (`deviation`). Limits, requirement
+   figures and measured values come from the spec tables, the run and the datasheets. The gate
+   fails on a failing row or figure that is not listed, on a listed entry that passes now or whose
+   awaited part has arrived (remove the entry), on a row, table, datasheet section or listed test
+   case without a result, and on a block's spec table that is missing or not on its list. It
+   prints the list by kind, with this run's values and the counts, just before the closing
+   `N passed, M failed` line; `make unmet` writes it as [UNMET.md](UNMET.md) and exits with the
+   gate's status. `make release` runs the gate on the last `make test`'s results and refuses
+   while it fails or the list holds any entry.
+
+A limit is written as the specification's figure: `-max X` passes at X; a strict one ("below
+-40 dB") adds `-strict {max}` (or `{min}`) and fails at X (lib/spec.tcl, `spec::passes`, the one
+pass/fail rule of every report). A check that cannot run fails: a figure that is not a finite
+number (nan, inf, ngspice's -INF), a results line of another shape, a job cut short (its last
+point keeps no figure), an empty measurement window, an unparsed DRC count, a Magic exit other
+than 0, a missing extraction netlist, a test that prints no `N passed, M failed` line, and an
+option a script does not know (every script parses its options through `env::opts`) are each a
+failure with their reason, never a pass or a zero (tests/cases/gates_test.tcl).
 
 Each part prints its time, and the run ends with a table of them. ngspice runs one thread per
 job (`set num_threads=1` in each run folder's .spiceinit); `HL_JOBS=N` caps the parallel ngspice
@@ -76,7 +94,7 @@ After a schematic change the layout stage rewrites the `.mag` files, which are c
 
 | folder | what |
 |---|---|
-| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `stamp.tcl` (run stamps), `spec.tcl` + `check.tcl` (spec tables and checker), `unmet.tcl` (the unmet gate and `make release`'s check), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister; simulation netlists leave out tied-off MOSFETs, the OTA dummies, which LVS netlists keep), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
+| `lib/` | shared Tcl: `corners.tcl` (the corner set), `ngspice.tcl` (driver), `stamp.tcl` (run stamps), `spec.tcl` + `check.tcl` (spec tables and checker), `unmet.tcl` + `unmet_list.tcl`, `unmet_items.tcl`, `unmet_full.tcl` (the unmet gate, its list reader, the kinds of entries, the full-run datasheets; `make release`'s check), `env.tcl` (paths, `env::opts`, `env::finite`), `cmath.tcl`, `nodal.tcl` (AC nodal solver for hand analysis), `xschem.tcl` (netlister; simulation netlists leave out tied-off MOSFETs, the OTA dummies, which LVS netlists keep), `layout.tcl` (Magic: layout from a netlist), `signoff.tcl` (DRC, LVS, extraction), `block.tcl` (a block's layout/sign-off driver), `assemble.tcl` (instances placed and routed into a block, its sign-off and command-line driver), `testing.tcl` |
 | `devices/` | kit-device benches: square-law K', Vt over PVT and mismatch; res_high_po sheet resistance and mismatch, weak-inversion slope n and VGS at 5 uA of the native nfet and the lvt pfet |
 | `r2r/` | the ladder's second OTA (issue 13), after the principle of the third-order thesis (Third-Order GM-C Filter with rail-to-rail input common-mode voltage, abstract): native NMOS pair + level-shifted native pair on shared sources and degeneration, CM handover by a detector on the degeneration midpoint, folded, Gm tuned by current division (`vt`); `sizes.tcl` (every device), `draw.tcl` (schematic and symbol), `hand.tcl` + `hand_report.tcl`, `bench.tcl`, `spec.tcl`, `datasheet.tcl` -> `DATASHEET.md`, `plots/`; `design.md` (the topology choice and the sizing steps) |
 | `ota/` | the wide-range OTA (thesis): hand analysis, xschem schematics and symbols (`draw.tcl` regenerates them), layouts (`<cell>.mag`, `layout.tcl` builds and signs them off), bench, spec table |
@@ -92,8 +110,9 @@ Run folders (`run/`, `run/test/` for make test), GDS, raw files and extraction o
 A results file `run/<block>/<view>/<bench>.res` has a stamp beside it, `<bench>.stamp`, written
 when its run starts (`lib/stamp.tcl`; `ngspice::run` for the simulation benches, one call in each
 hand analysis): the commit of the tree (`+local` when tracked files differed from it), the command
-as run and the point set. Results that a bench assembles from other runs without `ngspice::run`
-under their own name (core/bench.tcl's tune.res and power.res) and the layout reports carry no
+as run and the point set. core/bench.tcl stamps tune.res and power.res when it writes them from
+its settle children's runs; a bench that merges its Monte Carlo seeds into its results file
+folds their stamp into the file's (`stamp::merge`). The layout reports (area, sign-off) carry no
 stamp yet. The datasheets take their header (commit, commands, point sets) from the
 stamps of the results they read, say so when those carry different commits, and mark a results file
 without a valid stamp `unstamped`; a stamp is never replaced by the HEAD of the datasheet's tree.
