@@ -13,7 +13,7 @@
 #                                    covers it
 #   noview ROW VIEW REASON           a row without its VIEW (e.g. pex: no extracted view yet)
 #   case TEST ID REASON              a test case (test::ok -id ID in tests/cases/TEST.tcl) that fails
-#   unbuilt ID ISSUE UNTIL TEXT      a part of the requirement not built yet (cell, row, block, fault)
+#   unbuilt ID ISSUE UNTIL TEXT      a part of the requirement not built yet (cell, row, block, test case)
 #   hole ID ISSUE UNTIL TEXT         a damage that the sign-off does not catch yet
 #   deviation ID CITE TEXT           a requirement the design does not meet by choice, with the
 #                                    analysis CITE = {FILE TEXT}: FILE must still say TEXT
