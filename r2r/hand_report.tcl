@@ -271,5 +271,5 @@ proc r2r_hand::ac_report {tt all} {
     puts "     -8 dB THD at 1.4 Vpp (issue); 25x input attenuation: 1.4-3 mW and 25x the noise and offset (issue)."
     list phase_24 $lag phase_24_shift [expr {$lag + $pvb}] noise_in [expr {sqrt($s09)}] noise_in_cm02 [expr {sqrt($s02)}] \
         power_total [expr {$ptot}] power_total_mW [expr {$ptot*1e3}] power_cm02_mW [expr {$ptot02*1e3}] p_loop_mW [expr {$ploop*1e3}] \
-        n_ota_power $n handover_bump $bump cdg $C {*}[expr {[dict size $pts] ? [list power_worst $pmax power_max_mW [expr {$pmax*1e3}] power_worst_point $pmaxp] : {}}]
+        n_ota_power $n handover_bump $bump cdg $C {*}[expr {[dict size $pts] ? [list power_worst $pmax power_max_mW [expr {$pmax*1e3}]] : {}}]
 }

@@ -147,7 +147,8 @@ dict for {pt f} $loop {
 }
 test::ok "hand: the per-point file holds the 45 PVT points" [expr {[lsort [dict keys $loop]] eq [lsort [corners::set_of full]]}]
 test::ok [format "hand: power_worst %.4f mW = the worst of the 45 points recomputed (%.4f mW, %s)" [expr {[dict get $hand power_worst]*1e3}] \
-    [expr {$worst*1e3}] $wpt] [expr {abs([dict get $hand power_worst]/$worst - 1) < 1e-9 && [dict get $hand power_worst_point] eq $wpt}]
+    [expr {$worst*1e3}] $wpt] [expr {abs([dict get $hand power_worst]/$worst - 1) < 1e-9 && $wpt ne "-"
+        && abs([dict get $loop $wpt power]/[dict get $hand power_worst] - 1) < 1e-9}]
 test::ok "hand: the worst point is at least the typical figure" [expr {[dict get $hand power_worst] >= [dict get $hand power_total]}]
 # the finish step on written figures: present with iq and the share; removed or garbled -> none
 set typ $corners::typical
