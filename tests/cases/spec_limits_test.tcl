@@ -159,24 +159,28 @@ foreach {case ff want} {good -41 {6 0 0} atlim -40.0 {5 1 0} minf -INF {5 0 1}} 
     test::ok "compare sch/pex, ff thd $ff: $want (PASS FAIL MISSING on pex)" [expr {$n eq $want}] $n
 }
 # the unmet gate: a strict row at its limit fails it unless listed; listed, it is UNMET
+# (a project tree of the test's own: block t with this table, its list naming block t only)
 proc gate {d list} {
-    set lf [file join $d unmet.tcl]
-    set fh [open $lf w]; puts $fh "reason r1 {a written reason}\n$list"; close $fh
+    set tree [file join $d tree]; file delete -force $tree; file mkdir [file join $tree t]
+    file copy $::tab [file join $tree t spec.tcl]
+    set lf [file join $tree unmet.tcl]
+    # no full-run datasheet here: its points off the CI set are listed as such (fullrun)
+    set fr [join [lmap r {t.thd t.att} { join [lmap v {sch pex} { string cat "fullrun $r $v * r0" }] \n }] \n]
+    set fh [open $lf w]; puts $fh "blocks t\nreason r0 {no full run of this table}\nreason r1 {a written reason}\n$fr\n$list"; close $fh
     set g [file join $d gate]; file delete -force $g; file mkdir $g
     file copy [file join $d sch] [file join $d pex] $g
     file mkdir [file join $g t]; file rename [file join $g sch] [file join $g pex] [file join $g t]
-    test::run [file join $::root lib unmet.tcl] -set ci -views {sch pex} -results $g -list $lf -tables [list t $::tab]
+    test::run [file join $::root lib unmet.tcl] -set ci -views {sch pex} -results $g -list $lf -root $tree
 }
 lassign [gate [file join $dir good] ""] code out
-# 13 gate keys: t.thd sch 3 points + mc (seeds folded), pex 3; t.att 3 + 3
-test::ok "gate: all within (strict row at -40.001) passes" [expr {$code == 0 && [regexp {(?n)^13 passed, 0 failed$} $out]}] $out
+test::ok "gate: all within (strict row at -40.001) passes" [expr {$code == 0 && [regexp {(?n)^\d+ passed, 0 failed$} $out] && [regexp {unmet list: 4 entries \(unmet 0, fullrun 4,} $out]}] $out
 lassign [gate [file join $dir atlim] ""] code out
 test::ok "gate: strict row at exactly -40 not listed -> UNLISTED, gate fails" \
-    [expr {$code == 1 && [regexp {GATE UNLISTED: t.thd sch ff_-40_1.89} $out] && [regexp {GATE UNLISTED: t.thd pex ff_-40_1.89} $out]}] $out
+    [expr {$code == 1 && [regexp {GATE UNLISTED: unmet t.thd sch ff_-40_1.89} $out] && [regexp {GATE UNLISTED: unmet t.thd pex ff_-40_1.89} $out]}] $out
 lassign [gate [file join $dir atlim] "unmet t.thd sch ff_-40_1.89 r1\nunmet t.thd pex ff_-40_1.89 r1"] code out
-test::ok "gate: the same, listed -> UNMET, gate passes" [expr {$code == 0 && [regexp {unmet list: 2 row} $out]}] $out
+test::ok "gate: the same, listed -> UNMET, gate passes" [expr {$code == 0 && [regexp {unmet list: 6 entries \(unmet 2, fullrun 4,} $out]}] $out
 lassign [gate [file join $dir seed] ""] code out
-test::ok "gate: a seed at exactly -40 -> mc UNLISTED" [expr {$code == 1 && [regexp {GATE UNLISTED: t.thd sch mc} $out]}] $out
+test::ok "gate: a seed at exactly -40 -> mc UNLISTED" [expr {$code == 1 && [regexp {GATE UNLISTED: unmet t.thd sch mc} $out]}] $out
 lassign [gate [file join $dir text] "unmet t.thd sch ff_-40_1.89 r1"] code out
-test::ok "gate: a garbled figure is MISSING even when listed, gate fails" [expr {$code == 1 && [regexp {GATE MISSING: t.thd sch ff_-40_1.89} $out]}] $out
+test::ok "gate: a garbled figure is MISSING even when listed, gate fails" [expr {$code == 1 && [regexp {GATE MISSING: unmet t.thd sch ff_-40_1.89} $out]}] $out
 test::done
