@@ -88,7 +88,12 @@ proc unmet_run {entries} {
     set have {}
     foreach {- r v p} [regexp -all -inline -line {^\| (\S+) \| (\S+) \| (\S+) \| } $t] { lappend have [list $r $v $p] }
     set new [lmap k [dict keys $entries] { expr {$k in $have ? [continue] : [join $k " "]} }]
-    set run [expr {[regexp {at commit (\S+) on (\S+);} $t -> c d] ? "the `make test` run at commit $c ($d)" : "a `make test` run"}]
+    # UNMET.md's header: "... on DATE from the results of `make test` ... from commit C" (the
+    # commit its results' stamps name; lib/unmet.tcl -md)
+    set run "a `make test` run whose commit UNMET.md does not name"
+    if {[regexp {on (\d{4}-\d\d-\d\d) from the results} $t -> d] && [regexp {from commit ([0-9a-f]+(?:\+local)?)} $t -> c]} {
+        set run "the `make test` run at commit $c (UNMET.md written $d)"
+    }
     set txt "UNMET.md holds the measured values of $run"
     if {[llength $new]} { append txt "; [llength $new] entries were added after it and have their values there at the next `make unmet`: [join $new {, }]" }
     return "$txt."
@@ -160,6 +165,11 @@ proc check_log {block} {
     return [md_log $f]
 }
 
+# the runs the figures come from: the stamps of the hand-analysis and device results read
+# (lib/stamp.tcl via lib/datasheet.tcl), never HEAD at the time this file is written
+source [file join [file dirname [info script]] .. lib datasheet.tcl]
+set runs [datasheet::runs [lsort [concat [glob -nocomplain -directory $env::run */hand/*.res] \
+    [glob -nocomplain -directory [file join $env::run devices sch] *.res]]]]
 set body [string map [list \
     @DEVICES@ [device_table] \
     @DRIVER@ [md_log_grep [file join $env::run devices sqlaw.log] {devices/sqlaw:|ngspice jobs}] \
@@ -170,6 +180,7 @@ set body [string map [list \
     @SPEC_OTA@ [spec_table ota] @SPEC_FILTER@ [spec_table filter] @SPEC_TUNING@ [spec_table tuning] \
     @CHECK_OTA@ [check_log ota] @CHECK_FILTER@ [check_log filter] @CHECK_TUNING@ [check_log tuning] \
     @SPEC_R2R@ [spec_table r2r] @CHECK_R2R@ [check_log r2r] @REQUIREMENT@ [requirement_table] \
+    @RUNS@ [dict get $runs head] @RUNTABLE@ [dict get $runs table] \
     ] [read [open [file join [file dirname [info script]] milestone1.md.in] r]]]
 # Figures inline: @{block:bench:figure:format:scale} from run/<block>/hand/<bench>.res
 proc figure {block bench name fmt scale} {
