@@ -66,7 +66,10 @@ source [file join [file dirname [info script]] .. lib unmet.tcl]
 proc hand_outcomes {} {
     set spec::outcomes {}
     set rows [dict create]
-    foreach b [unmet::blocks] {
+    # the blocks the unmet gate checks (unmet.tcl's blocks line)
+    unmet::load [file join $env::root unmet.tcl]
+    if {![llength $unmet::blocklist]} { error "unmet.tcl names no blocks" }
+    foreach b $unmet::blocklist {
         set tab [file join $env::root $b spec.tcl]
         set null [open /dev/null w]
         spec::check $tab [file join $env::run $b] {hand} full $null
