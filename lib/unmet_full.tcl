@@ -115,9 +115,16 @@ proc unmet::tables {code sec} {
 
 # spec.tcl's own verdict on one value of row R (spec::passes once lib/spec.tcl has it, else the
 # rule spec::check applies: margin >= 0)
-proc unmet::passes {r v} {
-    if {[info commands ::spec::passes] ne ""} { return [spec::passes $r $v] }
-    expr {[spec::margin $r $v] >= 0}
+proc unmet::passes {r v} { spec::passes $r $v }
+
+# the fullrun entry (its dict) that covers ROW VIEW PT, "" when none does (the first that takes
+# it, as the gate takes them)
+proc unmet::fullcover {row view pt} {
+    variable items
+    foreach e [dict get $items fullrun] {
+        if {[dict get $e row] eq $row && [dict get $e view] eq $view && [ptmatch [dict get $e points] $pt]} { return $e }
+    }
+    return ""
 }
 
 # does a fullrun entry's POINTS take point PT: a named set (points NAME {...} in the list),

@@ -167,9 +167,18 @@ foreach pt [concat $pts $seeds] {
     if {[dict exists $R $pt __error__]} { append pp "| | error: [dict get $R $pt __error__] |\n" }
 }
 # ---- 6. known limits: failing or missing rows with the measured value, and whether unmet.tcl lists them
+# which entry of the list holds KEY {row view point}: unmet (CI points), fullrun (off them), or none
+proc listed {ent k} {
+    if {[dict exists $ent $k]} { return "yes (unmet)" }
+    lassign $k row view pt
+    foreach p [expr {$pt eq "mc" ? [spec::points full mc] : [list $pt]}] {
+        if {[unmet::fullcover $row $view $p] ne ""} { return "yes (fullrun)" }
+    }
+    return no
+}
 lassign [unmet::load [file join $env::root unmet.tcl]] ent -
 set kl "## Known limits\n\nRows that fail (or have no figure) in this run, with the measured value; the reasons live in\n"
-append kl "\[unmet.tcl\](../unmet.tcl) (which lists the CI points only).\n\n"
+append kl "\[unmet.tcl\](../unmet.tcl): an `unmet` entry at a CI point, a `fullrun` entry off them (the gate judges this sheet's\nfigures against those).\n\n"
 set nk 0
 dict for {rv es} $sum {
     lassign $rv name view
@@ -188,7 +197,7 @@ dict for {rv es} $sum {
         lassign $b pt v
         if {!$nk} { append kl "| row | view | point | measured | limit | in unmet.tcl |\n|---|---|---|---|---|---|\n" }
         set k [list $name $view [expr {[string match mc* $pt] ? "mc" : $pt}]]
-        append kl "| $name | $view | $pt | [expr {$v eq "-" ? "no figure" : "[g4 $v] [dict get $r -unit]"}] | [spec::limit_text $r] [dict get $r -unit] | [expr {[dict exists $ent $k] ? "yes" : "no"}] |\n"
+        append kl "| $name | $view | $pt | [expr {$v eq "-" ? "no figure" : "[g4 $v] [dict get $r -unit]"}] | [spec::limit_text $r] [dict get $r -unit] | [listed $ent $k] |\n"
         incr nk
     }
 }

@@ -900,93 +900,94 @@ spec check: 609 PASS, 83 FAIL, 0 MISSING
 ## Known limits
 
 Rows that fail (or have no figure) in this run, with the measured value; the reasons live in
-[unmet.tcl](../unmet.tcl) (which lists the CI points only).
+[unmet.tcl](../unmet.tcl): an `unmet` entry at a CI point, a `fullrun` entry off them (the gate judges this sheet's
+figures against those).
 
 | row | view | point | measured | limit | in unmet.tcl |
 |---|---|---|---|---|---|
-| r2r.eps_worst | sch | ff_125_1.71 | 4.578 % | <= 4 % | no |
-| r2r.eps_worst | sch | sf_125_1.71 | 7.106 % | <= 4 % | no |
-| r2r.eps_worst | sch | mc: 1 fail, 0 no figure of 30 seeds (worst) | 11.78 % | <= 4 % | no |
-| r2r.gmcm_dev | sch | sf_125_1.71 | 6.345 % | <= 4 % | no |
-| r2r.gmcm_dev | sch | fs_125_1.71 | 4.159 % | <= 4 % | no |
-| r2r.gmcm_dev | sch | fs_125_1.80 | 4.128 % | <= 4 % | no |
-| r2r.gmcm_dev | sch | fs_125_1.89 | 4.105 % | <= 4 % | no |
-| r2r.gm_rout | sch | ff_125_1.71 | 297.4 V/V | >= 357 V/V | no |
-| r2r.gm_rout | sch | ff_125_1.80 | 338 V/V | >= 357 V/V | no |
-| r2r.gm_rout | sch | sf_125_1.71 | 336.6 V/V | >= 357 V/V | no |
-| r2r.phase_24 | sch | sf_-40_1.71 | -0.5567 deg | -0.47..0.47 deg | no |
-| r2r.phase_24 | sch | mc: 1 fail, 0 no figure of 30 seeds (worst) | 0.4771 deg | -0.47..0.47 deg | no |
-| r2r.thd | sch | tt_-40_1.71 | -33.39 dB | < -40 dB | no |
-| r2r.thd | sch | tt_-40_1.80 | -37.23 dB | < -40 dB | no |
-| r2r.thd | sch | tt_27_1.71 | -30.19 dB | < -40 dB | no |
-| r2r.thd | sch | tt_27_1.80 | -33.32 dB | < -40 dB | yes |
-| r2r.thd | sch | tt_27_1.89 | -36.79 dB | < -40 dB | no |
-| r2r.thd | sch | tt_125_1.71 | -26.97 dB | < -40 dB | no |
-| r2r.thd | sch | tt_125_1.80 | -29.42 dB | < -40 dB | no |
-| r2r.thd | sch | tt_125_1.89 | -32.19 dB | < -40 dB | no |
-| r2r.thd | sch | ss_-40_1.71 | -34 dB | < -40 dB | no |
-| r2r.thd | sch | ss_-40_1.80 | -37.9 dB | < -40 dB | no |
-| r2r.thd | sch | ss_27_1.71 | -30.81 dB | < -40 dB | no |
-| r2r.thd | sch | ss_27_1.80 | -34.04 dB | < -40 dB | no |
-| r2r.thd | sch | ss_27_1.89 | -37.58 dB | < -40 dB | no |
-| r2r.thd | sch | ss_125_1.71 | -27.53 dB | < -40 dB | yes |
-| r2r.thd | sch | ss_125_1.80 | -30.1 dB | < -40 dB | no |
-| r2r.thd | sch | ss_125_1.89 | -32.98 dB | < -40 dB | no |
-| r2r.thd | sch | ff_-40_1.71 | -32.63 dB | < -40 dB | no |
-| r2r.thd | sch | ff_-40_1.80 | -36.3 dB | < -40 dB | no |
-| r2r.thd | sch | ff_27_1.71 | -29.51 dB | < -40 dB | no |
-| r2r.thd | sch | ff_27_1.80 | -32.5 dB | < -40 dB | no |
-| r2r.thd | sch | ff_27_1.89 | -35.84 dB | < -40 dB | no |
-| r2r.thd | sch | ff_125_1.71 | -26.42 dB | < -40 dB | no |
-| r2r.thd | sch | ff_125_1.80 | -28.72 dB | < -40 dB | no |
-| r2r.thd | sch | ff_125_1.89 | -31.35 dB | < -40 dB | no |
-| r2r.thd | sch | sf_-40_1.71 | -33.02 dB | < -40 dB | no |
-| r2r.thd | sch | sf_-40_1.80 | -37.02 dB | < -40 dB | no |
-| r2r.thd | sch | sf_27_1.71 | -29.86 dB | < -40 dB | no |
-| r2r.thd | sch | sf_27_1.80 | -33.07 dB | < -40 dB | no |
-| r2r.thd | sch | sf_27_1.89 | -36.67 dB | < -40 dB | no |
-| r2r.thd | sch | sf_125_1.71 | -26.63 dB | < -40 dB | no |
-| r2r.thd | sch | sf_125_1.80 | -29.09 dB | < -40 dB | no |
-| r2r.thd | sch | sf_125_1.89 | -31.91 dB | < -40 dB | no |
-| r2r.thd | sch | fs_-40_1.71 | -33.62 dB | < -40 dB | no |
-| r2r.thd | sch | fs_-40_1.80 | -37.25 dB | < -40 dB | no |
-| r2r.thd | sch | fs_27_1.71 | -30.46 dB | < -40 dB | no |
-| r2r.thd | sch | fs_27_1.80 | -33.49 dB | < -40 dB | no |
-| r2r.thd | sch | fs_27_1.89 | -36.83 dB | < -40 dB | no |
-| r2r.thd | sch | fs_125_1.71 | -27.25 dB | < -40 dB | no |
-| r2r.thd | sch | fs_125_1.80 | -29.66 dB | < -40 dB | no |
-| r2r.thd | sch | fs_125_1.89 | -32.34 dB | < -40 dB | no |
-| r2r.power | hand | hand | 1.034 mW | <= 1.0 mW | yes |
-| r2r.power | sch | sf_125_1.89 | 1.008 mW | <= 1.0 mW | no |
-| r2r.out_lo | sch | ff_125_1.71 | 0.3571 V | <= 0.35 V | no |
-| r2r.out_lo | sch | ff_125_1.80 | 0.3577 V | <= 0.35 V | no |
-| r2r.out_lo | sch | ff_125_1.89 | 0.3583 V | <= 0.35 V | no |
-| r2r.out_lo | sch | sf_125_1.71 | 0.3583 V | <= 0.35 V | no |
-| r2r.out_lo | sch | sf_125_1.80 | 0.3586 V | <= 0.35 V | no |
-| r2r.out_lo | sch | sf_125_1.89 | 0.3589 V | <= 0.35 V | no |
-| r2r.out_hi | sch | tt_-40_1.71 | 1.421 V | >= 1.45 V | no |
-| r2r.out_hi | sch | tt_27_1.71 | 1.364 V | >= 1.45 V | no |
-| r2r.out_hi | sch | tt_125_1.71 | 1.287 V | >= 1.45 V | no |
-| r2r.out_hi | sch | tt_125_1.80 | 1.376 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ss_-40_1.71 | 1.432 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ss_27_1.71 | 1.379 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ss_125_1.71 | 1.305 V | >= 1.45 V | yes |
-| r2r.out_hi | sch | ss_125_1.80 | 1.394 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ff_-40_1.71 | 1.406 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ff_27_1.71 | 1.348 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ff_27_1.80 | 1.438 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ff_125_1.71 | 1.268 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ff_125_1.80 | 1.358 V | >= 1.45 V | no |
-| r2r.out_hi | sch | ff_125_1.89 | 1.447 V | >= 1.45 V | no |
-| r2r.out_hi | sch | sf_-40_1.71 | 1.428 V | >= 1.45 V | no |
-| r2r.out_hi | sch | sf_27_1.71 | 1.374 V | >= 1.45 V | no |
-| r2r.out_hi | sch | sf_125_1.71 | 1.297 V | >= 1.45 V | no |
-| r2r.out_hi | sch | sf_125_1.80 | 1.386 V | >= 1.45 V | no |
-| r2r.out_hi | sch | fs_-40_1.71 | 1.408 V | >= 1.45 V | no |
-| r2r.out_hi | sch | fs_27_1.71 | 1.352 V | >= 1.45 V | no |
-| r2r.out_hi | sch | fs_27_1.80 | 1.442 V | >= 1.45 V | no |
-| r2r.out_hi | sch | fs_125_1.71 | 1.274 V | >= 1.45 V | no |
-| r2r.out_hi | sch | fs_125_1.80 | 1.363 V | >= 1.45 V | no |
+| r2r.eps_worst | sch | ff_125_1.71 | 4.578 % | <= 4 % | yes (fullrun) |
+| r2r.eps_worst | sch | sf_125_1.71 | 7.106 % | <= 4 % | yes (fullrun) |
+| r2r.eps_worst | sch | mc: 1 fail, 0 no figure of 30 seeds (worst) | 11.78 % | <= 4 % | yes (fullrun) |
+| r2r.gmcm_dev | sch | sf_125_1.71 | 6.345 % | <= 4 % | yes (fullrun) |
+| r2r.gmcm_dev | sch | fs_125_1.71 | 4.159 % | <= 4 % | yes (fullrun) |
+| r2r.gmcm_dev | sch | fs_125_1.80 | 4.128 % | <= 4 % | yes (fullrun) |
+| r2r.gmcm_dev | sch | fs_125_1.89 | 4.105 % | <= 4 % | yes (fullrun) |
+| r2r.gm_rout | sch | ff_125_1.71 | 297.4 V/V | >= 357 V/V | yes (fullrun) |
+| r2r.gm_rout | sch | ff_125_1.80 | 338 V/V | >= 357 V/V | yes (fullrun) |
+| r2r.gm_rout | sch | sf_125_1.71 | 336.6 V/V | >= 357 V/V | yes (fullrun) |
+| r2r.phase_24 | sch | sf_-40_1.71 | -0.5567 deg | -0.47..0.47 deg | yes (fullrun) |
+| r2r.phase_24 | sch | mc: 1 fail, 0 no figure of 30 seeds (worst) | 0.4771 deg | -0.47..0.47 deg | yes (fullrun) |
+| r2r.thd | sch | tt_-40_1.71 | -33.39 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | tt_-40_1.80 | -37.23 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | tt_27_1.71 | -30.19 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | tt_27_1.80 | -33.32 dB | < -40 dB | yes (unmet) |
+| r2r.thd | sch | tt_27_1.89 | -36.79 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | tt_125_1.71 | -26.97 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | tt_125_1.80 | -29.42 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | tt_125_1.89 | -32.19 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ss_-40_1.71 | -34 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ss_-40_1.80 | -37.9 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ss_27_1.71 | -30.81 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ss_27_1.80 | -34.04 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ss_27_1.89 | -37.58 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ss_125_1.71 | -27.53 dB | < -40 dB | yes (unmet) |
+| r2r.thd | sch | ss_125_1.80 | -30.1 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ss_125_1.89 | -32.98 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_-40_1.71 | -32.63 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_-40_1.80 | -36.3 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_27_1.71 | -29.51 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_27_1.80 | -32.5 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_27_1.89 | -35.84 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_125_1.71 | -26.42 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_125_1.80 | -28.72 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | ff_125_1.89 | -31.35 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_-40_1.71 | -33.02 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_-40_1.80 | -37.02 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_27_1.71 | -29.86 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_27_1.80 | -33.07 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_27_1.89 | -36.67 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_125_1.71 | -26.63 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_125_1.80 | -29.09 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | sf_125_1.89 | -31.91 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_-40_1.71 | -33.62 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_-40_1.80 | -37.25 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_27_1.71 | -30.46 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_27_1.80 | -33.49 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_27_1.89 | -36.83 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_125_1.71 | -27.25 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_125_1.80 | -29.66 dB | < -40 dB | yes (fullrun) |
+| r2r.thd | sch | fs_125_1.89 | -32.34 dB | < -40 dB | yes (fullrun) |
+| r2r.power | hand | hand | 1.034 mW | <= 1.0 mW | yes (unmet) |
+| r2r.power | sch | sf_125_1.89 | 1.008 mW | <= 1.0 mW | yes (fullrun) |
+| r2r.out_lo | sch | ff_125_1.71 | 0.3571 V | <= 0.35 V | yes (fullrun) |
+| r2r.out_lo | sch | ff_125_1.80 | 0.3577 V | <= 0.35 V | yes (fullrun) |
+| r2r.out_lo | sch | ff_125_1.89 | 0.3583 V | <= 0.35 V | yes (fullrun) |
+| r2r.out_lo | sch | sf_125_1.71 | 0.3583 V | <= 0.35 V | yes (fullrun) |
+| r2r.out_lo | sch | sf_125_1.80 | 0.3586 V | <= 0.35 V | yes (fullrun) |
+| r2r.out_lo | sch | sf_125_1.89 | 0.3589 V | <= 0.35 V | yes (fullrun) |
+| r2r.out_hi | sch | tt_-40_1.71 | 1.421 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | tt_27_1.71 | 1.364 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | tt_125_1.71 | 1.287 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | tt_125_1.80 | 1.376 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ss_-40_1.71 | 1.432 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ss_27_1.71 | 1.379 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ss_125_1.71 | 1.305 V | >= 1.45 V | yes (unmet) |
+| r2r.out_hi | sch | ss_125_1.80 | 1.394 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ff_-40_1.71 | 1.406 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ff_27_1.71 | 1.348 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ff_27_1.80 | 1.438 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ff_125_1.71 | 1.268 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ff_125_1.80 | 1.358 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | ff_125_1.89 | 1.447 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | sf_-40_1.71 | 1.428 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | sf_27_1.71 | 1.374 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | sf_125_1.71 | 1.297 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | sf_125_1.80 | 1.386 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | fs_-40_1.71 | 1.408 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | fs_27_1.71 | 1.352 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | fs_27_1.80 | 1.442 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | fs_125_1.71 | 1.274 V | >= 1.45 V | yes (fullrun) |
+| r2r.out_hi | sch | fs_125_1.80 | 1.363 V | >= 1.45 V | yes (fullrun) |
 
 ## Runs
 
