@@ -380,7 +380,7 @@ holds every row x view x point that fails at the CI points of `make test`.
 The last column is the unmet list (unmet.tcl) with the views each row is checked in; the gate of
 `make test` fails on a failing row x view x point that is not on the list and on a listed one that
 passes, so while the gate passes, "no entry" means the row passes in those views at the CI
-points. UNMET.md holds the measured values of a `make test` run whose commit UNMET.md does not name; 5 entries were added after it and have their values there at the next `make unmet`: filter.ripple hand hand, filter.stopband hand hand, filter.stopband pex tt_27_1.80, filter.stopband pex ss_125_1.71, r2r.power hand hand. The reasons of the entries above:
+points. UNMET.md holds the measured values of the `make test` run at commit 5a2b327 (UNMET.md written 2026-12-17). The reasons of the entries above:
 
 - **deadzone**: thesis N/P OTA in sky130 at 1.8 V: 2VtN + 2|VtP| of the lvt pair (chord, W 5 L 1) is 2.20 V at tt -40 C, 2.41 V ss -40 C, 2.42 V sf -40 C, 1.81 V tt 27 C against VDD 1.8 V, so neither cell conducts at the 0.9 V signal ground: the OTA is class-B there, its V-I curve kinks at zero input (linearity, THD, CM flatness, small-signal response under mismatch); native nfet_03v3_nvt closes only the N side (docs/milestone1.md, ota/nvt_study.md); the ladder's second OTA is issue 13
 - **vtfloor**: same Vt sum as the dead zone: Vcn must exceed 2VtN + |VtP| before any Gm flows and Vcp must stay below VDD - 2|VtP| - VtN, so the controls leave the 0.15 V rail margin at cold and slow corners, and the linear windows 2VtN..2VtN+w, VDD-2|VtP|-w..VDD-2|VtP| (w 0.75 V) move with Vt off the requirement's 0.2-1.6 V CM range; no sizing removes the floor (docs/milestone1.md section 2, finding 1)
